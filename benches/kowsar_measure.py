@@ -1,0 +1,106 @@
+"""Measurements shared by the whole-converter benches."""
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, names):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: empty table")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)}")
+    columns = {name: [] for name in header}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        for name, value in zip(header, values):
+            if not math.isfinite(value):
+                raise MeasureError(f"{path}:{number}: {name} is {value}")
+            columns[name].append(value)
+    if len(columns[header[0]]) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return columns
+
+
+def interpolate(time, values, at):
+    """Linear interpolation of a sampled waveform at one instant."""
+    if at < time[0] or at > time[-1]:
+        raise MeasureError(f"{at:g} s lies outside the record")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    span = time[high] - time[low]
+    if span <= 0:
+        return values[low]
+    share = (at - time[low]) / span
+    return values[low] + share * (values[high] - values[low])
+
+
+def rising_edges(time, values, threshold):
+    """Instants where a waveform crosses the threshold upwards."""
+    edges = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1], values[index]
+        if before < threshold <= after:
+            share = (threshold - before) / (after - before)
+            edges.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return edges
+
+
+def sample_codes(time, done, bits, vdd, delay):
+    """Read the code at each rising edge of done plus delay.
+
+    bits lists the waveforms of code[0] first. A bit that sits between 30% and
+    70% of vdd at the sampling instant is unresolved and fails the run.
+    """
+    codes = []
+    for edge in rising_edges(time, done, vdd / 2):
+        at = edge + delay
+        if at > time[-1]:
+            break
+        code = 0
+        for weight, bit in enumerate(bits):
+            level = interpolate(time, bit, at) / vdd
+            if 0.3 < level < 0.7:
+                raise MeasureError(f"code bit {weight} at {level:.2f} vdd, {at:g} s")
+            if level >= 0.7:
+                code |= 1 << weight
+        codes.append(code)
+    return codes
+
+
+def ideal_code(level):
+    return 128 + 256 * level
+
+
+def mean_code_error(codes, level, first=3, last=18):
+    """Mean of codes first..last (counted from 1) against the ideal code."""
+    if len(codes) < last:
+        raise MeasureError(f"{len(codes)} codes, {last} needed")
+    chosen = codes[first - 1:last]
+    mean = sum(chosen) / len(chosen)
+    return mean, mean - ideal_code(level)
+
+
+def average_power(time, energy, start, stop):
+    """Mean power between two instants from a cumulative energy waveform."""
+    if stop <= start:
+        raise MeasureError("empty power window")
+    delivered = interpolate(time, energy, stop) - interpolate(time, energy, start)
+    return delivered / (stop - start)

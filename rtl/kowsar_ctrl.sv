@@ -1,0 +1,111 @@
+// Kowsar conversion controller. A phase counter runs the twelve clock
+// cycles k0..k11 of one conversion: tracking and FIR transfer in k0 and k1,
+// eight SAR trials in k2..k9 with the comparator decision taken at each next
+// rising edge, and the residue hold with code and done in k10 and k11. Every
+// phase output comes straight from a flop or from one gate of a flop and the
+// clock, so the analog blocks never see a glitch.
+
+module kowsar_ctrl (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       pd,
+  input  logic       dec,
+  output logic       track,
+  output logic [7:0] dac,
+  output logic       cmp_clk,
+  output logic       az,
+  output logic       c1_track,
+  output logic       xfer,
+  output logic       refresh,
+  output logic [7:0] code,
+  output logic       done
+);
+
+  // reset synchronizer
+  logic       reset_request_n;
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  assign reset_request_n = rst_n & ~pd;
+
+  always_ff @(posedge clk or negedge reset_request_n)
+    if (!reset_request_n) reset_sync <= 2'b00;
+    else                  reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // phase counter
+  logic [3:0] phase;
+  logic [3:0] next_phase;
+
+  assign next_phase = (phase == 4'd11) ? 4'd0 : phase + 4'd1;
+
+  // SAR trial bit, one-hot for k2..k9
+  logic [7:0] trial;
+
+  always_comb
+    for (int i = 0; i < 8; i++)
+      trial[i] = (phase == 4'd9 - i[3:0]);
+
+  // Reset clears code to 0, which is also what requests the FIR reset for
+  // the first conversion after rst_n or pd release.
+  logic overrange;
+
+  assign overrange = (code == 8'd0) || (code == 8'd255);
+
+  // rising-edge phases
+  logic compare_enable;
+  logic c1_rise;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      phase          <= 4'd0;
+      track          <= 1'b1;
+      az             <= 1'b1;
+      c1_rise        <= 1'b0;
+      compare_enable <= 1'b0;
+      dac            <= 8'd0;
+      code           <= 8'd0;
+      done           <= 1'b0;
+    end else begin
+      phase          <= next_phase;
+      track          <= next_phase <= 4'd1;
+      az             <= (next_phase >= 4'd2 && next_phase <= 4'd10) ||
+                        (next_phase <= 4'd1 && overrange);
+      c1_rise        <= next_phase >= 4'd2 && next_phase <= 4'd10;
+      compare_enable <= next_phase >= 4'd2 && next_phase <= 4'd9;
+      done           <= next_phase == 4'd11;
+
+      if (next_phase == 4'd2)
+        dac <= 8'h80;
+      else if (compare_enable)
+        dac <= (dac & ~trial) | (dec ? trial : 8'd0) | (trial >> 1);
+
+      if (next_phase == 4'd11)
+        code <= dac;
+    end
+
+  // falling-edge phases
+  logic refresh_enable;
+  logic c1_hold;
+
+  always_ff @(negedge clk or negedge reset_n)
+    if (!reset_n) begin
+      refresh_enable <= 1'b0;
+      c1_hold        <= 1'b0;
+    end else begin
+      refresh_enable <= phase >= 4'd1 && phase <= 4'd8;
+      c1_hold        <= phase >= 4'd2 && phase <= 4'd10;
+    end
+
+  // gated phases
+  // Each enable changes only while its gate is held off by the clock level:
+  // compare_enable after a rising edge, refresh_enable after a falling one.
+  // c1_rise and c1_hold overlap by half a cycle at both ends, so the OR is
+  // steady across k2 fall and k11 rise.
+  assign cmp_clk  = ~clk & compare_enable;
+  assign refresh  = clk & refresh_enable;
+  assign c1_track = c1_rise | c1_hold;
+  assign xfer     = track;
+
+endmodule

@@ -1,0 +1,101 @@
+import pathlib
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+from kowsar_measure import (  # noqa: E402
+    MeasureError, average_power, ideal_code, mean_code_error, read_table, rising_edges, sample_codes)
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+VDD = 1.8
+
+
+def conversion_record(codes, period=500e-9, step=1e-9):
+    """done pulses 40 ns wide every period, code bits valid from each done edge."""
+    time, done = [], []
+    bits = [[] for _ in range(8)]
+    count = int(len(codes) * period / step) + 1
+    for index in range(count):
+        now = index * step
+        slot = int(now // period)
+        offset = now - slot * period
+        time.append(now)
+        high = 400e-9 <= offset < 440e-9 and slot < len(codes)
+        done.append(VDD if high else 0.0)
+        current = codes[slot] if offset >= 400e-9 and slot < len(codes) else (codes[slot - 1] if slot else 0)
+        for weight in range(8):
+            bits[weight].append(VDD if current >> weight & 1 else 0.0)
+    return time, done, bits
+
+
+def test_codes_read_at_each_done():
+    codes = [5, 200, 128, 1, 254]
+    time, done, bits = conversion_record(codes)
+    assert sample_codes(time, done, bits, VDD, 20e-9) == codes
+
+
+def test_falling_edges_are_not_done_edges():
+    time = [0, 1, 2, 3, 4, 5]
+    assert rising_edges(time, [0, 1, 1, 0, 0, 1], 0.5) == pytest.approx([0.5, 4.5])
+    assert rising_edges(time, [1, 0, 0, 1, 1, 0], 0.5) == pytest.approx([2.5])
+
+
+def test_unresolved_bit_fails():
+    time, done, bits = conversion_record([7])
+    bits[1] = [0.5 * VDD] * len(time)
+    with pytest.raises(MeasureError):
+        sample_codes(time, done, bits, VDD, 20e-9)
+
+
+def test_mean_skips_warmup_and_keeps_sign():
+    codes = [0, 255] + [12, 13] * 8
+    mean, error = mean_code_error(codes, -0.45)
+    assert mean == pytest.approx(12.5)
+    assert error == pytest.approx(-0.3)
+    mean, error = mean_code_error([255, 0] + [244, 243] * 8, 0.45)
+    assert error == pytest.approx(0.3)
+
+
+def test_ideal_code_ends():
+    assert ideal_code(-0.45) == pytest.approx(12.8)
+    assert ideal_code(0.0) == 128
+    assert ideal_code(0.45) == pytest.approx(243.2)
+
+
+def test_too_few_codes_fail():
+    with pytest.raises(MeasureError):
+        mean_code_error([128] * 17, 0.0)
+
+
+def test_power_from_energy():
+    time = [i * 1e-9 for i in range(1001)]
+    energy = [1e-3 * t if t < 500e-9 else 0.5e-9 + 3e-3 * (t - 500e-9) for t in time]
+    assert average_power(time, energy, 100e-9, 400e-9) == pytest.approx(1e-3)
+    assert average_power(time, energy, 600e-9, 900e-9) == pytest.approx(3e-3)
+    assert average_power(time, energy, 400e-9, 600e-9) == pytest.approx(2e-3)
+
+
+def test_power_window_must_be_ordered_and_inside():
+    time, energy = [0.0, 1.0], [0.0, 1.0]
+    with pytest.raises(MeasureError):
+        average_power(time, energy, 0.8, 0.2)
+    with pytest.raises(MeasureError):
+        average_power(time, energy, 0.0, 2.0)
+
+
+def test_table_reads_known_file():
+    table = read_table(CASES / "wrdata_good.txt", ["v(done)", "energy"])
+    assert table["v(done)"] == [0.0, 1.8, 0.0]
+    assert table["energy"][2] == pytest.approx(3e-12)
+
+
+@pytest.mark.parametrize("name", ["wrdata_garbled.txt", "wrdata_short_row.txt", "wrdata_nan.txt", "wrdata_empty.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(MeasureError):
+        read_table(CASES / name, ["v(done)", "energy"])
+
+
+def test_missing_column_fails():
+    with pytest.raises(MeasureError):
+        read_table(CASES / "wrdata_good.txt", ["v(code7)"])
