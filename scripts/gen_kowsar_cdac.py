@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""Write cells/kowsar_cdac.spice: switch drivers, switches and the 2x256 MIM units."""
+
+import pathlib
+
+BITS = [7, 6, 5, 4, 3, 2, 1, 0]
+UNIT = "sky130_fd_pr__cap_mim_m3_1 w=2 l=2"
+
+
+def junction(w):
+    """Drain and source area and perimeter for a single-stripe device."""
+    area = round(0.29 * w, 4)
+    perimeter = round(2 * (w + 0.29), 4)
+    return f"ad={area} as={area} pd={perimeter} ps={perimeter}"
+
+
+def mos(name, d, g, s, b, kind, w, l, note=""):
+    line = f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w} l={l} {junction(w)}"
+    return line + (f"  $ {note}" if note else "")
+
+
+def inverter(name, out, inp, wn, wp, l=0.15, note=""):
+    return [
+        mos(f"{name}n", out, inp, "vss", "vss", "nfet_01v8", wn, l, note),
+        mos(f"{name}p", out, inp, "vdd", "vdd", "pfet_01v8", wp, l),
+    ]
+
+
+def nand2(name, out, a, b, wn=1, wp=1):
+    mid = f"{name}_m"
+    return [
+        mos(f"{name}na", out, a, mid, "vss", "nfet_01v8", wn, 0.15),
+        mos(f"{name}nb", mid, b, "vss", "vss", "nfet_01v8", wn, 0.15),
+        mos(f"{name}pa", out, a, "vdd", "vdd", "pfet_01v8", wp, 0.15),
+        mos(f"{name}pb", out, b, "vdd", "vdd", "pfet_01v8", wp, 0.15),
+    ]
+
+
+def nor2(name, out, a, b, wn=0.5, wp=2):
+    mid = f"{name}_m"
+    return [
+        mos(f"{name}na", out, a, "vss", "vss", "nfet_01v8", wn, 0.15),
+        mos(f"{name}nb", out, b, "vss", "vss", "nfet_01v8", wn, 0.15),
+        mos(f"{name}pa", out, a, mid, "vdd", "pfet_01v8", wp, 0.15),
+        mos(f"{name}pb", mid, b, "vdd", "vdd", "pfet_01v8", wp, 0.15),
+    ]
+
+
+def group_units(bit):
+    return 1 << bit
+
+
+def tg_width(units):
+    """Input TG nfet width: 0.1 um per unit, never below the kit minimum."""
+    return max(0.42, round(0.1 * units, 2))
+
+
+def ref_widths(units):
+    """Reference switch widths (pfet, nfet) for the group, at least minimum."""
+    return max(0.42, round(units / 16, 2)), max(0.42, round(units * 0.01875, 2))
+
+
+def cdac_side(side, vin, plus_ref, minus_ref):
+    """One side: input TG, reference switches and units of each group."""
+    top = f"top{side}"
+    lines = []
+    groups = [(f"b{bit}", group_units(bit), bit) for bit in BITS] + [("d", 1, None)]
+    for tag, units, bit in groups:
+        bottom = f"bot{side}_{tag}"
+        wn = tg_width(units)
+        wp = round(3 * wn, 2)
+        label = f"bit {bit}, {units} units" if bit is not None else "dummy unit"
+        lines.append(f"* {side} side {label}")
+        lines.append(mos(f"tgn{side}_{tag}", bottom, "tgn", vin, "vss", "nfet_01v8_lvt", wn, 0.15,
+                         "0.1 um/unit lvt: 8.3 kohm um at 0.83 V ss_cold" if bit == 7 else ""))
+        lines.append(mos(f"tgp{side}_{tag}", bottom, "tgp", vin, "vdd", "pfet_01v8_lvt", wp, 0.35,
+                         "3x nfet width: flattest TG over 0.3..1.5 V" if bit == 7 else ""))
+        if bit is None:
+            # dummy ends on the reference opposite its own side's top plate swing
+            if side == "p":
+                lines.append(mos(f"rn{side}_{tag}", bottom, "en_hi", minus_ref, "vss", "nfet_01v8", 0.42, 0.15))
+            else:
+                lines.append(mos(f"rp{side}_{tag}", bottom, "en_lo", plus_ref, "vdd", "pfet_01v8", 0.42, 0.15))
+        else:
+            wpr, wnr = ref_widths(units)
+            lines.append(mos(f"rp{side}_{tag}", bottom, f"gp{side}{bit}", plus_ref, "vdd", "pfet_01v8", wpr, 0.15,
+                             "8/0.15: 0.7 kohm at 1.5 V ss_cold, tau 1.0 ns" if bit == 7 else ""))
+            lines.append(mos(f"rn{side}_{tag}", bottom, f"gn{side}{bit}", minus_ref, "vss", "nfet_01v8", wnr, 0.15,
+                             "2.4/0.15: 0.63 kohm at 0.3 V ss_cold" if bit == 7 else ""))
+        for k in range(units):
+            lines.append(f"XC{side}_{tag}_{k} {top} {bottom} {UNIT}")
+        lines.append("")
+    return lines
+
+
+def build():
+    out = ["* kowsar_cdac, unit list written by scripts/gen_kowsar_cdac.py",
+           ".subckt kowsar_cdac vdd vss vinp vinn vrefp vrefn topp topn track "
+           "dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0",
+           ""]
+
+    out.append("* track delay")
+    out.append("* Bottom plates must leave vin at least 1 ns after the top-plate switches open,")
+    out.append("* so the TG drive runs through long-channel inverters (about 1.5 ns at ff_hot).")
+    out += inverter("i_trk", "trk_b", "track", 0.42, 0.84)
+    out += inverter("i_dl1", "dl1", "trk_b", 0.42, 0.84, l=DELAY_L, note=f"L={DELAY_L}: delay stage")
+    out += inverter("i_dl2", "dl2", "dl1", 0.42, 0.84, l=DELAY_L)
+    out += inverter("i_dl3", "dl3", "dl2", 0.42, 0.84, l=DELAY_L)
+    out += inverter("i_dl4", "dl4", "dl3", 1, 2)
+    out += inverter("i_dl5", "dl5", "dl4", 1, 2)
+    out.append("")
+
+    out.append("* input TG drives")
+    out += inverter("i_tgn", "tgn", "dl4", 3, 6, note="about 100 fF of nfet gates")
+    out += inverter("i_tgp", "tgp", "dl5", 6, 12, note="about 0.5 pF of lvt pfet gates")
+    out += inverter("i_tgs", "tgp_b", "tgp", 0.42, 0.84)
+    out.append("Cwire_tgn tgn vss 40f")
+    out.append("Cwire_tgp tgp vss 40f")
+    out.append("")
+
+    out.append("* reference enable")
+    out.append("* The enable rises only once tgp is high, and falls straight from track, which")
+    out.append("* keeps every reference switch open while an input TG conducts.")
+    out += nor2("i_en", "en", "track", "tgp_b")
+    out += inverter("i_enb", "en_lo", "en", 1, 2)
+    out += inverter("i_enh", "en_hi", "en_lo", 1, 2)
+    out.append("")
+
+    for bit in BITS:
+        out.append(f"* bit {bit} gates")
+        out += inverter(f"i_db{bit}", f"dacb{bit}", f"dac{bit}", 0.42, 0.84)
+        out += nand2(f"i_gpp{bit}", f"gpp{bit}", f"dac{bit}", "en_hi")
+        out += nor2(f"i_gnp{bit}", f"gnp{bit}", f"dac{bit}", "en_lo")
+        out += nand2(f"i_gpn{bit}", f"gpn{bit}", f"dacb{bit}", "en_hi")
+        out += nor2(f"i_gnn{bit}", f"gnn{bit}", f"dacb{bit}", "en_lo")
+        out.append("")
+
+    out.append("* wire loads")
+    out.append("Cwire_topp topp vss 60f")
+    out.append("Cwire_topn topn vss 60f")
+    out.append("Cwire_vrefp vrefp vss 100f")
+    out.append("Cwire_vrefn vrefn vss 100f")
+    out.append("")
+
+    out += cdac_side("p", "vinp", "vrefp", "vrefn")
+    out += cdac_side("n", "vinn", "vrefp", "vrefn")
+    out.append(".ends kowsar_cdac")
+    return "\n".join(out) + "\n"
+
+
+DELAY_L = 1
+
+if __name__ == "__main__":
+    root = pathlib.Path(__file__).resolve().parent.parent
+    (root / "cells" / "kowsar_cdac.spice").write_text(build())

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Packages the checks use; the EDA tools and the kit come with the machine image.
+set -euo pipefail
+
+if ! command -v make >/dev/null || ! command -v patch >/dev/null; then
+  apt-get update -qq
+  apt-get install -y -qq make patch
+fi
+python3 -m pip install -q pytest
+
+missing=0
+for tool in ngspice yosys iverilog signoff; do
+  if ! command -v "$tool" >/dev/null; then
+    echo "install: $tool is not on PATH" >&2
+    missing=1
+  fi
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "install: no sky130A under PDK_ROOT" >&2; missing=1; }
+exit $missing
