@@ -25,9 +25,10 @@ pytest:
 	python3 -m pytest -q tests
 
 signoff:
+	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG) > build/signoff.log 2>&1; status=$$?; \
 	  cat build/signoff.log; echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-	  tail -n 1 build/signoff.log | grep -Eq 'SIGNOFF (PASS|OPEN)$$' && exit 0; exit 1
+	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' && exit 0; exit 1
 
 test: install
 
