@@ -16,7 +16,7 @@ def junction(w):
 
 def mos(name, d, g, s, b, kind, w, l, note=""):
     line = f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind} w={w} l={l} {junction(w)}"
-    return line + (f"  $ {note}" if note else "")
+    return f"* {note}\n{line}" if note else line
 
 
 def inverter(name, out, inp, wn, wp, l=0.15, note=""):
