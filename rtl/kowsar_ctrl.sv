@@ -1,9 +1,9 @@
 // Kowsar conversion controller. A phase counter runs the twelve clock
 // cycles k0..k11 of one conversion: tracking and FIR transfer in k0 and k1,
-// eight SAR trials in k2..k9 with the comparator decision taken at each next
-// rising edge, and the residue hold with code and done in k10 and k11. Every
-// phase output comes straight from a flop or from one gate of a flop and the
-// clock, so the analog blocks never see a glitch.
+// eight SAR trials in k2..k9 whose decisions are taken at each next rising
+// edge, then the residue hold with the code and done in k11. Every phase
+// output comes from a flop, or from one gate of a flop and the clock, so the
+// analog blocks never see a glitch.
 
 module kowsar_ctrl (
   input  logic       clk,
@@ -17,6 +17,7 @@ module kowsar_ctrl (
   output logic       c1_track,
   output logic       xfer,
   output logic       refresh,
+  output logic       clear,
   output logic [7:0] code,
   output logic       done
 );
@@ -38,31 +39,30 @@ module kowsar_ctrl (
   logic [3:0] phase;
   logic [3:0] next_phase;
 
-  assign next_phase = (phase == 4'd11) ? 4'd0 : phase + 4'd1;
+  assign next_phase = (phase >= 4'd11) ? 4'd0 : phase + 4'd1;
 
-  // SAR trial bit, one-hot for k2..k9
+  // trial bit, one-hot over k2..k9
   logic [7:0] trial;
 
   always_comb
     for (int i = 0; i < 8; i++)
       trial[i] = (phase == 4'd9 - i[3:0]);
 
-  // Reset clears code to 0, which is also what requests the FIR reset for
-  // the first conversion after rst_n or pd release.
+  // Reset leaves code at 0, so the first conversion after rst_n or pd
+  // release clears the FIR exactly as an overrange code does.
   logic overrange;
 
   assign overrange = (code == 8'd0) || (code == 8'd255);
 
   // rising-edge phases
   logic compare_enable;
-  logic c1_rise;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       phase          <= 4'd0;
       track          <= 1'b1;
-      az             <= 1'b1;
-      c1_rise        <= 1'b0;
+      clear          <= 1'b1;
+      az             <= 1'b0;
       compare_enable <= 1'b0;
       dac            <= 8'd0;
       code           <= 8'd0;
@@ -70,9 +70,8 @@ module kowsar_ctrl (
     end else begin
       phase          <= next_phase;
       track          <= next_phase <= 4'd1;
-      az             <= (next_phase >= 4'd2 && next_phase <= 4'd10) ||
-                        (next_phase <= 4'd1 && overrange);
-      c1_rise        <= next_phase >= 4'd2 && next_phase <= 4'd10;
+      clear          <= next_phase <= 4'd1 && overrange;
+      az             <= next_phase >= 4'd2 && next_phase <= 4'd10;
       compare_enable <= next_phase >= 4'd2 && next_phase <= 4'd9;
       done           <= next_phase == 4'd11;
 
@@ -99,13 +98,13 @@ module kowsar_ctrl (
     end
 
   // gated phases
-  // Each enable changes only while its gate is held off by the clock level:
+  // Each enable changes only while the clock level holds its gate off:
   // compare_enable after a rising edge, refresh_enable after a falling one.
-  // c1_rise and c1_hold overlap by half a cycle at both ends, so the OR is
-  // steady across k2 fall and k11 rise.
+  // az and c1_hold overlap by half a cycle at both ends, so c1_track holds
+  // steady across the k2 fall and the k11 rise.
   assign cmp_clk  = ~clk & compare_enable;
   assign refresh  = clk & refresh_enable;
-  assign c1_track = c1_rise | c1_hold;
+  assign c1_track = az | c1_hold;
   assign xfer     = track;
 
 endmodule

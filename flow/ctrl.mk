@@ -1,0 +1,48 @@
+# kowsar_ctrl synthesis, SPICE netlist and testbench
+
+PDK_ROOT ?= /opt/pdk
+CTRL_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+CTRL_LIBERTY := $(CTRL_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CTRL_SPICE   := $(CTRL_CELLS)/spice/sky130_fd_sc_hd.spice
+CTRL_RTL     := rtl/kowsar_ctrl.sv
+CTRL_BENCH   := rtl/tb/kowsar_ctrl_tb.sv
+
+# The select checks make sure abc left cmp_clk and refresh as one gate fed
+# by clk itself, which is what keeps them glitch-free.
+CTRL_YOSYS := \
+	read_liberty -lib $(CTRL_LIBERTY); \
+	read_slang $(CTRL_RTL) --top kowsar_ctrl; \
+	synth -top kowsar_ctrl -flatten; \
+	dfflibmap -liberty $(CTRL_LIBERTY) -dont_use *lpflow*; \
+	abc -liberty $(CTRL_LIBERTY) -dont_use *lpflow* -dont_use *probe*; \
+	opt_clean -purge; \
+	check -assert; \
+	select -assert-count 1 w:cmp_clk %ci1 w:clk %co1 %i c:* %i; \
+	select -assert-count 1 w:refresh %ci1 w:clk %co1 %i c:* %i; \
+	tee -o build/kowsar_ctrl.stat stat -liberty $(CTRL_LIBERTY); \
+	write_verilog -noattr -noexpr build/kowsar_ctrl.v; \
+	delete =A:blackbox; \
+	write_json build/kowsar_ctrl.json
+
+.PHONY: ctrl ctrl-test ctrl-test-gates
+
+ctrl: build/kowsar_ctrl.v build/kowsar_ctrl.spice
+
+build/kowsar_ctrl.v build/kowsar_ctrl.json &: $(CTRL_RTL)
+	@mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/kowsar_ctrl.yosys.log -p '$(CTRL_YOSYS)'
+
+build/kowsar_ctrl.spice: build/kowsar_ctrl.json scripts/write_spice.py
+	python3 scripts/write_spice.py build/kowsar_ctrl.json $(CTRL_SPICE) $@
+
+ctrl-test: $(CTRL_RTL) $(CTRL_BENCH)
+	@mkdir -p build
+	iverilog -g2012 -o build/kowsar_ctrl_tb.vvp $(CTRL_BENCH) $(CTRL_RTL)
+	vvp -n build/kowsar_ctrl_tb.vvp
+
+# Same bench on the mapped netlist with the kit's functional cell models
+ctrl-test-gates: build/kowsar_ctrl.v $(CTRL_BENCH)
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/kowsar_ctrl_gates.vvp \
+		$(CTRL_BENCH) build/kowsar_ctrl.v \
+		$(CTRL_CELLS)/verilog/primitives.v $(CTRL_CELLS)/verilog/sky130_fd_sc_hd.v
+	vvp -n build/kowsar_ctrl_gates.vvp
