@@ -1,4 +1,4 @@
-# kowsar_ctrl synthesis, SPICE netlist and testbench
+# kowsar_ctrl synthesis, SPICE netlist and benches
 
 PDK_ROOT ?= /opt/pdk
 CTRL_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -6,6 +6,7 @@ CTRL_LIBERTY := $(CTRL_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_SPICE   := $(CTRL_CELLS)/spice/sky130_fd_sc_hd.spice
 CTRL_RTL     := rtl/kowsar_ctrl.sv
 CTRL_BENCH   := rtl/tb/kowsar_ctrl_tb.sv
+CTRL_RESET_BENCH := rtl/tb/kowsar_ctrl_reset_tb.sv
 
 # The select checks make sure abc left cmp_clk and refresh as one gate fed
 # by clk itself, which is what keeps them glitch-free.
@@ -24,7 +25,16 @@ CTRL_YOSYS := \
 	delete =A:blackbox; \
 	write_json build/kowsar_ctrl.json
 
-.PHONY: ctrl ctrl-test ctrl-test-gates
+CTRL_GATE_MODELS := $(CTRL_CELLS)/verilog/primitives.v $(CTRL_CELLS)/verilog/sky130_fd_sc_hd.v
+CTRL_GATE_FLAGS  := -DGATES -DFUNCTIONAL -DUNIT_DELAY=\#1
+
+# Run a compiled bench and fail unless it ended normally and printed its figure
+define ctrl_run
+vvp -n $(1) > $(1:.vvp=.log); status=$$?; cat $(1:.vvp=.log); \
+  test $$status -eq 0 && grep -q '^$(2) = [0-9]' $(1:.vvp=.log)
+endef
+
+.PHONY: ctrl logic logic-bench logic-reset logic-gates
 
 ctrl: build/kowsar_ctrl.v build/kowsar_ctrl.spice
 
@@ -35,14 +45,23 @@ build/kowsar_ctrl.v build/kowsar_ctrl.json &: $(CTRL_RTL)
 build/kowsar_ctrl.spice: build/kowsar_ctrl.json scripts/write_spice.py
 	python3 scripts/write_spice.py build/kowsar_ctrl.json $(CTRL_SPICE) $@
 
-ctrl-test: $(CTRL_RTL) $(CTRL_BENCH)
+logic: logic-bench logic-reset logic-gates
+
+logic-bench: $(CTRL_RTL) $(CTRL_BENCH)
 	@mkdir -p build
 	iverilog -g2012 -o build/kowsar_ctrl_tb.vvp $(CTRL_BENCH) $(CTRL_RTL)
-	vvp -n build/kowsar_ctrl_tb.vvp
+	$(call ctrl_run,build/kowsar_ctrl_tb.vvp,failures)
 
-# Same bench on the mapped netlist with the kit's functional cell models
-ctrl-test-gates: build/kowsar_ctrl.v $(CTRL_BENCH)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o build/kowsar_ctrl_gates.vvp \
-		$(CTRL_BENCH) build/kowsar_ctrl.v \
-		$(CTRL_CELLS)/verilog/primitives.v $(CTRL_CELLS)/verilog/sky130_fd_sc_hd.v
-	vvp -n build/kowsar_ctrl_gates.vvp
+logic-reset: $(CTRL_RTL) $(CTRL_RESET_BENCH)
+	@mkdir -p build
+	iverilog -g2012 -o build/kowsar_ctrl_reset_tb.vvp $(CTRL_RESET_BENCH) $(CTRL_RTL)
+	$(call ctrl_run,build/kowsar_ctrl_reset_tb.vvp,unknown_outputs)
+
+# Both benches again on the mapped netlist with the kit's functional cell models
+logic-gates: build/kowsar_ctrl.v $(CTRL_BENCH) $(CTRL_RESET_BENCH)
+	iverilog -g2012 $(CTRL_GATE_FLAGS) -o build/kowsar_ctrl_gates_tb.vvp \
+		$(CTRL_BENCH) build/kowsar_ctrl.v $(CTRL_GATE_MODELS)
+	$(call ctrl_run,build/kowsar_ctrl_gates_tb.vvp,gate_failures)
+	iverilog -g2012 $(CTRL_GATE_FLAGS) -o build/kowsar_ctrl_gates_reset_tb.vvp \
+		$(CTRL_RESET_BENCH) build/kowsar_ctrl.v $(CTRL_GATE_MODELS)
+	$(call ctrl_run,build/kowsar_ctrl_gates_reset_tb.vvp,gate_unknown_outputs)

@@ -45,8 +45,8 @@ module kowsar_ctrl (
   logic [7:0] trial;
 
   always_comb
-    for (int i = 0; i < 8; i++)
-      trial[i] = (phase == 4'd9 - i[3:0]);
+    if (phase >= 4'd2 && phase <= 4'd9) trial = 8'h80 >> (phase - 4'd2);
+    else                                trial = 8'd0;
 
   // Reset leaves code at 0, so the first conversion after rst_n or pd
   // release clears the FIR exactly as an overrange code does.

@@ -81,10 +81,14 @@ def write_spice(netlist_path, kit_path, top=None):
         else:
             nets[bit] = name
 
+    internal = set()
+
     def net(bit, where):
         if bit in CONSTANTS:
             return CONSTANTS[bit]
         if isinstance(bit, int):
+            if bit not in nets:
+                internal.add(f"n{bit}")
             return nets.get(bit, f"n{bit}")
         raise NetlistError(f"{where} is connected to undefined value '{bit}'")
 
@@ -120,6 +124,11 @@ def write_spice(netlist_path, kit_path, top=None):
         lines.append(f"X{count} {' '.join(nodes)} {cell}")
 
     names = [bit_name for name, port in ports for bit_name, _ in port_bits(name, port)]
+    if len(set(names)) != len(names):
+        raise NetlistError("port bits do not have distinct SPICE names")
+    clashes = (internal | {"vdd", "vss"}) & set(names)
+    if clashes:
+        raise NetlistError(f"net {sorted(clashes)[0]} has the name of a port")
     return "\n".join([f"* {top}, flat netlist of sky130_fd_sc_hd cells",
                       f".subckt {top} {' '.join(names)} vdd vss",
                       *lines, f".ends {top}", ""])
