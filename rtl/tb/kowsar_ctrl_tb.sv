@@ -36,7 +36,7 @@ module kowsar_ctrl_tb;
     end
     failures++;
     if (failures <= REPORT_LIMIT)
-      $display("FAIL %0.1f ns: %s = %b, expected %b", $realtime, name, got, want);
+      $display("FAIL %0.1f ns: %s = %0d, expected %0d", $realtime, name, got, want);
   endfunction
 
   // input stimulus, -1 marks an input checked only against the ideal code
