@@ -57,7 +57,7 @@ def tg_width(units):
 
 def ref_widths(units):
     """Reference switch widths (pfet, nfet) for the group, at least minimum."""
-    return max(0.42, round(units / 16, 2)), max(0.42, round(units * 0.01875, 2))
+    return max(0.84, round(units / 8, 2)), max(0.42, round(units / 40, 2))
 
 
 def cdac_side(side, vin, plus_ref, minus_ref):
@@ -84,9 +84,9 @@ def cdac_side(side, vin, plus_ref, minus_ref):
         else:
             wpr, wnr = ref_widths(units)
             lines.append(mos(f"rp{side}_{tag}", bottom, f"gp{side}{bit}", plus_ref, "vdd", "pfet_01v8", wpr, 0.15,
-                             "8/0.15: 0.7 kohm at 1.5 V ss_cold, tau 1.0 ns" if bit == 7 else ""))
+                             "16/0.15: keeps the 1.2 V step out of slewing at ss_cold" if bit == 7 else ""))
             lines.append(mos(f"rn{side}_{tag}", bottom, f"gn{side}{bit}", minus_ref, "vss", "nfet_01v8", wnr, 0.15,
-                             "2.4/0.15: 0.63 kohm at 0.3 V ss_cold" if bit == 7 else ""))
+                             "3.2/0.15: 0.5 kohm at 0.3 V ss_cold" if bit == 7 else ""))
         for k in range(units):
             lines.append(f"XC{side}_{tag}_{k} {top} {bottom} {UNIT}")
         lines.append("")
@@ -113,7 +113,10 @@ def build():
     out.append("* input TG drives")
     out += inverter("i_tgn", "tgn", "dl4", 3, 6, note="about 100 fF of nfet gates")
     out += inverter("i_tgp", "tgp", "dl5", 6, 12, note="about 0.5 pF of lvt pfet gates")
-    out += inverter("i_tgs", "tgp_b", "tgp", 0.42, 0.84)
+    out.append("* The enable waits for tgp to pass about 1.1 V, where the lvt pfet at vin = 1.5 V is off.")
+    out += inverter("i_tgs1", "tgp_s1", "tgp", 0.42, 3, note="high threshold: weak nfet, strong pfet")
+    out += inverter("i_tgs2", "tgp_s2", "tgp_s1", 0.42, 0.84)
+    out += inverter("i_tgs3", "tgp_b", "tgp_s2", 0.42, 0.84)
     out.append("Cwire_tgn tgn vss 40f")
     out.append("Cwire_tgp tgp vss 40f")
     out.append("")
@@ -148,7 +151,7 @@ def build():
     return "\n".join(out) + "\n"
 
 
-DELAY_L = 1
+DELAY_L = 1.5
 
 if __name__ == "__main__":
     root = pathlib.Path(__file__).resolve().parent.parent
