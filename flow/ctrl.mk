@@ -34,7 +34,7 @@ vvp -n $(1) > $(1:.vvp=.log); status=$$?; cat $(1:.vvp=.log); \
   test $$status -eq 0 && grep -q '^$(2) = [0-9]' $(1:.vvp=.log)
 endef
 
-.PHONY: ctrl logic logic-bench logic-reset logic-gates
+.PHONY: ctrl logic logic-bench logic-reset logic-gates ctrl-flow
 
 ctrl: build/kowsar_ctrl.v build/kowsar_ctrl.spice
 
@@ -65,3 +65,7 @@ logic-gates: build/kowsar_ctrl.v $(CTRL_BENCH) $(CTRL_RESET_BENCH)
 	iverilog -g2012 $(CTRL_GATE_FLAGS) -o build/kowsar_ctrl_gates_reset_tb.vvp \
 		$(CTRL_RESET_BENCH) build/kowsar_ctrl.v $(CTRL_GATE_MODELS)
 	$(call ctrl_run,build/kowsar_ctrl_gates_reset_tb.vvp,gate_unknown_outputs)
+
+# Stock flow on sky130hd, timed at slow and fast Liberty
+ctrl-flow:
+	bash flow/ctrl_flow.sh
