@@ -1,0 +1,84 @@
+OTA wake-up from power-down, common-mode settling in autozero with the refresh running
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.param release=1u
+
+* supplies, the bench cells have their own, the bias current is metered
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+Vbias_meter vdd vdd_bias 0
+
+* references, 20 ohm and 10 nF at the pins
+Vrefp_src refp_src 0 1.5
+Vrefn_src refn_src 0 0.3
+Rrefp refp_src vrefp 20
+Rrefn refn_src vrefn 20
+Crefp vrefp 0 10n
+Crefn vrefn 0 10n
+
+* bias, 1 uA with 10 Mohm
+Ibias vbench ibias 1u
+Rbias vbench ibias 10meg
+xbias vdd_bias 0 ibias pd vbn vbp vcn vcp kowsar_bias
+
+* power-down, released at 1 us through a kit inverter
+Vpd pd_src 0 pwl(0 0 {release} 0 {release+1n} {vdd})
+xpdinv pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__inv_1
+
+* refresh in the high half of k2 to k9, conversions starting at the release
+* The source is the inverse, since a kit inverter drives the pin.
+Vrefresh refresh_src 0 pwl(
++ 0.000n {vdd} 83.333n {vdd} 84.333n 0 104.167n 0 105.167n {vdd} 125.000n {vdd}
++ 126.000n 0 145.833n 0 146.833n {vdd} 166.667n {vdd} 167.667n 0 187.500n 0
++ 188.500n {vdd} 208.333n {vdd} 209.333n 0 229.167n 0 230.167n {vdd} 250.000n {vdd}
++ 251.000n 0 270.833n 0 271.833n {vdd} 291.667n {vdd} 292.667n 0 312.500n 0
++ 313.500n {vdd} 333.333n {vdd} 334.333n 0 354.167n 0 355.167n {vdd} 375.000n {vdd}
++ 376.000n 0 395.833n 0 396.833n {vdd} 500.000n {vdd}
++ ) r=0 td={release}
+xrefinv refresh_src 0 0 vbench vbench refresh sky130_fd_sc_hd__inv_1
+
+* CDAC tracking 0.9 V through 1 kohm per side, top plates crossed onto the outputs
+* C1 and C2 carry no common-mode load in autozero, so the CDAC alone loads the outputs.
+xtrkinv 0 0 0 vbench vbench track sky130_fd_sc_hd__inv_1
+xdac7 vbench 0 0 vbench vbench dac7 sky130_fd_sc_hd__inv_1
+xdac6 vbench 0 0 vbench vbench dac6 sky130_fd_sc_hd__inv_1
+xdac5 vbench 0 0 vbench vbench dac5 sky130_fd_sc_hd__inv_1
+xdac4 vbench 0 0 vbench vbench dac4 sky130_fd_sc_hd__inv_1
+xdac3 vbench 0 0 vbench vbench dac3 sky130_fd_sc_hd__inv_1
+xdac2 vbench 0 0 vbench vbench dac2 sky130_fd_sc_hd__inv_1
+xdac1 vbench 0 0 vbench vbench dac1 sky130_fd_sc_hd__inv_1
+xdac0 vbench 0 0 vbench vbench dac0 sky130_fd_sc_hd__inv_1
+Vsigp sigp 0 0.9
+Vsign sign 0 0.9
+Rsigp sigp vinp 1k
+Rsign sign vinn 1k
+xcdac vdd 0 vinp vinn vrefp vrefn outn outp track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 kowsar_cdac
+
+* amplifier in autozero, each output on the opposite input
+xota vdd 0 outn outp outp outn vbn vbp vcn vcp vrefp vrefn refresh kowsar_ota
+
+.control
+set num_threads=1
+save outp outn vbias_meter#branch
+tran 0.2n 9u 0 0.5n
+
+* bias supply current in power-down
+meas tran pd_current avg vbias_meter#branch from=0.5u to=0.95u
+let pd_current_ua = abs(pd_current)*1e6
+print pd_current_ua
+
+* common-mode settling against the mean of the last conversion
+let common = (v(outp) + v(outn))/2
+meas tran common_final avg common from=8.5u to=9u
+let error = abs(common - common_final)
+let t_last = 0
+meas tran t_last when error=0.01 cross=last
+* t_last stays at zero when the output never leaves or never enters the band.
+if t_last > 1u
+  let time_us = (t_last - 1u)*1e6
+  print common_final
+  print time_us
+else
+  echo "output common mode never crossed the settling band"
+end
+.endc
+.end
