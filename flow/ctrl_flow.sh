@@ -5,8 +5,6 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/orfs
 results=$work/results/sky130hd/kowsar_ctrl/base
-reports=$work/reports/sky130hd/kowsar_ctrl/base
-logs=$work/logs/sky130hd/kowsar_ctrl/base
 cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 : "${FLOW_HOME:?FLOW_HOME must point at the flow}"
@@ -50,34 +48,4 @@ EOF
 timing slow sky130_fd_sc_hd__ss_n40C_1v60.lib
 timing fast sky130_fd_sc_hd__ff_n40C_1v95.lib
 
-figure() {
-  local value
-  value=$(awk -v key="$2" '$1 == key { print $2; exit }' "$work/sta_$1.log")
-  [[ $value =~ ^-?[0-9.]+(e[-+]?[0-9]+)?$ ]] || { echo "ctrl_flow: no $2 figure at $1" >&2; exit 1; }
-  echo "$value"
-}
-
-# routing and antenna violations, from the router's own reports
-drc=$(grep -c 'violation type' "$reports/5_route_drc.rpt" || true)
-antenna=$(grep -ho 'Found [0-9]* net violations' "$logs/5_2_route.log" | tail -n 1 | awk '{ print $2 }')
-[ -n "$antenna" ] || { echo "ctrl_flow: no antenna check in the route log" >&2; exit 1; }
-
-electrical() {
-  [ -f "$work/electrical_$1.rpt" ] || { echo "ctrl_flow: no electrical report at $1" >&2; exit 1; }
-  grep -c VIOLATED "$work/electrical_$1.rpt" || true
-}
-
-python3 - "$(figure slow setup)" "$(figure slow hold)" "$(electrical slow)" \
-    "$(figure fast setup)" "$(figure fast hold)" "$(electrical fast)" "$drc" "$antenna" <<'EOF'
-import sys
-values = sys.argv[1:]
-corners = {"slow": values[0:3], "fast": values[3:6]}
-drc, antenna = int(values[6]), int(values[7])
-for corner, (setup, hold, electrical) in corners.items():
-    print(f"{corner}: setup slack {float(setup):.3f} ns, hold slack {float(hold):.3f} ns, "
-          f"{electrical} slew, load or fanout violations")
-print(f"routed: {drc} drc and {antenna} antenna violations")
-print(f"setup_slack_ns = {min(float(c[0]) for c in corners.values()):.3f}")
-print(f"hold_slack_ns = {min(float(c[1]) for c in corners.values()):.3f}")
-print(f"violations = {drc + antenna + sum(int(c[2]) for c in corners.values())}")
-EOF
+python3 "$root/flow/ctrl_figures.py" "$work"
