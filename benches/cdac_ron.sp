@@ -21,6 +21,7 @@ xid dac_n 0 0 vdig vdig dac sky130_fd_sc_hd__inv_1
 * Each side's path resistance is Re(Y)/Im(Y)^2 of the admittance from its
 * input pin to its top plate. For parallel RC branches this is the Elmore
 * average sum(Ck^2 Rk)/C^2, and pin junction capacitance drops out.
+* 0.8 V and 0.85 V are added because the peak sits there at ss_cold.
 vip vinp 0 dc 0.9 ac 1
 vin vinn 0 dc 0.9 ac 1
 vtop vtop 0 0.9
@@ -33,7 +34,7 @@ xdut vdd 0 vinp vinn vrefp vrefn topp topn track dac dac dac dac dac dac dac dac
 set num_threads=1
 let worst = 0
 let count = 0
-foreach level 0.3 0.72 0.9 1.08 1.5
+foreach level 0.3 0.72 0.8 0.85 0.9 1.08 1.5
   alter vip dc = $level
   alter vin dc = $level
   ac lin 1 1e6 1e6

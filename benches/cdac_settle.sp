@@ -13,6 +13,8 @@ rrp vrp_src vrefp 20
 rrn vrn_src vrefn 20
 crp vrefp 0 10n
 crn vrefn 0 10n
+vmp vrefp vrefp_pin 0
+vmn vrefn vrefn_pin 0
 
 * input at level +0.15 through 1 kohm
 vip vip_src 0 1.08
@@ -43,7 +45,7 @@ xi2 d2_n 0 0 vdig vdig dac2 sky130_fd_sc_hd__inv_1
 xi1 d1_n 0 0 vdig vdig dac1 sky130_fd_sc_hd__inv_1
 xi0 d0_n 0 0 vdig vdig dac0 sky130_fd_sc_hd__inv_1
 
-xdut vdd 0 vinp vinn vrefp vrefn topp topn track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 kowsar_cdac
+xdut vdd 0 vinp vinn vrefp_pin vrefn_pin topp topn track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 kowsar_cdac
 
 * top-plate load
 * C1 of 16 units per side and an lvt TG to 0.9 V stand in for the FIR. The TG
@@ -92,7 +94,7 @@ xc1n16 topn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 set num_threads=1
 save vdd track hold topp topn xdut.tgn xdut.tgp xdut.en_hi
 + xdut.botp_b7 xdut.botn_b7 xdut.gnp7 xdut.gnn7 xdut.gpp7 xdut.gpn7
-+ xdut.botp_b6 xdut.gpp6 xdut.botp_b3 xdut.gpp3 xdut.botp_b0 xdut.gpp0
++ xdut.botp_b6 xdut.gpp6 xdut.botp_b3 xdut.gpp3 xdut.botp_b0 xdut.gpp0 i(vmp) i(vmn) i(vdd)
 tran 20p 540n
 let vh = v(vdd)[0]/2
 let tk = 41.667e-9
@@ -127,6 +129,12 @@ meas tran g7n when v(xdut.gpn7)=$&vh fall=1 td=$&k10
 meas tran b7n when v(xdut.botn_b7)=1.0584 rise=1 td=$&g7n
 
 * top plates, 20.8 ns after each step and just before the next
+* charge and supply power over one conversion, k0 to k11
+let t_conv = 12*tk
+meas tran q_vrefp integ i(vmp) from=0 to=$&t_conv
+meas tran q_vrefn integ i(vmn) from=0 to=$&t_conv
+meas tran i_vdd avg i(vdd) from=0 to=$&t_conv
+
 let vd = v(topp) - v(topn)
 let vc = (v(topp) + v(topn))/2
 meas tran dif_k2 find vd at=124n
@@ -165,6 +173,10 @@ let top_cm_shift_mv = abs(cm_k10 - cm_k9)*1000
 print open_delay_ns open_delay_p_ns bbm_open_ns bbm_close_ns
 print tau7p_ns tau7n_ns tau6_ns tau3_ns tau0_ns ref_tau_ns
 print msb_step_v gain_g lsb_mv dif_k2 sample_error_lsb settle_error_lsb
+let vrefp_charge_pc = abs(q_vrefp)*1e12
+let vrefn_charge_pc = abs(q_vrefn)*1e12
+let vdd_uw = abs(i_vdd)*v(vdd)[0]*1e6
 print top_cm_v top_cm_shift_mv
+print vrefp_charge_pc vrefn_charge_pc vdd_uw
 .endc
 .end

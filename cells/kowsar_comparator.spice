@@ -13,17 +13,17 @@ Xclk2p clk_i clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 Xtail tail clk_i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
-* 16/0.5: Avt/sqrt(WL) gives 1.8 mV sigma, the largest share of the offset
-Xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 24/0.6: 1.3 mV sigma from Avt/sqrt(WL)
+Xinp dp inp tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xinn dn inn tail vss sky130_fd_pr__nfet_01v8 w=24 l=0.6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * cross-coupled latch
-* 4/0.3 nfet: 4.6 mV sigma, divided by the pair's gain at the input
-Xlnp outn outp dp vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlnn outp outn dn vss sky130_fd_pr__nfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 4/0.3 pfet: enters only once the outputs have split
-Xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xlpn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 6/0.5 nfet: 2.9 mV sigma, divided by the pair's gain at the input
+Xlnp outn outp dp vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlnn outp outn dn vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* 6/0.5 pfet: matched to the nfets, enters once the outputs have split
+Xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xlpn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * reset
 * 1 um: every node back at vdd within 2 ns of clk falling at ss_cold

@@ -72,7 +72,7 @@ def cdac_side(side, vin, plus_ref, minus_ref):
         label = f"bit {bit}, {units} units" if bit is not None else "dummy unit"
         lines.append(f"* {side} side {label}")
         lines.append(mos(f"tgn{side}_{tag}", bottom, "tgn", vin, "vss", "nfet_01v8_lvt", wn, 0.15,
-                         "0.1 um/unit lvt: 8.3 kohm um at 0.83 V ss_cold" if bit == 7 else ""))
+                         "0.1 um/unit: 260 ohm per side in all at 0.9 V ss_cold" if bit == 7 else ""))
         lines.append(mos(f"tgp{side}_{tag}", bottom, "tgp", vin, "vdd", "pfet_01v8_lvt", wp, 0.35,
                          "3x nfet width: flattest TG over 0.3..1.5 V" if bit == 7 else ""))
         if bit is None:
@@ -101,7 +101,7 @@ def build():
 
     out.append("* track delay")
     out.append("* Bottom plates must leave vin at least 1 ns after the top-plate switches open,")
-    out.append("* so the TG drive runs through long-channel inverters (about 1.5 ns at ff_hot).")
+    out.append("* so the TG drive runs through long-channel inverters (2.4 ns at ff_hot).")
     out += inverter("i_trk", "trk_b", "track", 0.42, 0.84)
     out += inverter("i_dl1", "dl1", "trk_b", 0.42, 0.84, l=DELAY_L, note=f"L={DELAY_L}: delay stage")
     out += inverter("i_dl2", "dl2", "dl1", 0.42, 0.84, l=DELAY_L)
