@@ -33,9 +33,9 @@ Xtail14 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10
 Xtail15 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xtail16 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* PMOS sources, 160 uA a side in copies of the bias cell's PMOS unit
-* Standard-Vt L 2 has four times the output resistance of lvt here, and the
-* folding nodes set the gain.
+* PMOS sources, 150 uA a side in copies of the bias cell's PMOS unit
+* Standard-Vt at L 2, since the folding nodes set the gain and lvt PMOS of the
+* same size has about a quarter of the output resistance.
 Xsrc_p1 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_p2 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_p3 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -51,7 +51,6 @@ Xsrc_p12 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=
 Xsrc_p13 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_p14 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_p15 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xsrc_p16 fold_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_n1 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_n2 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_n3 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -67,20 +66,20 @@ Xsrc_n12 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=
 Xsrc_n13 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_n14 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Xsrc_n15 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xsrc_n16 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* PMOS cascodes, 80 uA at the density of the vcp replica
+* PMOS cascodes, 70 uA at the density of the vcp replica
 * lvt keeps vcp well above vss at ss_cold, L 1 doubles gm/gds over L 0.5
-Xcasp_p outp vcp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
-Xcasp_n outn vcp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 ad=27.84 as=27.84 pd=192.58 ps=192.58
+Xcasp_p outp vcp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
+Xcasp_n outn vcp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
 
-* NMOS cascodes, 80 uA near the 2 uA/um of the vcn replica
-Xcasn_p outp vcn sink_p vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-Xcasn_n outn vcn sink_n vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* NMOS cascodes, 70 uA near the 2 uA/um of the vcn replica
+Xcasn_p outp vcn sink_p vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
+Xcasn_n outn vcn sink_n vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* NMOS sinks, 4 fixed and 4 controlled units a side
-* Only part of each sink is controlled, so the common-mode loop gain stays near
-* one across the 1.4 kohm CDAC input path and the loop crosses on the capacitance.
+* NMOS sinks, 4 fixed and 3 controlled units a side
+* Only part of each sink is controlled. That keeps the common-mode loop gain
+* below one across the 1.4 kohm CDAC input path, so the loop crosses on the
+* CDAC capacitance and not up among the cascode poles.
 Xsink_p1 sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xsink_p2 sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xsink_p3 sink_p vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -92,11 +91,9 @@ Xsink_n4 sink_n vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd
 Xcm_p1 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xcm_p2 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xcm_p3 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xcm_p4 sink_p cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xcm_n1 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xcm_n2 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 Xcm_n3 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Xcm_n4 sink_n cmfb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * refresh drives
 Xref_bn refresh_b refresh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
