@@ -2,7 +2,8 @@
 set period 41.667
 
 create_clock -name clk -period $period [get_ports clk]
-set_clock_uncertainty 0.25 [get_clocks clk]
+set_clock_uncertainty -setup 0.25 [get_clocks clk]
+set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_clock_transition 1.0 [get_clocks clk]
 
 # The comparator decides within 8 ns of the falling edge at ss, and its
