@@ -9,7 +9,7 @@ Xclk2n clk_i clk_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 Xclk2p clk_i clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail
-* 4 um: pulls the tail below 0.1 V within 0.2 ns at ss_cold
+* 4 um: pulls the tail below 0.1 V within 0.3 ns at ss_cold
 Xtail tail clk_i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair
@@ -34,7 +34,7 @@ Xrdn dn clk_i vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 
 * output buffers
 * Equal inverter loads keep the latch state off the regeneration nodes. Driving
-* the NAND gates directly gave a memory offset of several mV.
+* the NAND gates directly gave wrong decisions at 1 mV.
 Xbp1n outp_b outp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xbp1p outp_b outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xbn1n outn_b outn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
