@@ -41,8 +41,7 @@ xcdac vdd 0 vinp vinn vrefp vrefn outn outp track dac7 dac6 dac5 dac4 dac3 dac2 
 * amplifier
 xota vdd 0 inp inn outp outn vbn vbp vcn vcp vrefp vrefn refresh kowsar_ota
 
-* Loop broken at the OTA inputs by Tian's double injection: a series voltage
-* source and a shunt current source per side, driven antisymmetrically.
+* loop broken at the OTA inputs by Tian's double injection, antisymmetric
 Vprobe_p inp fb_p dc 0 ac 0.5
 Vprobe_n fb_n inn dc 0 ac 0.5
 Iprobe_p 0 fb_p dc 0 ac 0
@@ -116,11 +115,8 @@ xc2n_15 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Cwire_c1 c1_left 0 20f
 
 * DC state of the switched-capacitor nodes
-* AC analysis cannot hold charge, so these inductors give the operating point
-* that autozero and the CMFB refresh leave behind and are open at 1 Hz and up:
-* inputs at the opposite outputs, C1 left plates at the input, and the CMFB
-* node where the refresh capacitors balance (output common mode against
-* the reference midpoint, offset by vbn).
+* AC analysis holds no charge, so 1e15 H inductors set the operating point that
+* autozero and the CMFB refresh leave behind, and are open from 1 Hz up.
 Laz_p fb_p outn 1e15
 Laz_n fb_n outp 1e15
 Lc1 c1_left fb_p 1e15

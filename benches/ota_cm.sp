@@ -109,20 +109,18 @@ xc2n_15 outp inn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 Cwire_c1 c1_left 0 20f
 
 * DC state of the switched-capacitor nodes
-* AC analysis cannot hold charge, so these inductors give the operating point
-* that autozero and the CMFB refresh leave behind and are open at 1 Hz and up:
-* inputs at the opposite outputs, C1 left plates at the input, and the CMFB
-* node where the refresh capacitors balance (output common mode against
-* the reference midpoint, offset by vbn).
+* AC analysis holds no charge, so 1e15 H inductors set the operating point that
+* autozero and the CMFB refresh leave behind, and are open from 1 Hz up.
 Laz_p inp outn 1e15
 Laz_n inn outp 1e15
 Lc1 c1_left inp 1e15
 Bcmfb cmfb_dc 0 v = v(vbn) + (v(outp) + v(outn))/2 - (v(vrefp) + v(vrefn))/2
 Lcmfb cmfb_dc xota.cmfb 1e15
 
-* Common-mode loop broken at the CMFB node by two node injections: a current
-* into the node gives its drive to the output common mode, and a common-mode
-* current into the outputs gives the capacitive return to the node.
+* loop broken at the CMFB node by two node injections
+* The loop closes inside the OTA, where no series source can go. A current into
+* the node gives its drive to the output common mode, and a common-mode current
+* into the outputs gives the return to the node.
 Icm_node 0 xota.cmfb dc 0 ac 1
 Icm_outp 0 outp dc 0 ac 0
 Icm_outn 0 outn dc 0 ac 0
