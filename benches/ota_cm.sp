@@ -119,8 +119,9 @@ Lcmfb cmfb_dc xota.cmfb 1e15
 
 * loop broken at the CMFB node by two node injections
 * The loop closes inside the OTA, where no series source can go. A current into
-* the node gives its drive to the output common mode, and a common-mode current
-* into the outputs gives the return to the node.
+* the CMFB node and a common-mode current into the outputs give the impedance
+* matrix of those two nodes. The sense capacitors couple them both ways, so the
+* loop gain keeps only the one-way part, zco (zco - zoc) / (zcc zoo - zco^2).
 Icm_node 0 xota.cmfb dc 0 ac 1
 Icm_outp 0 outp dc 0 ac 0
 Icm_outn 0 outn dc 0 ac 0
@@ -129,19 +130,21 @@ Icm_outn 0 outn dc 0 ac 0
 set num_threads=1
 save outp outn xota.cmfb
 
-* drive from the node
+* current into the CMFB node
 ac dec 20 1 10g
 
-* return to the node
+* common-mode current into the outputs
 alter icm_node ac = 0
 alter icm_outp ac = 0.5
 alter icm_outn ac = 0.5
 ac dec 20 1 10g
 
-* loop gain from both runs
-let drive = (ac1.v(outp) + ac1.v(outn))/(2*ac1.v(xota.cmfb))
-let return = 2*ac2.v(xota.cmfb)/(ac2.v(outp) + ac2.v(outn))
-let loop = -1*drive*return
+* loop gain from the impedance matrix
+let zcc = ac1.v(xota.cmfb)
+let zoc = (ac1.v(outp) + ac1.v(outn))/2
+let zco = ac2.v(xota.cmfb)
+let zoo = (ac2.v(outp) + ac2.v(outn))/2
+let loop = zco*(zco - zoc)/(zcc*zoo - zco*zco)
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
 
