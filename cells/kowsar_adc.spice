@@ -13,11 +13,11 @@ xcdac vdd vss vinp vinn vrefp vrefn topp topn track
 xcmp vdd vss topn topp cmp_clk dec kowsar_comparator
 
 * residue filter
-xfir vdd vss topp topn vrefp vrefn vbn vbp vcn vcp az c1_track xfer refresh kowsar_fir
+xfir vdd vss topp topn vrefp vrefn vbn vbp vcn vcp az c1_track xfer refresh clear kowsar_fir
 
 * controller, synthesized netlist from build/
 xctrl clk rst_n pd dec track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-+ cmp_clk az c1_track xfer refresh
++ cmp_clk az c1_track xfer refresh clear
 + code7 code6 code5 code4 code3 code2 code1 code0 done vdd vss kowsar_ctrl
 
 * wire loads, about 0.1 fF/um on the routes between blocks
@@ -28,6 +28,7 @@ Cwire_az az vss 15f
 Cwire_c1_track c1_track vss 15f
 Cwire_xfer xfer vss 15f
 Cwire_refresh refresh vss 15f
+Cwire_clear clear vss 15f
 Cwire_dac7 dac7 vss 10f
 Cwire_dac6 dac6 vss 10f
 Cwire_dac5 dac5 vss 10f

@@ -56,3 +56,13 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - minor
      - Input pair L of 0.5 um or more, headroom shown at ss_cold
      - ota_gain at ss_cold at 0 C and the OTA's operating-point table (not built yet)
+   * - R10 signed figures against a lone maximum
+     - A mean code of 125 at level 0 is -3 LSB and a zero of 0.70 is -26%, and both would pass a lone maximum
+     - costs mean_code and fir_zero
+     - error_lsb and zero_error_pct are printed as magnitudes, and the signed mean-code error stays inside the bench for the agreement figure
+     - The measurement tests with a known negative error (tests/test_measure.py), and the impulse bench's abs()
+   * - R11 overrange clear against the break-before-make
+     - After a code of 255 the controller held az through k0 and k1, and an interlock that opens az before the top plates close leaves them floating with the old charge, so 255 repeats
+     - costs recovery from overrange
+     - The controller drives a separate clear in k0 and k1 after a code of 0 or 255 and after rst_n or pd release, and kowsar_fir closes az, the top-plate switches and the C1 short together while it is high
+     - A whole-converter run to both end codes and back to mid-scale (not built yet)
