@@ -47,6 +47,11 @@ xi0 d0_n 0 0 vdig vdig dac0 sky130_fd_sc_hd__inv_1
 
 xdut vdd 0 vinp vinn vrefp_pin vrefn_pin topp topn track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 kowsar_cdac
 
+* comparator load, held in reset
+vck ck_n 0 {vdd}
+xick ck_n 0 0 vdig vdig cmp_clk sky130_fd_sc_hd__inv_1
+xcmp vdd 0 topn topp cmp_clk dec kowsar_comparator
+
 * top-plate load
 * C1 of 16 units per side and an lvt TG to 0.9 V stand in for the FIR. The TG
 * opens 0.3 ns after track falls, as the FIR's top-plate switches do.
@@ -128,13 +133,13 @@ meas tran b7 when v(xdut.botp_b7)=0.7416 fall=1 td=$&g7
 meas tran g7n when v(xdut.gpn7)=$&vh fall=1 td=$&k10
 meas tran b7n when v(xdut.botn_b7)=1.0584 rise=1 td=$&g7n
 
-* top plates, 20.8 ns after each step and just before the next
 * charge and supply power over one conversion, k0 to k11
 let t_conv = 12*tk
 meas tran q_vrefp integ i(vmp) from=0 to=$&t_conv
 meas tran q_vrefn integ i(vmn) from=0 to=$&t_conv
 meas tran i_vdd avg i(vdd) from=0 to=$&t_conv
 
+* top plates, 20.8 ns after each step and just before the next
 let vd = v(topp) - v(topn)
 let vc = (v(topp) + v(topn))/2
 meas tran dif_k2 find vd at=124n
@@ -142,7 +147,7 @@ meas tran dif_before find vd at=415n
 meas tran dif_after find vd at=457n
 meas tran cm_k9 find vc at=415n
 meas tran cm_k10 find vc at=457n
-let err = vector(9)
+let err = vector(9)*0
 let k = 2
 while k < 11
   let t_half = k*tk + 20.8e-9

@@ -12,17 +12,17 @@ vddk vddk 0 {vdd}
 vdig vdig 0 {vdd}
 
 * decision inputs
-* 2.5 pF top-plate stand-ins preset through 1 kohm. The difference flips sign
-* every cycle, so every decision toggles dec: -10 mV to set the latch, then
-* +1, -1, +1, -1, +0.5, -0.5, +0.5, -0.5 mV, each from a rising clock edge.
+* 2.5 pF top-plate stand-ins preset through 1 kohm, stepped on rising clock
+* edges: -10 mV to set the latch, then +1, -1, -1, +1, +1, -0.5, +0.5, +0.5,
+* -0.5, -0.5, +0.5 mV. Repeats catch memory in the latch, changes time dec.
 vip ip_src 0 pwl(0 0.895 {tk} 0.895 {tk+te} {up1} {2*tk} {up1} {2*tk+te} {dn1}
-+ {3*tk} {dn1} {3*tk+te} {up1} {4*tk} {up1} {4*tk+te} {dn1}
-+ {5*tk} {dn1} {5*tk+te} {up05} {6*tk} {up05} {6*tk+te} {dn05}
-+ {7*tk} {dn05} {7*tk+te} {up05} {8*tk} {up05} {8*tk+te} {dn05})
++ {4*tk} {dn1} {4*tk+te} {up1} {6*tk} {up1} {6*tk+te} {dn05} {7*tk} {dn05}
++ {7*tk+te} {up05} {9*tk} {up05} {9*tk+te} {dn05} {11*tk} {dn05}
++ {11*tk+te} {up05})
 vin in_src 0 pwl(0 0.905 {tk} 0.905 {tk+te} {dn1} {2*tk} {dn1} {2*tk+te} {up1}
-+ {3*tk} {up1} {3*tk+te} {dn1} {4*tk} {dn1} {4*tk+te} {up1}
-+ {5*tk} {up1} {5*tk+te} {dn05} {6*tk} {dn05} {6*tk+te} {up05}
-+ {7*tk} {up05} {7*tk+te} {dn05} {8*tk} {dn05} {8*tk+te} {up05})
++ {4*tk} {up1} {4*tk+te} {dn1} {6*tk} {dn1} {6*tk+te} {up05} {7*tk} {up05}
++ {7*tk+te} {dn05} {9*tk} {dn05} {9*tk+te} {up05} {11*tk} {up05}
++ {11*tk+te} {dn05})
 rip ip_src inp 1k
 rin in_src inn 1k
 cip inp 0 2.5p
@@ -38,8 +38,8 @@ ckp kinp 0 2.5p
 ckn kinn 0 2.5p
 
 * clocks
-* cmp_clk is high in the low half of nine cycles, then stays low as in k10 to k1.
-vck ck_n 0 pulse({vdd} 0 {tk/2} {tr} {tr} {tk/2-tr} {tk} 9)
+* cmp_clk is high in the low half of twelve cycles, then stays low as in k10 to k1.
+vck ck_n 0 pulse({vdd} 0 {tk/2} {tr} {tr} {tk/2-tr} {tk} 12)
 vsck sck_n 0 pulse({vdd} 0 0 {tr} {tr} {tk/2-tr} {tk})
 xick ck_n 0 0 vdig vdig cmp_clk sky130_fd_sc_hd__inv_1
 xikk ck_n 0 0 vdig vdig kick_clk sky130_fd_sc_hd__inv_1
@@ -55,34 +55,54 @@ xkreg sysclk kdec 0 0 vdig vdig kq sky130_fd_sc_hd__dfxtp_1
 set num_threads=1
 save vdd cmp_clk sysclk dec q inp inn kinp kinn kick_clk i(vdd) xdut.outp xdut.outn
 + @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-tran 10p 500n
+tran 10p 620n
 let vh = v(vdd)[0]/2
 let tk = 41.667e-9
 let vd = v(kinp) - v(kinn)
 let vc = (v(kinp) + v(kinn))/2
 
 * decisions
-let expect = vector(9)*0
+* dec must cross once when it changes and never when it holds, and the
+* flip-flop must hold the right value after the next rising edge.
+let expect = vector(12)*0
 let expect[1] = 1
-let expect[3] = 1
+let expect[4] = 1
 let expect[5] = 1
 let expect[7] = 1
-let decide = vector(9)*0
+let expect[8] = 1
+let expect[11] = 1
+let decide = vector(12)*0
 let wrong = 0
+let glitches = 0
 let n = 1
-while n < 9
-  let t_clk = 0
-  let t_dec = 1
+while n < 12
   let count = n + 1
   meas tran t_clk when v(cmp_clk)=$&vh rise=$&count
-  meas tran t_dec when v(dec)=$&vh cross=1 td=$&t_clk
-  let decide[n] = t_dec - t_clk
+  let t_end = t_clk + tk/2 - 1e-9
+  let t_from = t_clk
+  if expect[n] ne expect[n-1]
+    let t_dec = 1
+    meas tran t_dec when v(dec)=$&vh cross=1 td=$&t_clk
+    let decide[n] = t_dec - t_clk
+    if decide[n] > tk/2 - 1e-9
+      let wrong = wrong + 1
+    end
+    let t_from = t_dec + 0.3e-9
+  end
+  meas tran dec_min min v(dec) from=$&t_from to=$&t_end
+  meas tran dec_max max v(dec) from=$&t_from to=$&t_end
+  if expect[n] > 0.5
+    if dec_min < vh
+      let glitches = glitches + 1
+    end
+  else
+    if dec_max > vh
+      let glitches = glitches + 1
+    end
+  end
   let t_q = (n + 1)*tk + 5e-9
   meas tran q_level find v(q) at=$&t_q
   if (q_level > vh) ne (expect[n] > 0.5)
-    let wrong = wrong + 1
-  end
-  if decide[n] > tk/2
     let wrong = wrong + 1
   end
   let n = n + 1
@@ -103,8 +123,8 @@ meas tran vc_min min vc from=$&k_rise to=$&k_fall
 * noise estimate
 * Transient devices are silent, so we integrate the pair's channel noise
 * (gamma = 1, kT at 100 C) over the time the outputs take to drop 0.5 V
-* together, vn^2 = 4kT/(gm T). The fifth decision, at +0.5 mV, is used.
-meas tran n_clk when v(cmp_clk)=$&vh rise=5
+* together, vn^2 = 4kT/(gm T). The eighth decision, at +0.5 mV, is used.
+meas tran n_clk when v(cmp_clk)=$&vh rise=9
 let out_cm = (v(xdut.outp) + v(xdut.outn))/2
 let v_split = v(vdd)[0] - 0.5
 meas tran n_split when out_cm=$&v_split fall=1 td=$&n_clk
@@ -112,13 +132,14 @@ let gm_pair = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
 meas tran gm_int avg gm_pair from=$&n_clk to=$&n_split
 let t_int = n_split - n_clk
 
-* idle, two cycles after the last reset
-let t_idle = 10*tk
-let t_idle_end = 12*tk
+* idle, from one cycle after the last reset
+let t_idle = 13*tk
+let t_idle_end = 14.5*tk
 meas tran i_idle avg i(vdd) from=$&t_idle to=$&t_idle_end
 
 let decide_ns = vecmax(decide)*1e9
 let wrong_decisions = wrong
+let dec_glitches = glitches
 let kickback_mv = max(abs(vd_max - vd0), abs(vd_min - vd0))*1000
 let kick_cm_mv = max(abs(vc_max - vc0), abs(vc_min - vc0))*1000
 let kick_residual_uv = abs(vd_next - vd0)*1e6
@@ -126,7 +147,7 @@ let idle_ua = abs(i_idle)*1e6
 let noise_estimate_uv = sqrt(4*1.380649e-23*373.15/(gm_int*t_int))*1e6
 let integration_ns = t_int*1e9
 
-print decide_ns wrong_decisions kickback_mv kick_cm_mv kick_residual_uv idle_ua
+print decide_ns wrong_decisions dec_glitches kickback_mv kick_cm_mv kick_residual_uv idle_ua
 print integration_ns noise_estimate_uv
 .endc
 .end
