@@ -24,18 +24,18 @@ Xmir_c5 vcp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 
 * vbp, 10 uA in the OTA's PMOS source unit
 Xbp_src bp_mid vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xbp_cas vbp vcp bp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xbp_cas vbp vcp bp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * vcp, 5 uA, cascode replica over a triode device
 * The triode device leaves 0.3 to 0.4 V across the OTA's PMOS sources.
 Xcp_bot cp_mid vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-Xcp_top vcp vcp cp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xcp_top vcp vcp cp_mid vdd sky130_fd_pr__pfet_01v8_lvt w=4.5 l=0.75 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * PMOS mirrors for the NMOS references
 Xbn_src bn_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xbn_cas vbn vcp bn_src vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xbn_cas vbn vcp bn_src vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd=18.58 ps=18.58
 Xcn_src cn_src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
-Xcn_cas vcn vcp cn_src vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xcn_cas vcn vcp cn_src vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=0.75 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * vbn, 10 uA in the OTA's NMOS tail and sink unit
 Xbn_cas_n vbn vcn bn_mid vss sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58

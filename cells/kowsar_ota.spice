@@ -68,9 +68,10 @@ Xsrc_n14 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=
 Xsrc_n15 fold_n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * PMOS cascodes, 70 uA at the density of the vcp replica
-* lvt keeps vcp well above vss at ss_cold, L 1 doubles gm/gds over L 0.5
-Xcasp_p outp vcp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
-Xcasp_n outn vcp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=84 l=1 ad=24.36 as=24.36 pd=168.58 ps=168.58
+* lvt keeps vcp well above vss at ss_cold. L 0.75 trades some gm/gds for a
+* smaller gate on the folding node, whose pole limits autozero.
+Xcasp_p outp vcp fold_p vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.75 ad=18.27 as=18.27 pd=126.58 ps=126.58
+Xcasp_n outn vcp fold_n vdd sky130_fd_pr__pfet_01v8_lvt w=63 l=0.75 ad=18.27 as=18.27 pd=126.58 ps=126.58
 
 * NMOS cascodes, 70 uA near the 2 uA/um of the vcn replica
 Xcasn_p outp vcn sink_p vss sky130_fd_pr__nfet_01v8 w=35 l=0.5 ad=10.15 as=10.15 pd=70.58 ps=70.58
@@ -131,6 +132,12 @@ Xhn_ln store_n refresh_b outn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.
 Xhn_lp store_n refresh_a outn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xhn_rn top_n refresh_b cmfb vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xhn_rp top_n refresh_a cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output load, 500 fF: 2 fF/um2 x (15.66 + 0.15)^2
+* Autozero leaves the outputs with about 0.3 pF, which would put the unity
+* crossing near 300 MHz, past the az switch and folding poles.
+XCl_p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+XCl_n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * wire loads
 Cwire_outp outp vss 20f
