@@ -5,6 +5,7 @@
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/kowsar_fir.spice
 
+.options klu
 .param tk=41.6667n tr=0.5n
 .param tconv={12*tk}
 

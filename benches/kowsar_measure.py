@@ -104,3 +104,27 @@ def average_power(time, energy, start, stop):
         raise MeasureError("empty power window")
     delivered = interpolate(time, energy, stop) - interpolate(time, energy, start)
     return delivered / (stop - start)
+
+
+def recovery_failures(codes, levels, tolerance):
+    """Count the conversions that miss their expected code after an overrange.
+
+    An input at or beyond full scale must give code 255 or 0, and every
+    conversion back at level 0 after one must land within tolerance of 128.
+    """
+    if len(codes) < len(levels):
+        raise MeasureError(f"{len(codes)} codes, {len(levels)} needed")
+    failures = 0
+    overranged = False
+    for code, level in zip(codes, levels):
+        if level >= 0.5:
+            failures += code != 255
+            overranged = True
+        elif level <= -0.5:
+            failures += code != 0
+            overranged = True
+        elif overranged and abs(code - ideal_code(level)) > tolerance:
+            failures += 1
+    if not overranged:
+        raise MeasureError("no conversion was driven to an end code")
+    return failures

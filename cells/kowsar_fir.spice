@@ -70,6 +70,9 @@ xon d2 on vdd vss kowsar_fir_inv wn={wn} wp={wp}
 xonb on onb_out vdd vss kowsar_fir_inv wn={wn} wp={wp}
 .ends kowsar_fir_drive
 
+* switch widths, shared with the on-resistance bench
+.param fir_w_top=24 fir_w_c1=8 fir_w_c1s=4 fir_w_az=2 fir_w_c2=8 fir_w_c2s=4
+
 * lvt transmission gate, pfet L 0.35 um as the kit requires for lvt
 .subckt kowsar_fir_tg a b on onb vdd vss w=4
 xn a on b vss sky130_fd_pr__nfet_01v8_lvt w={w} l=0.15 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58}
@@ -104,27 +107,27 @@ xd_c2o c2o_onb_raw c2o_on c2o_onb vdd vss kowsar_fir_drive wn=1 wp=2
 
 * top-plate switches, crossed so the inverting transfer puts +a Vres on the top plates
 * 24 um: about 0.6 kohm at 0.9 V at ss_cold, 1.5 ns into 2.4 pF
-xs_topp outn topp top_on top_onb vdd vss kowsar_fir_tg w=24
-xs_topn outp topn top_on top_onb vdd vss kowsar_fir_tg w=24
+xs_topp outn topp top_on top_onb vdd vss kowsar_fir_tg w={fir_w_top}
+xs_topn outp topn top_on top_onb vdd vss kowsar_fir_tg w={fir_w_top}
 
 * C1 left plates, on the top plates while tracking the residue
 * 8 um: 2 kohm with 148 fF. C1 shares charge with the top plates through this
 * switch and the autozero loop in series, and at 3 um the zero came out 1% high.
-xs_c1p c1p topp c1t_on c1t_onb vdd vss kowsar_fir_tg w=8
-xs_c1n c1n topn c1t_on c1t_onb vdd vss kowsar_fir_tg w=8
+xs_c1p c1p topp c1t_on c1t_onb vdd vss kowsar_fir_tg w={fir_w_c1}
+xs_c1n c1n topn c1t_on c1t_onb vdd vss kowsar_fir_tg w={fir_w_c1}
 * shorted in transfer, which moves C1 times Vres onto C2
-xs_c1s c1p c1n top_on top_onb vdd vss kowsar_fir_tg w=4
+xs_c1s c1p c1n top_on top_onb vdd vss kowsar_fir_tg w={fir_w_c1s}
 
 * autozero, unity-gain feedback
 * 2 um: 8 kohm against about 0.45 pF on each input, 4 ns in a 375 ns autozero.
 * Its charge mismatch at k11 is the main offset left after autozero.
-xs_azp inp outn az_on az_onb vdd vss kowsar_fir_tg w=2
-xs_azn inn outp az_on az_onb vdd vss kowsar_fir_tg w=2
+xs_azp inp outn az_on az_onb vdd vss kowsar_fir_tg w={fir_w_az}
+xs_azn inn outp az_on az_onb vdd vss kowsar_fir_tg w={fir_w_az}
 
 * C2 output-side plates
-xs_c2p c2p outn c2o_on c2o_onb vdd vss kowsar_fir_tg w=8
-xs_c2n c2n outp c2o_on c2o_onb vdd vss kowsar_fir_tg w=8
-xs_c2s c2p c2n c2s_on c2s_onb vdd vss kowsar_fir_tg w=4
+xs_c2p c2p outn c2o_on c2o_onb vdd vss kowsar_fir_tg w={fir_w_c2}
+xs_c2n c2n outp c2o_on c2o_onb vdd vss kowsar_fir_tg w={fir_w_c2}
+xs_c2s c2p c2n c2s_on c2s_onb vdd vss kowsar_fir_tg w={fir_w_c2s}
 
 * C1, 16 units per side, left plate switched, right plate on the OTA input
 xc1p_0 c1p inp sky130_fd_pr__cap_mim_m3_1 w=2 l=2

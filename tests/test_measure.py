@@ -5,7 +5,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, ideal_code, mean_code_error, read_table, rising_edges, sample_codes)
+    MeasureError, average_power, ideal_code, mean_code_error, read_table, recovery_failures,
+    rising_edges, sample_codes)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -99,3 +100,24 @@ def test_bad_tables_fail(name):
 def test_missing_column_fails():
     with pytest.raises(MeasureError):
         read_table(CASES / "wrdata_good.txt", ["v(code7)"])
+
+
+def test_recovery_counts_each_miss():
+    levels = [0.0, 0.5, 0.5, 0.0, 0.0, -0.5, 0.0]
+    assert recovery_failures([128, 255, 255, 129, 127, 0, 126], levels, 3) == 0
+    # stuck at 255 after the input returns, then a missed end code
+    assert recovery_failures([128, 255, 255, 255, 255, 3, 126], levels, 3) == 3
+    # a recovery that undershoots counts the same as one that overshoots
+    assert recovery_failures([128, 255, 255, 124, 132, 0, 128], levels, 3) == 2
+
+
+def test_recovery_ignores_codes_before_the_first_overrange():
+    levels = [0.0, 0.0, 0.5, 0.0]
+    assert recovery_failures([90, 160, 255, 128], levels, 3) == 0
+
+
+def test_recovery_needs_every_code_and_an_overrange():
+    with pytest.raises(MeasureError):
+        recovery_failures([128, 255], [0.0, 0.5, 0.0], 3)
+    with pytest.raises(MeasureError):
+        recovery_failures([128, 128], [0.0, 0.0], 3)

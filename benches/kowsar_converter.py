@@ -1,0 +1,141 @@
+"""Whole-converter transient on transistors, shared by the converter benches."""
+
+import os
+import pathlib
+import subprocess
+
+from kowsar_measure import MeasureError, read_table, sample_codes
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+STD_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+PERIOD = 1 / 24e6
+CONVERSION = 12 * PERIOD
+RESET_RELEASE = 0.5e-6 + PERIOD / 2
+FULL_SCALE = 2.4
+
+DECK = """* kowsar_adc whole-converter bench
+.options klu
+.include {header}
+.include {netlist}
+.include {std_cells}
+.include {root}/build/kowsar_ctrl.spice
+.include {root}/cells/kowsar_fir.spice
+.include {root}/cells/kowsar_adc.spice
+
+* supplies, the bench cells have their own
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* input, 1 kohm per side
+Vsigp sigp 0 {vinp}
+Vsign sign 0 {vinn}
+Rsigp sigp vinp 1k
+Rsign sign vinn 1k
+
+* references, 20 ohm and 10 nF at the pins
+Vrefp_src refp_src 0 1.5
+Vrefn_src refn_src 0 0.3
+Rrefp refp_src vrefp 20
+Rrefn refn_src vrefn 20
+Crefp vrefp 0 10n
+Crefn vrefn 0 10n
+
+* bias, 1 uA with 10 Mohm
+Ibias vbench ibias 1u
+Rbias vbench ibias 10meg
+
+* clock through 50 ohm into a kit buffer
+Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {half} {period})
+Rclk clk_src clk_in 50
+xclkbuf clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
+
+* reset and power-down from kit inverters
+Vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release_end} 0)
+xrstinv rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__inv_1
+Vpd pd_src 0 {vdd}
+xpdinv pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__inv_1
+
+xadc vdd 0 vinp vinn vrefp vrefn ibias clk rst_n pd
++ code7 code6 code5 code4 code3 code2 code1 code0 done kowsar_adc
+
+* output loads
+{loads}
+
+.control
+set num_threads=1
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done)
++ i(Vdd) i(Vrefp_src) i(Vrefn_src)
+tran 0.5n {stop}
+let power = -({vdd}*i(Vdd) + 1.5*i(Vrefp_src) + 0.3*i(Vrefn_src))
+let energy = integ(power)
+linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) energy
+set wr_singlescale
+set wr_vecnames
+wrdata {table} v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) energy
+.endc
+.end
+"""
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set ngbehavior=hsa
+"""
+
+NAMES = [f"v(code{bit})" for bit in range(8)] + ["v(done)", "energy"]
+
+
+def conversion_start(index):
+    """First clock edge of conversion index (0 is the first after reset)."""
+    return RESET_RELEASE + 1.5 * PERIOD + index * CONVERSION
+
+
+def level_source(levels, sign):
+    """Input source for one side: a constant, or a level per conversion.
+
+    Each new level is applied in k6 of the conversion before, so the 1 kohm
+    source has settled when tracking starts.
+    """
+    def volts(level):
+        return 0.9 + sign * FULL_SCALE / 2 * level
+
+    if len(levels) == 1:
+        return f"{volts(levels[0]):.6f}"
+    points = [f"0 {volts(levels[0]):.6f}"]
+    for index in range(1, len(levels)):
+        if levels[index] == levels[index - 1]:
+            continue
+        at = conversion_start(index - 1) + 6 * PERIOD
+        points.append(f"{at:.6e} {volts(levels[index - 1]):.6f}")
+        points.append(f"{at + 1e-9:.6e} {volts(levels[index]):.6f}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def run_converter(folder, vdd, levels, conversions):
+    """Simulate the converter and return its codes and the table."""
+    loads = "\n".join(
+        f"xload{name} {name} 0 0 vbench vbench load{name} sky130_fd_sc_hd__buf_1"
+        for name in [f"code{bit}" for bit in range(8)] + ["done"])
+    stop = conversion_start(conversions) + 2 * PERIOD
+    text = DECK.format(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        std_cells=STD_CELLS, root=ROOT, vdd=vdd,
+        vinp=level_source(levels, +1), vinn=level_source(levels, -1),
+        half=PERIOD / 2 - 1e-9, period=PERIOD,
+        release=RESET_RELEASE, release_end=RESET_RELEASE + 1e-9,
+        loads=loads, stop=stop, table=folder / "codes.txt")
+    (folder / "converter.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    log = folder / "converter.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", "converter.sp"], cwd=folder,
+                                stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Simulation interrupted" in text or "Error" in text:
+        raise MeasureError(f"ngspice failed, see {log}")
+
+    table = read_table(folder / "codes.txt", NAMES)
+    time = table[next(iter(table))]
+    bits = [table[f"v(code{bit})"] for bit in range(8)]
+    codes = sample_codes(time, table["v(done)"], bits, vdd, PERIOD / 2)
+    return codes, time, table
