@@ -13,13 +13,7 @@ meas tran res_zero find vtop at=1.46875u
 meas tran top_zero find vtop at=1.60208u
 meas tran res_pulse find vtop at=2.96875u
 meas tran top_pulse find vtop at=3.10208u
-
-* The zero is the slope between the two points, so the output offset and any
-* residue left before the pulse drop out.
-let zero_ideal = 256/272
-let zero_measured = (top_pulse - top_zero)/(res_pulse - res_zero)
-let zero_error_pct = abs(zero_measured/zero_ideal - 1)*100
 let residue_mv = (res_pulse - res_zero)*1000
-print residue_mv zero_measured zero_ideal zero_error_pct
+print residue_mv
 .endc
 .end

@@ -128,3 +128,37 @@ def recovery_failures(codes, levels, tolerance):
     if not overranged:
         raise MeasureError("no conversion was driven to an end code")
     return failures
+
+
+def read_printed(path, names):
+    """Values that an ngspice run printed as 'name = number', last one wins."""
+    found = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            fields = line.split("=")
+            if len(fields) != 2 or fields[0].strip() not in names:
+                continue
+            name = fields[0].strip()
+            try:
+                found[name] = float(fields[1].split()[0])
+            except (ValueError, IndexError):
+                raise MeasureError(f"{path}: {name} is not a number") from None
+            if not math.isfinite(found[name]):
+                raise MeasureError(f"{path}: {name} is {found[name]}")
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no value for {', '.join(missing)}")
+    return found
+
+
+def zero_error_pct(values, ideal):
+    """Measured zero and the magnitude of its error against ideal, in percent.
+
+    The zero is the slope between the zero-residue and the pulse readings, so an
+    output offset and any residue left before the pulse drop out.
+    """
+    step = values["res_pulse"] - values["res_zero"]
+    if abs(step) < 1e-3:
+        raise MeasureError(f"residue step of {step * 1e3:.3f} mV is too small to read a zero")
+    measured = (values["top_pulse"] - values["top_zero"]) / step
+    return measured, abs(measured / ideal - 1) * 100

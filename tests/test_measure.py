@@ -5,8 +5,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, ideal_code, mean_code_error, read_table, recovery_failures,
-    rising_edges, sample_codes)
+    MeasureError, average_power, ideal_code, mean_code_error, read_printed, read_table,
+    recovery_failures, rising_edges, sample_codes, zero_error_pct)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -121,3 +121,41 @@ def test_recovery_needs_every_code_and_an_overrange():
         recovery_failures([128, 255], [0.0, 0.5, 0.0], 3)
     with pytest.raises(MeasureError):
         recovery_failures([128, 128], [0.0, 0.0], 3)
+
+
+IMPULSE = ["res_zero", "top_zero", "res_pulse", "top_pulse"]
+
+
+def test_printed_values_read_from_a_run_log():
+    values = read_printed(CASES / "impulse_good.log", IMPULSE)
+    assert values["res_zero"] == pytest.approx(-4.839183e-05)
+    assert values["top_pulse"] == pytest.approx(1.809019e-02)
+
+
+@pytest.mark.parametrize("name", ["impulse_missing.log", "impulse_nan.log", "impulse_garbled.log"])
+def test_bad_run_logs_fail(name):
+    with pytest.raises(MeasureError):
+        read_printed(CASES / name, IMPULSE)
+
+
+def test_zero_is_the_slope_between_the_readings():
+    values = {"res_zero": 0.002, "top_zero": 0.003, "res_pulse": 0.022, "top_pulse": 0.0218}
+    measured, error = zero_error_pct(values, 0.94)
+    assert measured == pytest.approx(0.94)
+    assert error == pytest.approx(0.0, abs=1e-9)
+
+
+def test_zero_error_is_a_magnitude_on_both_sides():
+    low = {"res_zero": 0.0, "top_zero": 0.0, "res_pulse": 0.02, "top_pulse": 0.014}
+    high = {"res_zero": 0.0, "top_zero": 0.0, "res_pulse": 0.02, "top_pulse": 0.026}
+    assert zero_error_pct(low, 1.0)[1] == pytest.approx(30.0)
+    assert zero_error_pct(high, 1.0)[1] == pytest.approx(30.0)
+    # a zero of 0.70 against 0.941 is a 26% error, never a negative one
+    small = {"res_zero": 0.0, "top_zero": 0.0, "res_pulse": 0.02, "top_pulse": 0.014}
+    assert zero_error_pct(small, 0.941)[1] == pytest.approx(25.61, abs=0.01)
+
+
+def test_zero_needs_a_residue_step():
+    flat = {"res_zero": 0.001, "top_zero": 0.001, "res_pulse": 0.0012, "top_pulse": 0.0011}
+    with pytest.raises(MeasureError):
+        zero_error_pct(flat, 0.94)
