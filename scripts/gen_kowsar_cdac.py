@@ -101,7 +101,7 @@ def build():
 
     out.append("* track delay")
     out.append("* Bottom plates must leave vin at least 1 ns after the top-plate switches open,")
-    out.append("* so the TG drive runs through long-channel inverters (2.4 ns at ff_hot).")
+    out.append("* so the TG drive runs through long-channel inverters (2.0 ns at ff, 1.98 V, 0 C).")
     out += inverter("i_trk", "trk_b", "track", 0.42, 0.84)
     out += inverter("i_dl1", "dl1", "trk_b", 0.42, 0.84, l=DELAY_L, note=f"L={DELAY_L}: delay stage")
     out += inverter("i_dl2", "dl2", "dl1", 0.42, 0.84, l=DELAY_L)
