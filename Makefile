@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/kowsar.toml
 LEVELS := -0.45 0.0 0.45
 
-.PHONY: all install ctrl run test pytest signoff
+.PHONY: all install run test pytest signoff
 
 all: ctrl
 
@@ -24,13 +24,12 @@ run: ctrl
 pytest:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: ctrl
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG) > build/signoff.log 2>&1; status=$$?; \
 	  cat build/signoff.log; echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' && exit 0; exit 1
 
 test: install
-
 	$(MAKE) pytest
 	$(MAKE) signoff

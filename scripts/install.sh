@@ -9,11 +9,12 @@ fi
 python3 -m pip install -q pytest
 
 missing=0
-for tool in ngspice yosys iverilog signoff; do
+for tool in ngspice yosys iverilog vvp openroad signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "install: $tool is not on PATH" >&2
     missing=1
   fi
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "install: no sky130A under PDK_ROOT" >&2; missing=1; }
+[ -d "${FLOW_HOME:-}/platforms/sky130hd" ] || { echo "install: no sky130hd platform under FLOW_HOME" >&2; missing=1; }
 exit $missing
