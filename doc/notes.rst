@@ -22,3 +22,33 @@ Controller timing in the flow
 -----------------------------
 
 The flow first stopped because the slow and fast Liberty files are not in the platform folder, and its configuration now points at the kit's lib folder. With the 5% derate the c1_track output, launched on the falling edge, missed its 3 ns limit by 0.055 ns at the slow corner. A setup margin of 0.3 ns in the flow configuration fixed it (0.238 ns of slack). Outputs launched on the falling edge cannot be described by an output delay against the rising edge, so every output has a 3 ns path-delay limit instead.
+
+Mirror ratios in the OTA and bias
+---------------------------------
+
+The kit's models are binned by width, so a 38 um mirror device ran 40% denser than its 2.5 um reference, and nf = 30 halved the current density. Every mirror now repeats its reference unit as separate instances, and no cell uses nf or m.
+
+OTA gain at the first cut
+-------------------------
+
+The first OTA gave 49.5 dB at tt (ota_ac), because lvt PMOS at L = 0.5 um has a gm/gds of only 9 to 20. Standard-Vt current sources at L = 2 um and lvt cascodes brought it to 64.7 to 67.6 dB. At ss_cold and 100 C it still read 56.8 dB, because the vcp replica left 0.41 V across the PMOS sources and squeezed the cascode. A wider triode replica and wider source units gave 62.3 dB.
+
+Bias wake-up
+------------
+
+After power-down, 1 uA had to charge about 1.1 pF of L = 4 um mirror gates on the ibias pin, so vbn took about 0.4 us. The mirrors now use 1/1 units.
+
+Autozero loop phase margin
+--------------------------
+
+With the OTA in unity gain through the autozero switches, the loop had 11 to 25 degrees of phase margin on a fixed 2 kohm switch model. PMOS cascodes at L = 0.75 um and 500 fF load capacitors on the OTA outputs added 12 to 22 degrees, at a cost of about 2.4 dB of gain at ss_cold and 100 C and half as much again on ota_step. The 2 um autozero switch that the offset needs brings the margin at ss_cold back down to about 30 degrees (see Offset left after autozero).
+
+CDAC reference switches and track delay
+---------------------------------------
+
+The bit-3 PMOS reference switch at 0.5 um slewed and gave a 2.24 ns time constant at ss_cold (cdac_settle). The reference switches are now units/8 (PMOS) and units/40 (NMOS) wide, which gives 1.08 ns. With L = 1 um delay inverters the input switches opened only 1.28 ns after track at ff_hot, and L = 1.5 um gives 2.0 ns at the fastest crossing. The reference enable also waited only for the PMOS input gate to pass mid-supply, which at 1.5 V input still conducts, so a high-threshold inverter and two more stages now hold the reference switches off until both input devices are off.
+
+Comparator output latch
+-----------------------
+
+Driving the NAND latch straight from the StrongArm outputs loaded the two sides unequally, depending on the latch state, and dec never toggled at 1 mV (cmp_decide). Equal inverter buffers fixed that. Near a 2 mV input the losing output still dipped to 0.82 V before it recovered, which tripped mid-supply buffers and gave dec glitches. The first buffers now switch near 0.5 V, and the bench repeats decisions of the same sign and counts glitches, because an alternating sequence hid this. The first pair of 16/0.5 also gave about 1.8 mV of offset sigma, and 24/0.6 with a 6/0.5 latch gives 1.27 mV at a decision time of 2.8 ns at ss_cold.
