@@ -51,4 +51,4 @@ The bit-3 PMOS reference switch at 0.5 um slewed and gave a 2.24 ns time constan
 Comparator output latch
 -----------------------
 
-Driving the NAND latch straight from the StrongArm outputs loaded the two sides unequally, depending on the latch state, and dec never toggled at 1 mV (cmp_decide). Equal inverter buffers fixed that. Near a 2 mV input the losing output still dipped to 0.82 V before it recovered, which tripped mid-supply buffers and gave dec glitches. The first buffers now switch near 0.5 V, and the bench repeats decisions of the same sign and counts glitches, because an alternating sequence hid this. The first pair of 16/0.5 also gave about 1.8 mV of offset sigma, and 24/0.6 with a 6/0.5 latch gives 1.27 mV at a decision time of 2.8 ns at ss_cold.
+Driving the NAND latch straight from the StrongArm outputs loaded the two sides unequally, depending on the latch state, and dec never toggled at 1 mV (cmp_decide). Equal inverter buffers fixed that. Near a 2 mV input the losing output still dipped to 0.82 V before it recovered, which tripped mid-supply buffers and gave dec glitches. The first buffers now switch near 0.5 V, and the bench repeats decisions of the same sign and counts glitches, because an alternating sequence hid this. The first pair of 16/0.5 also gave about 1.8 mV of offset sigma, and 24/0.6 with a 6/0.5 latch gives 1.27 mV at a decision time of 2.8 ns at ss_cold. These offsets come from 30 seeded mismatch samples of a slow input ramp, run in plain ngspice outside the committed benches, so no row checks the comparator offset yet.
