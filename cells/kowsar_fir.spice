@@ -63,15 +63,15 @@ xpd out d m3 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * Gate drive: a slow pair sets the dead time, then the nfet and pfet gate
 * drivers. The interlocks read the pfet drive, the last node to settle.
-.subckt kowsar_fir_drive onb on onb_out vdd vss wn=1 wp=2
+.subckt kowsar_fir_drive onb on onb_out vdd vss wn=1 wp=2 l=0.15
 xd1 onb d1 vdd vss kowsar_fir_inv wn=0.5 wp=1 l=0.5
 xd2 d1 d2 vdd vss kowsar_fir_inv wn=0.5 wp=1 l=0.5
-xon d2 on vdd vss kowsar_fir_inv wn={wn} wp={wp}
-xonb on onb_out vdd vss kowsar_fir_inv wn={wn} wp={wp}
+xon d2 on vdd vss kowsar_fir_inv wn={wn} wp={wp} l={l}
+xonb on onb_out vdd vss kowsar_fir_inv wn={wn} wp={wp} l={l}
 .ends kowsar_fir_drive
 
 * switch widths, shared with the on-resistance bench
-.param fir_w_top=24 fir_w_c1=8 fir_w_c1s=4 fir_w_az=2 fir_w_c2=8 fir_w_c2s=4
+.param fir_w_top=24 fir_w_c1=8 fir_w_c1s=4 fir_w_az=8 fir_w_c2=8 fir_w_c2s=4
 
 * lvt transmission gate, pfet L 0.35 um as the kit requires for lvt
 .subckt kowsar_fir_tg a b on onb vdd vss w=4
@@ -100,7 +100,10 @@ xg_c2o azreq_b c2s_onb az_onb c2o_onb_raw vdd vss kowsar_fir_nand3
 
 * drivers sized for about 0.3 ns edges into each group's gates
 xd_top top_onb_raw top_on top_onb vdd vss kowsar_fir_drive wn=2 wp=4
-xd_az az_onb_raw az_on az_onb vdd vss kowsar_fir_drive wn=1 wp=2
+* The az gates ramp over about 2.5 ns (L 2 um) instead of 0.3 ns. While the
+* switch still conducts, the loop soaks up most of its channel charge, which
+* halves the offset left at k11 (1.45 to 0.69 mV at 3 sigma, ss_cold).
+xd_az az_onb_raw az_on az_onb vdd vss kowsar_fir_drive wn=0.42 wp=0.84 l=2
 xd_c1t c1t_onb_raw c1t_on c1t_onb vdd vss kowsar_fir_drive wn=1 wp=2
 xd_c2s c2s_onb_raw c2s_on c2s_onb vdd vss kowsar_fir_drive wn=0.5 wp=1
 xd_c2o c2o_onb_raw c2o_on c2o_onb vdd vss kowsar_fir_drive wn=1 wp=2
@@ -119,8 +122,9 @@ xs_c1n c1n topn c1t_on c1t_onb vdd vss kowsar_fir_tg w={fir_w_c1}
 xs_c1s c1p c1n top_on top_onb vdd vss kowsar_fir_tg w={fir_w_c1s}
 
 * autozero, unity-gain feedback
-* 2 um: 8 kohm against about 0.45 pF on each input, 4 ns in a 375 ns autozero.
-* Its charge mismatch at k11 is the main offset left after autozero.
+* 8 um: about 2 kohm at ss_cold against about 0.45 pF on each input, a pole
+* near 180 MHz, which leaves the loop 49 degrees at ss_cold and 0 C (2 um gave
+* 27). Its charge mismatch at k11 is the main offset left after autozero.
 xs_azp inp outn az_on az_onb vdd vss kowsar_fir_tg w={fir_w_az}
 xs_azn inn outp az_on az_onb vdd vss kowsar_fir_tg w={fir_w_az}
 
