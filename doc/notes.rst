@@ -6,7 +6,7 @@ Failures met while building the converter, each with its cause and fix. Figures 
 Offset left after autozero
 --------------------------
 
-The first FIR had 8 um autozero switches and missed offset_az at the typical corner with 2.5 mV at 3 sigma of 30 samples (fir_offset), against a raw OTA offset of 5.4 mV. The residue is the mismatch of the charge that the autozero switches dump on the OTA inputs when they open at k11, which the transfer then multiplies by about (C1 + C2 + Cin)/C2. We cut the switches to 2 um, which leaves 8 kohm and a 4.7 ns time constant at ss_cold in a 375 ns autozero. offset_az came to 0.95 mV at 3 sigma.
+The first FIR had 8 um autozero switches and missed offset_az at the typical corner with 2.5 mV at 3 sigma of 30 samples (fir_offset), against a raw OTA offset of 5.4 mV. The residue is the mismatch of the charge that the autozero switches dump on the OTA inputs when they open at k11, which the transfer then multiplies by about (C1 + C2 + Cin)/C2. We cut the switches to 2 um, which leaves 8 kohm and a 4.7 ns time constant at ss_cold in a 375 ns autozero. offset_az came to 0.95 mV at 3 sigma, but the autozero loop lost its phase margin (see Autozero switch against its own loop).
 
 Zero moved by a small C1 switch
 -------------------------------
@@ -52,3 +52,8 @@ Comparator output latch
 -----------------------
 
 Driving the NAND latch straight from the StrongArm outputs loaded the two sides unequally, depending on the latch state, and dec never toggled at 1 mV (cmp_decide). Equal inverter buffers fixed that. Near a 2 mV input the losing output still dipped to 0.82 V before it recovered, which tripped mid-supply buffers and gave dec glitches. The first buffers now switch near 0.5 V, and the bench repeats decisions of the same sign and counts glitches, because an alternating sequence hid this. The first pair of 16/0.5 also gave about 1.8 mV of offset sigma, and 24/0.6 with a 6/0.5 latch gives 1.27 mV at a decision time of 2.8 ns at ss_cold. These offsets come from 30 seeded mismatch samples of a slow input ramp, run in plain ngspice outside the committed benches, so no row checks the comparator offset yet.
+
+Autozero switch against its own loop
+------------------------------------
+
+The 2 um autozero switches that the offset needed left the autozero loop with 27 degrees of phase margin at ss_cold and 0 C (fir_az_pm), because 8 kohm against about 0.45 pF on each OTA input puts a pole near 40 MHz, below the 90 MHz crossing. A width sweep gave 37 degrees at 4 um, 44 at 6 um and 49 at 8 um. At 8 um with the usual 0.3 ns gate edges the larger channel charge moved the zero error to 0.61% and the offset up again. The autozero gates are now driven by L = 2 um inverters, so they ramp over about 2.5 ns and the loop absorbs most of the channel charge while the switch still conducts. With 8 um switches the margin is 49 degrees or more at every corner, offset_az is 0.69 mV at 3 sigma at ss_cold and the zero error is 0.33% or less.
