@@ -14,7 +14,9 @@ RESET_RELEASE = 0.5e-6 + PERIOD / 2
 FULL_SCALE = 2.4
 
 DECK = """* kowsar_adc whole-converter bench
-.options klu
+* trtol=1 keeps the timestep fine across clock edges. With the default the
+* controller's flops resolved a hold race wrongly at ff_hot.
+.options klu trtol=1
 .include {header}
 .include {netlist}
 .include {std_cells}
