@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it. Each finding is kept here with the fix carried into the design and the run that covers it. A run marked "not built yet" stands in signoff/pending until its bench exists.
+The plan was reviewed before any design work by reviewers who had no part in it. Each finding is kept here with the fix carried into the design and the run that covers it. A run marked "not built yet" stands in signoff/pending until it exists.
 
 .. list-table::
    :header-rows: 1
@@ -15,32 +15,32 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - At ss, 1.62 V, 0 C a standard-Vt TG has no device on between about 0.87 V and 1.21 V (69 kohm at 0.9 V), so the CDAC input at level +0.15 and every 0.9 V switch stop conducting
      - blocks the design
      - Every switch on the signal or the 0.9 V common mode is an lvt TG sized at ss_cold
-     - Project rows: mean code at level +0.15 at ss_cold and the on-resistance of each mid-rail switch at ss_cold (not built yet)
+     - Project rows mid_rail_mean_code (mean_code at level +0.15 at ss_cold), cdac_input_ron (cdac_ron) and fir_switch_settling (fir_ron, every FIR switch from 0.7 to 1.1 V at ss_cold)
    * - R2 autozero leaves the raw offset
      - With C2 shorted during autozero the transfer gives Vos + (C1/C2) Vres, 6 to 7 mV at 3 sigma
      - costs offset_az
      - C2's output-side plates leave the outputs and are shorted together during autozero, so C2 stores the offset
-     - offset_az against offset_raw, 30 mismatch samples at ss_cold (bench not built yet)
+     - offset_az against offset_raw, 30 mismatch samples at ss_cold (fir_offset)
    * - R3 no break-before-make at k2
      - If az closes 0.1 ns before the top-plate switches open, about 3% of Vf is lost (a = 0.91 against 0.941)
      - costs fir_zero
      - The FIR makes its own non-overlapping drives, 0.5 ns or more at ff_hot
-     - fir_zero at every corner at 0 C and 100 C, with the FIR's own phase generator (bench not built yet)
+     - fir_zero at every corner at 0 C and 100 C (fir_impulse, driven through the FIR's own break-before-make drives)
    * - R4 one CMFB refresh a conversion
      - A 0.6 V common-mode start needs about 9.5 us to settle
      - costs wakeup
      - Refresh in every clock cycle from k2 to k9
-     - wakeup at every corner at 0 C and 100 C (bench not built yet)
+     - wakeup at every corner at 0 C and 100 C (wakeup)
    * - R5 settling without the input path
      - The 1 kohm source and input TGs add about 4 ns, and 0.1% came at 79 to 89 ns
      - costs ota_settling
      - 150 uA tail, input TGs at 390 ohm or less at ss_cold, step bench loaded by the CDAC with its input path
-     - ota_settling and ota_pm at every corner at 0 C and 100 C (benches not built yet)
+     - ota_settling (ota_step, with the CDAC, its input TGs and the 1 kohm source) and ota_pm (ota_ac) at every corner at 0 C and 100 C
    * - R6 MIM corner values
      - The unit moves by +21.6% and -18.7%, not by 11%
      - minor
      - Budgets use the kit's corner values and every ratio-critical capacitor is the same unit
-     - fir_zero at every corner (bench not built yet)
+     - fir_zero at every corner (fir_impulse)
    * - R7 SNDR budget at full scale
      - At -1 dBFS and ff_hot the budget is 67.9 dB, 1.9 dB above the stretch row
      - minor
@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The PMOS side leaves 0.17 V, and an lvt pair at L = 0.15 um leaves 0.12 V across the tail
      - minor
      - Input pair L of 0.5 um or more, headroom shown at ss_cold
-     - ota_gain at ss_cold at 0 C and the OTA's operating-point table (not built yet)
+     - ota_gain at ss_cold at 0 C (ota_ac) and the table in OTA operating point at ss_cold
    * - R10 signed figures against a lone maximum
      - A mean code of 125 at level 0 is -3 LSB and a zero of 0.70 is -26%, and both would pass a lone maximum
      - costs mean_code and fir_zero
@@ -65,4 +65,4 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - After a code of 255 the controller held az through k0 and k1, and an interlock that opens az before the top plates close leaves them floating with the old charge, so 255 repeats
      - costs recovery from overrange
      - The controller drives a separate clear in k0 and k1 after a code of 0 or 255 and after rst_n or pd release, and kowsar_fir closes az, the top-plate switches and the C1 short together while it is high
-     - A whole-converter run to both end codes and back to mid-scale (not built yet)
+     - Project row overrange_recovery (overrange, a whole-converter run to +1.2 V, mid-scale, -1.2 V and mid-scale at tt)

@@ -57,3 +57,8 @@ Autozero switch against its own loop
 ------------------------------------
 
 The 2 um autozero switches that the offset needed left the autozero loop with 27 degrees of phase margin at ss_cold and 0 C (fir_az_pm), because 8 kohm against about 0.45 pF on each OTA input puts a pole near 40 MHz, below the 90 MHz crossing. A width sweep gave 37 degrees at 4 um, 44 at 6 um and 49 at 8 um. At 8 um with the usual 0.3 ns gate edges the larger channel charge moved the zero error to 0.61% and the offset up again. The autozero gates are now driven by L = 2 um inverters, so they ramp over about 2.5 ns and the loop absorbs most of the channel charge while the switch still conducts. With 8 um switches the margin is 49 degrees or more at every corner, offset_az is 0.69 mV at 3 sigma at ss_cold and the zero error is 0.33% or less.
+
+Controller race in the whole-converter run
+------------------------------------------
+
+The first mean_code run at ff_hot read 4.19 LSB at level 0, with codes creeping from 122 to 125. The FIR output in transfer carried a 40 mV offset that had nothing to do with the residue, because az was high in k0 together with xfer, and the interlock then kept the top-plate switches open. Probing the controller inside the converter showed the phase counter going from 11 to 8 once and az capturing a glitch on its D input at every k0 edge. ngspice had stepped 0.27 ns across the clock edge, longer than the flops' own clock-to-output time, so it resolved the hold race between the phase flops wrongly. The controller alone at ff_hot, and the converter at tt and ss_cold, sequenced correctly. The converter deck now sets trtol=1, which keeps the timestep short across every edge, and the same 1.6 us run then sequences correctly and runs faster. The flow's own timing of the routed controller has 0.094 ns of hold slack at the fast corner with a clock tree, which the SPICE netlist does not have.
