@@ -19,25 +19,40 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 ## Results
 
-Every block is on transistors (schematic, with junction areas and wire-load estimates). The figures below come from `signoff sim signoff/kowsar.toml BENCH --corner CORNER` runs of the committed benches. Rows that are not met or not yet run at every corner stand in signoff/pending.
+Every block is on transistors (schematic, with junction areas and wire-load estimates). Each figure below is the worst over the row's corners, levels and temperatures in one whole `signoff run signoff/kowsar.toml` from `make test` on a clean clone (60 minutes on 8 cores). The run ended on the three model rows alone, which stand in signoff/pending.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Where |
 |---|---|---|---|
-| mean_code_tt | 0.25 LSB | 0.000 LSB at level 0 | mean_code, tt, level 0 |
-| power | 1.5 mW | 0.712 mW | mean_code, tt, level 0 |
-| ota_gain | 55 dB | 60.4 dB worst | ota_ac, every corner at 0 C and 100 C |
-| ota_pm | 60 deg | 98.9 deg worst | ota_ac, every corner at 0 C and 100 C |
-| ota_cm_pm | 45 deg | 100.7 deg worst | ota_cm, every corner at 0 C and 100 C |
-| ota_settling | 80 ns | 19.8 ns at tt, 44.9 ns at ss_cold | ota_step, tt and ss_cold at 0 C and 100 C |
-| offset_az | 2 mV at 3 sigma | 0.95 mV at tt | fir_offset, tt, 30 samples |
-| offset_raw | reported | 5.2 mV at tt | fir_offset, tt, 30 samples |
-| fir_zero | 1 % | 0.16 % | fir_impulse, tt at 0 C and 100 C |
-| wakeup | 5 us | 1.34 us worst | wakeup, every corner at 0 C and 100 C |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | logic |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | flow |
-| sndr, missing_codes, agreement | as specified | not built | the model is not written yet |
+| mean_code_tt | 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 |
+| mean_code | 0.6 LSB | 0.050 LSB | every corner, three levels |
+| power | 1.5 mW | 0.711 mW | tt, level 0 |
+| ota_gain | 55 dB | 60.4 dB | every corner at 0 C and 100 C |
+| ota_pm | 60 deg | 98.9 deg | every corner, CDAC as load |
+| ota_cm_pm | 45 deg | 100.7 deg | every corner, CMFB hold phase |
+| ota_settling | 80 ns | 46.4 ns | every corner, 200 mV step in transfer |
+| offset_az | 2 mV at 3 sigma | 0.69 mV | ss_cold, 30 samples |
+| offset_raw | reported | 5.23 mV | ss_cold, 30 samples |
+| fir_zero | 1 % | 0.33 % | every corner at 0 C and 100 C |
+| wakeup | 5 us | 1.34 us | every corner at 0 C and 100 C |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus, RTL and gates |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty |
+| agreement, sndr, missing_codes | as specified | not measured | the model is not written yet |
 
-The blocks and their own budgets are in cells/ (one block a file) with their benches in benches/. The design review's findings and the run that covers each are in doc/design_review.rst, and the design failures met on the way are in doc/notes.rst.
+The project adds rows of its own for the design review's cases and the block budgets, all met in the same run.
+
+| Row | Limit | Figure |
+|---|---|---|
+| mid_rail_mean_code (level +0.15, ss_cold) | 0.6 LSB | 0.025 LSB |
+| overrange_recovery (tt) | 0 | 0 |
+| cdac_input_ron (ss_cold) | 390 ohm | 272 ohm |
+| fir_switch_settling (ss_cold) | 0.1 of the window | 0.026 |
+| fir_az_pm | 45 deg | 49.0 deg |
+| cmp_decision | 8 ns | 2.83 ns |
+| cmp_wrong | 0 | 0 |
+| cdac_open_delay | 1 ns | 2.41 ns |
+| cdac_reference_tau | 2 ns | 1.08 ns |
+
+The blocks are in cells/ (one block a file) with their benches in benches/. The design review's findings and the run that covers each are in doc/design_review.rst, and the design failures met on the way are in doc/notes.rst.
 
 ## Tools
 
