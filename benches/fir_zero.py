@@ -1,19 +1,18 @@
 #!/usr/bin/env python3
 """Loop-filter zero from the impulse bench's four top-plate readings."""
 
-import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from kowsar_measure import MeasureError, read_printed, zero_error_pct  # noqa: E402
+from kowsar_measure import bench_folder, read_printed, run_bench, zero_error_pct  # noqa: E402
 
 # C1/C2 * Ccdac/(Ccdac + C1) in units, with C1 = C2 = 16 and Ccdac = 256
 ZERO_IDEAL = 256 / 272
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder = bench_folder()
     values = read_printed(folder / "run.log", ["res_zero", "top_zero", "res_pulse", "top_pulse"])
     measured, error = zero_error_pct(values, ZERO_IDEAL)
     print(f"zero_measured = {measured:.6f}")
@@ -22,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, OSError) as problem:
-        print(f"fir_zero: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("fir_zero", main)

@@ -1,6 +1,9 @@
 """Measurements shared by the whole-converter benches."""
 
 import math
+import os
+import pathlib
+import sys
 
 
 class MeasureError(Exception):
@@ -162,3 +165,17 @@ def zero_error_pct(values, ideal):
         raise MeasureError(f"residue step of {step * 1e3:.3f} mV is too small to read a zero")
     measured = (values["top_pulse"] - values["top_zero"]) / step
     return measured, abs(measured / ideal - 1) * 100
+
+
+def bench_folder():
+    """The run folder that signoff gives a command bench."""
+    return pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+
+
+def run_bench(name, main):
+    """Run a bench's main and exit non-zero on a missing or garbled input."""
+    try:
+        sys.exit(main())
+    except (MeasureError, KeyError, OSError) as problem:
+        print(f"{name}: {problem}", file=sys.stderr)
+        sys.exit(1)

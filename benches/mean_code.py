@@ -8,14 +8,14 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from kowsar_converter import PERIOD, run_converter  # noqa: E402
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, mean_code_error, rising_edges)
+    average_power, bench_folder, ideal_code, mean_code_error, rising_edges, run_bench)
 
 WARMUP = 2
 MEASURED = 16
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder = bench_folder()
     level = float(os.environ["SIGNOFF_LEVEL"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     codes, time, table = run_converter(folder, vdd, [level], WARMUP + MEASURED)
@@ -27,7 +27,7 @@ def main():
                           done_edges[WARMUP + MEASURED - 1])
 
     print("codes: " + " ".join(str(code) for code in codes))
-    print(f"mean code {mean:.4f} against {128 + 256 * level:.4f}")
+    print(f"mean code {mean:.4f} against {ideal_code(level):.4f}")
     print(f"signed error {error:+.4f} LSB")
     print(f"error_lsb = {abs(error):.4f}")
     print(f"power_mw = {power * 1e3:.4f}")
@@ -35,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError, OSError) as problem:
-        print(f"mean_code: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("mean_code", main)

@@ -7,7 +7,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from kowsar_converter import run_converter  # noqa: E402
-from kowsar_measure import MeasureError, recovery_failures  # noqa: E402
+from kowsar_measure import bench_folder, recovery_failures, run_bench  # noqa: E402
 
 # two warm-up conversions, then +1.2 V, mid-scale, -1.2 V and mid-scale again
 LEVELS = [0.0] * 2 + [0.5] * 3 + [0.0] * 3 + [-0.5] * 3 + [0.0] * 3
@@ -15,7 +15,7 @@ TOLERANCE = 3
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    folder = bench_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
     codes, _, _ = run_converter(folder, vdd, LEVELS, len(LEVELS))
     failures = recovery_failures(codes, LEVELS, TOLERANCE)
@@ -26,8 +26,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, KeyError, OSError) as problem:
-        print(f"overrange: {problem}", file=sys.stderr)
-        sys.exit(1)
+    run_bench("overrange", main)
