@@ -12,12 +12,7 @@
 * supplies, references and bias
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
-Vrefp_src refp_src 0 1.5
-Vrefn_src refn_src 0 0.3
-Rrefp refp_src vrefp 20
-Rrefn refn_src vrefn 20
-Crefp vrefp 0 10n
-Crefn vrefn 0 10n
+.include $ROOT/benches/bench_references.inc
 Ibias vbench ibias 1u
 Rbias vbench ibias 10meg
 Vpd pd_src 0 0

@@ -7,13 +7,7 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 Vbias_meter vdd vdd_bias 0
 
-* references, 20 ohm and 10 nF at the pins
-Vrefp_src refp_src 0 1.5
-Vrefn_src refn_src 0 0.3
-Rrefp refp_src vrefp 20
-Rrefn refn_src vrefn 20
-Crefp vrefp 0 10n
-Crefn vrefn 0 10n
+.include $ROOT/benches/bench_references.inc
 
 * bias, 1 uA with 10 Mohm
 Ibias vbench ibias 1u
