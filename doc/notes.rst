@@ -61,4 +61,4 @@ The 2 um autozero switches that the offset needed left the autozero loop with 27
 Controller race in the whole-converter run
 ------------------------------------------
 
-The first mean_code run at ff_hot read 4.19 LSB at level 0, with codes creeping from 122 to 125. The FIR output in transfer carried a 40 mV offset that had nothing to do with the residue, because az was high in k0 together with xfer, and the interlock then kept the top-plate switches open. Probing the controller inside the converter showed the phase counter going from 11 to 8 once and az capturing a glitch on its D input at every k0 edge. ngspice had stepped 0.27 ns across the clock edge, longer than the flops' own clock-to-output time, so it resolved the hold race between the phase flops wrongly. The controller alone at ff_hot, and the converter at tt and ss_cold, sequenced correctly. The converter deck now sets trtol=1, which keeps the timestep short across every edge. The same 1.6 us run then sequences correctly, and the whole sign-off run read 0.000 LSB at ff_hot level 0. The flow's own timing of the routed controller has 0.094 ns of hold slack at the fast corner with a clock tree, which the SPICE netlist does not have.
+The first mean_code run at ff_hot read 4.19 LSB at level 0, with codes creeping from 122 to 125. The FIR output in transfer carried a 40 mV offset that had nothing to do with the residue, because az was high in k0 together with xfer, and the interlock then kept the top-plate switches open. Probing the controller inside the converter showed the phase counter going from 11 to 8 once and az capturing a glitch on its D input at every k0 edge. ngspice had stepped 0.27 ns across the clock edge, longer than the flops' own clock-to-output time, so it resolved the hold race between the phase flops wrongly. The controller alone at ff_hot, and the converter at tt and ss_cold, sequenced correctly. The converter deck now sets trtol=1, which keeps the timestep short across every edge. The same 1.6 us run then sequences correctly, and the whole sign-off run of `make test` on a clean clone of commit ed66b3d read 0.000 LSB at ff_hot level 0. The flow's own timing of the routed controller has 0.094 ns of hold slack at the fast corner with a clock tree, which the SPICE netlist does not have.

@@ -19,7 +19,7 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 ## Results
 
-Every block is on transistors (schematic, with junction areas and wire-load estimates). Each figure below is the worst over the row's corners, levels and temperatures in one whole `signoff run signoff/kowsar.toml` from `make test` on a clean clone (60 minutes on 8 cores). The run ended on the three model rows alone, which stand in signoff/pending.
+Every block is on transistors (schematic, with junction areas and wire-load estimates). Each figure below is the worst over the row's corners, levels and temperatures in one whole `signoff run signoff/kowsar.toml` from `make test` on a clean clone of commit ed66b3d with an empty HOME, on 2026-12-22 (about 61 minutes on 8 cores). That run ended SIGNOFF OPEN: the only rows it failed are agreement, sndr and missing_codes, which wait for the model and stand in signoff/pending. The clone had no lock beside it, so that run compared no lock. Both planted faults were caught (2 of 2).
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
