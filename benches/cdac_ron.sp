@@ -1,5 +1,4 @@
 * kowsar_cdac input path resistance while tracking
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies and references
 vdd vdd 0 {vdd}

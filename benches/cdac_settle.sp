@@ -1,5 +1,4 @@
 * kowsar_cdac settling, track delay and top-plate steps
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tk=41.667n
 .param tr=1n

@@ -1,5 +1,4 @@
 * kowsar_comparator decisions at 1 mV and 0.5 mV, kickback and idle current
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param tk=41.667n
 .param te=0.1n

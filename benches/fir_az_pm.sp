@@ -1,5 +1,4 @@
 FIR autozero loop differential phase margin, CDAC top plates floating as load
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/kowsar_fir.spice
 
 * supplies, the bench cells have their own

@@ -2,7 +2,6 @@
 * Conversion n starts at n*12*tk. The input steps by vx for conversion 5 alone,
 * so conversion 5 leaves a residue of about -g*vx and every other one about zero.
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/kowsar_fir.spice
 
 .options klu

@@ -1,5 +1,4 @@
 * kowsar_fir mid-rail switch on-resistance and time constants
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/kowsar_fir.spice
 
 Vdd vdd 0 {vdd}

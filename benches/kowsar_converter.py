@@ -7,7 +7,7 @@ import subprocess
 from kowsar_measure import MeasureError, read_table, sample_codes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-STD_CELLS = "/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+STD_CELLS = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PERIOD = 1 / 24e6
 CONVERSION = 12 * PERIOD
 RESET_RELEASE = 0.5e-6 + PERIOD / 2

@@ -1,5 +1,4 @@
 OTA open-loop gain and differential phase margin in transfer, CDAC as load
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies, the bench cells have their own
 Vdd vdd 0 {vdd}

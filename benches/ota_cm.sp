@@ -1,5 +1,4 @@
 OTA common-mode loop phase margin, CMFB capacitors in their hold phase, CDAC as load
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supplies, the bench cells have their own
 Vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 OTA wake-up from power-down, common-mode settling in autozero with the refresh running
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param release=1u
 
 * supplies, the bench cells have their own, the bias current is metered

@@ -1,6 +1,9 @@
 # kowsar_ctrl synthesis, SPICE netlist and benches
 
-PDK_ROOT ?= /opt/pdk
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds sky130A)
+endif
+
 CTRL_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 CTRL_LIBERTY := $(CTRL_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CTRL_SPICE   := $(CTRL_CELLS)/spice/sky130_fd_sc_hd.spice

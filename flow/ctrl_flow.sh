@@ -5,7 +5,7 @@ set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/orfs
 results=$work/results/sky130hd/kowsar_ctrl/base
-cells=${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/lib
+cells=${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 : "${FLOW_HOME:?FLOW_HOME must point at the flow}"
 export KOWSAR_ROOT=$root

@@ -15,6 +15,6 @@ for tool in ngspice yosys iverilog vvp openroad signoff; do
     missing=1
   fi
 done
-[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "install: no sky130A under PDK_ROOT" >&2; missing=1; }
+[ -d "${PDK_ROOT:-}/sky130A" ] || { echo "install: no sky130A under PDK_ROOT" >&2; missing=1; }
 [ -d "${FLOW_HOME:-}/platforms/sky130hd" ] || { echo "install: no sky130hd platform under FLOW_HOME" >&2; missing=1; }
 exit $missing

@@ -1,3 +1,4 @@
+import os
 import pathlib
 import subprocess
 import sys
@@ -10,7 +11,7 @@ from write_spice import NetlistError, read_pin_orders, write_spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 CELLS = CASES / "ctrl_cells.spice"
-KIT = pathlib.Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def instance_nodes(text):
