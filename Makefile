@@ -3,7 +3,7 @@
 SIGNOFF_CONFIG := signoff/kowsar.toml
 LEVELS := -0.45 0.0 0.45
 
-.PHONY: all install run test pytest signoff
+.PHONY: all install run ota-op test pytest signoff
 
 all: ctrl
 
@@ -14,12 +14,30 @@ install:
 
 ctrl: build/kowsar_ctrl.spice
 
-# converter at typical, one run a level
+# converter at typical, the three levels side by side
+RUN_FOLDER := build/signoff/kowsar.sim.mean_code/spec/mean_code
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 run: ctrl
+	@mkdir -p build
+	@signoff sim $(SIGNOFF_CONFIG) mean_code --corner tt --at level=$(subst $(space),$(comma),$(LEVELS)) \
+	  -j 3 > build/run.log 2>&1 || { cat build/run.log; exit 1; }
 	@for level in $(LEVELS); do \
-	  signoff sim $(SIGNOFF_CONFIG) mean_code --corner tt --at level=$$level || exit 1; \
-	  cat build/signoff/kowsar.sim.mean_code/spec/mean_code/*/command.log | grep -E 'codes:|mean code|error_lsb|power_mw'; \
+	  awk -v level=$$level '/^codes:/ {sub(/^codes: /, ""); codes = $$0} \
+	    /^error_lsb =/ {error = $$3} /^power_mw =/ {power = $$3} \
+	    END {if (error == "" || power == "") exit 1; \
+	      printf "level %+.2f  error %s LSB  power %s mW  codes %s\n", level, error, power, codes}' \
+	    $(RUN_FOLDER)/tt_level_$$level/command.log || exit 1; \
 	done
+
+# OTA output-stack headroom at the slow corner, schematic
+ota-op:
+	@mkdir -p build
+	@signoff sim benches/design.toml ota_op --corner ss_cold --schematic > build/ota_op.log 2>&1 \
+	  || { cat build/ota_op.log; exit 1; }
+	@sed -n '/^outputs at/,/^bias:/p' build/signoff/design.sim.ota_op/spec/ota_op/ss_cold/run.log
 
 pytest:
 	python3 -m pytest -q tests
