@@ -2,8 +2,9 @@
 
 SIGNOFF_CONFIG := signoff/kowsar.toml
 LEVELS := -0.45 0.0 0.45
+PYTHON_EXE ?= python3
 
-.PHONY: all install run test pytest signoff
+.PHONY: all install run test pytest signoff layout
 
 all: ctrl
 
@@ -13,6 +14,11 @@ install:
 	bash scripts/install.sh
 
 ctrl: build/kowsar_ctrl.spice
+
+layout: build/kowsar_ota.gds
+
+build/kowsar_ota.gds: layout/kowsar_ota.py
+	$(PYTHON_EXE) layout/kowsar_ota.py $@
 
 # converter at typical, one run a level
 run: ctrl
@@ -24,7 +30,7 @@ run: ctrl
 pytest:
 	python3 -m pytest -q tests
 
-signoff: ctrl
+signoff: ctrl layout
 	mkdir -p build
 	signoff run $(SIGNOFF_CONFIG) > build/signoff.log 2>&1; status=$$?; \
 	  cat build/signoff.log; echo; echo "Open items (signoff/pending):"; cat signoff/pending; \

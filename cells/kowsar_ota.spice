@@ -139,11 +139,4 @@ Xhn_rp top_n refresh_a cmfb vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 a
 XCl_p outp vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCl_n outn vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
-* wire loads
-Cwire_outp outp vss 20f
-Cwire_outn outn vss 20f
-Cwire_inp inp vss 10f
-Cwire_inn inn vss 10f
-Cwire_cmfb cmfb vss 5f
-
 .ends kowsar_ota
