@@ -48,11 +48,19 @@ ota-op:
 pytest:
 	python3 -m pytest -q tests
 
+# every configuration in signoff/, each whole
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: ctrl layout
-	mkdir -p build
-	signoff run $(SIGNOFF_CONFIG) > build/signoff.log 2>&1; status=$$?; \
-	  cat build/signoff.log; echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
-	  tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' && exit 0; exit 1
+	@mkdir -p build
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  log=build/signoff.$$(basename $$config .toml).log; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config > $$log 2>&1; \
+	  cat $$log; echo; \
+	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: install
 	$(MAKE) pytest
