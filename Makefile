@@ -48,16 +48,17 @@ ota-op:
 pytest:
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, each whole
+# every configuration in signoff/, each whole, side by side
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff: ctrl layout
 	@mkdir -p build
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
+	done; wait
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff.$$(basename $$config .toml).log; \
-	  echo "signoff run $$config"; \
-	  signoff run $$config > $$log 2>&1; \
-	  cat $$log; echo; \
+	  echo "signoff run $$config"; cat $$log; echo; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
