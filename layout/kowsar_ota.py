@@ -39,8 +39,8 @@ layout.dbu = 0.001
 top = layout.create_cell("kowsar_ota")
 layer_index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
 
-# connection points of every net on its trunk: (y low, y high, kind)
-taps_on_trunk = {net: [] for net in TRUNKS}
+# y spans that each trunk must reach
+trunk_spans = {net: [] for net in TRUNKS}
 
 
 def snap(value):
@@ -61,8 +61,8 @@ def cuts(layer, x1, y1, x2, y2, margin=0):
     rows = max(1, (y2 - y1 - size) // (size + space) + 1)
     span_x = columns * size + (columns - 1) * space
     span_y = rows * size + (rows - 1) * space
-    left = snap(x1 + (x2 - x1 - span_x) / 2 - 2)
-    bottom = snap(y1 + (y2 - y1 - span_y) / 2 - 2)
+    left = x1 + (x2 - x1 - span_x) // 10 * 5
+    bottom = y1 + (y2 - y1 - span_y) // 10 * 5
     for i in range(columns):
         for j in range(rows):
             x = left + i * (size + space)
@@ -91,7 +91,7 @@ def met2_to_trunk(net, x_end, y1, y2):
     xc = trunk_center(net)
     box("met2", xc - 250, y1, x_end, y2)
     cut("via2", xc, (y1 + y2) // 2)
-    taps_on_trunk[net].append((y1, y2))
+    trunk_spans[net].append((y1, y2))
 
 
 def met1_to_trunk(net, x_end, y1, y2):
@@ -102,7 +102,7 @@ def met1_to_trunk(net, x_end, y1, y2):
     cut("via", xc, yc)
     box("met2", xc - 225, yc - 225, xc + 225, yc + 225)
     cut("via2", xc, yc)
-    taps_on_trunk[net].append((yc - 225, yc + 225))
+    trunk_spans[net].append((yc - 225, yc + 225))
 
 
 def met4_to_trunk(net, x_start, y1, y2):
@@ -110,7 +110,7 @@ def met4_to_trunk(net, x_start, y1, y2):
     xc = trunk_center(net)
     box("met4", x_start, y1, xc + 250, y2)
     cut("via3", xc, (y1 + y2) // 2)
-    taps_on_trunk[net].append((y1, y2))
+    trunk_spans[net].append((y1, y2))
 
 
 def tap_strip(kind, net, x1, x2, y):
@@ -417,7 +417,7 @@ def draw():
 
     # trunks and port labels
     for net in TRUNKS:
-        spans = taps_on_trunk[net]
+        spans = trunk_spans[net]
         if not spans:
             continue
         y1 = min(a for a, b in spans)
