@@ -65,3 +65,5 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 `make test` is the CI check. It installs what it uses, synthesizes the controller, runs the tests under tests/, runs `signoff run signoff/kowsar.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
 `make logic` runs the controller's self-checking bench and reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
+
+`make layout` draws the OTA into build/kowsar_ota.gds from layout/kowsar_ota.py (picture in doc/kowsar_ota_layout.png). `signoff run signoff/ota.toml` checks that layout on its own, with DRC in both decks, LVS, extraction and the extracted OTA's DC gain into 1 pF per side.
