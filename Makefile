@@ -8,6 +8,7 @@ LEVELS := -0.45 0.0 0.45
 all: ctrl
 
 -include flow/ctrl.mk
+-include benches/crossings.mk
 
 install:
 	bash scripts/install.sh
