@@ -64,4 +64,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make test` is the CI check. It installs what it uses, synthesizes the controller, runs the tests under tests/, runs `signoff run signoff/kowsar.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
 
+`make crossings` runs the block benches once at the crossings of supply, temperature and passives that the sign-off corners leave out, outside CI, and tables each figure against its row. doc/crossings.rst has the crossings and the last run.
+
 `make logic` runs the controller's self-checking bench and reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
