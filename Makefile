@@ -9,6 +9,7 @@ PYTHON_EXE ?= python3
 all: ctrl
 
 -include flow/ctrl.mk
+-include benches/crossings.mk
 
 install:
 	bash scripts/install.sh
