@@ -1,6 +1,10 @@
 OTA wake-up from power-down, common-mode settling in autozero with the refresh running
 .param release=1u
 
+* trtol=1 keeps the timestep short at the refresh edges. With the default, the
+* settled common mode wandered by 17 mV at ff and 100 C.
+.options trtol=1
+
 * supplies, the bench cells have their own, the bias current is metered
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
@@ -59,19 +63,38 @@ meas tran pd_current avg vbias_meter#branch from=0.5u to=0.95u
 let pd_current_ua = abs(pd_current)*1e6
 print pd_current_ua
 
-* common-mode settling against the mean of the last conversion
+* common mode once a conversion, late in k11 after the last refresh edge
+* The refresh edges leave a ripple of up to 24 mV inside each conversion, so
+* settling is judged on the same phase of every conversion, as the converter
+* sees it, against the last one.
 let common = (v(outp) + v(outn))/2
-meas tran common_final avg common from=8.5u to=9u
-let error = abs(common - common_final)
-let t_last = 0
-meas tran t_last when error=0.01 cross=last
-* t_last stays at zero when the output never leaves or never enters the band.
-if t_last > 1u
-  let time_us = (t_last - 1u)*1e6
+let conversions = 16
+let samples = vector(16)
+let index = 0
+while index < conversions
+  let at_time = 1u + index*500n + 480n
+  meas tran sample find common at=$&at_time
+  let samples[index] = sample
+  let index = index + 1
+end
+let common_final = samples[15]
+meas tran common_down find common at=1u
+let last_outside = -1
+let index = 0
+while index < conversions
+  if abs(samples[index] - common_final) > 0.01
+    let last_outside = index
+  end
+  let index = index + 1
+end
+
+* the output must start outside the band in power-down, or nothing was timed
+if abs(common_down - common_final) > 0.01
+  let time_us = ((last_outside + 1)*500n + 480n)*1e6
   print common_final
   print time_us
 else
-  echo "output common mode never crossed the settling band"
+  echo "output common mode was already settled in power-down"
 end
 .endc
 .end

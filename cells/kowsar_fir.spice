@@ -71,7 +71,7 @@ xonb on onb_out vdd vss kowsar_fir_inv wn={wn} wp={wp} l={l}
 .ends kowsar_fir_drive
 
 * switch widths, shared with the on-resistance bench
-.param fir_w_top=24 fir_w_c1=8 fir_w_c1s=4 fir_w_az=8 fir_w_c2=8 fir_w_c2s=4
+.param fir_w_top=24 fir_w_c1=8 fir_w_c1s=4 fir_w_az=12 fir_w_c2=8 fir_w_c2s=4
 
 * lvt transmission gate, pfet L 0.35 um as the kit requires for lvt
 .subckt kowsar_fir_tg a b on onb vdd vss w=4

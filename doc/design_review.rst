@@ -30,7 +30,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - A 0.6 V common-mode start needs about 9.5 us to settle
      - costs wakeup
      - Refresh in every clock cycle from k2 to k9
-     - wakeup at every corner at 0 C and 100 C (wakeup)
+     - wakeup at every corner at 0 C and 100 C (wakeup, the common mode sampled once a conversion), and at the seven crossings of Block benches at the crossings
    * - R5 settling without the input path
      - The 1 kohm source and input TGs add about 4 ns, and 0.1% came at 79 to 89 ns
      - costs ota_settling
@@ -55,7 +55,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The PMOS side leaves 0.17 V, and an lvt pair at L = 0.15 um leaves 0.12 V across the tail
      - minor
      - Input pair L of 0.5 um or more, headroom shown at ss_cold
-     - ota_gain at ss_cold at 0 C (ota_ac) and the table in OTA operating point at ss_cold
+     - ota_gain at ss_cold at 0 C (ota_ac, extracted OTA) and the table in OTA operating point at ss_cold (``make ota-op``)
    * - R10 signed figures against a lone maximum
      - A mean code of 125 at level 0 is -3 LSB and a zero of 0.70 is -26%, and both would pass a lone maximum
      - costs mean_code and fir_zero

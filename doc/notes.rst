@@ -62,3 +62,18 @@ Controller race in the whole-converter run
 ------------------------------------------
 
 The first mean_code run at ff_hot read 4.19 LSB at level 0, with codes creeping from 122 to 125. The FIR output in transfer carried a 40 mV offset that had nothing to do with the residue, because az was high in k0 together with xfer, and the interlock then kept the top-plate switches open. Probing the controller inside the converter showed the phase counter going from 11 to 8 once and az capturing a glitch on its D input at every k0 edge. ngspice had stepped 0.27 ns across the clock edge, longer than the flops' own clock-to-output time, so it resolved the hold race between the phase flops wrongly. The controller alone at ff_hot, and the converter at tt and ss_cold, sequenced correctly. The converter deck now sets trtol=1, which keeps the timestep short across every edge. The same 1.6 us run then sequences correctly, and the whole sign-off run of `make test` on a clean clone of commit ed66b3d read 0.000 LSB at ff_hot level 0. The flow's own timing of the routed controller has 0.094 ns of hold slack at the fast corner with a clock tree, which the SPICE netlist does not have.
+
+Autozero margin with low passives
+---------------------------------
+
+At the crossing of slow transistors, 1.62 V and 0 C with low passives (ss_low_rc), the autozero loop read 43.5 degrees against 45 (fir_az_pm, schematic, ``make crossings`` on commit 07da95f). The loop's load is mostly MIM, so 18.7% less capacitance raised its unity crossing to 173 MHz, while the pole of the 8 um autozero switches, weakest at ss and 1.62 V, stayed where it was. On copies of the project, 650 fF and 800 fF output loads gave 45.5 and 47.4 degrees, and 12 um switches gave 49.6 degrees with offset_az at 0.67 mV at 3 sigma of 30 samples at ss_cold. The switches are now 12 um, since larger loads would also cost settling at every corner. The case is kept as the row fir_az_pm_low_passives of the crossing configuration.
+
+Wake-up bench against the refresh ripple
+----------------------------------------
+
+The wake-up bench first read 6.59 us at the fast, 1.98 V, 100 C crossing with high passives, because with the default truncation-error tolerance and 0.5 ns steps ngspice shared the charge of the refresh capacitors wrongly at each edge, and the settled common mode wandered by 17 mV. With ``trtol=1`` the output common mode repeats in every conversion, but at ff_hot with the extracted OTA it ripples by 24 mV peak to peak between refresh edges, so a ±10 mV band around its mean was left at every conversion and the bench read 7.9 us. The bench now sets ``trtol=1`` and samples the common mode once a conversion, 480 ns into it after the last refresh edge, and times the last sample outside ±10 mV of the final one. ff_hot then reads 1.48 us at 0 C and 0.98 us at 100 C (``signoff sim`` of wakeup at ff_hot).
+
+First DRC of the drawn OTA
+--------------------------
+
+The first cut of the OTA layout had 60 li.5 and 4 m3.6 errors in the kit's KLayout deck (240 and 12 in Magic's rules). The contacts on the source and drain strips sat too close to the ends of their local-interconnect strips, and some short met3 trunks were under the minimum area. The script now places the contacts with the local-interconnect end enclosure and gives every trunk a minimum length, and ``signoff run signoff/ota.toml`` passes DRC in both decks.
