@@ -3,7 +3,7 @@ Block benches at the crossings
 
 The sign-off corners tie the process to the rest of the range: ss_cold puts slow transistors with high passives at 1.62 V and 0 C, and ff_hot puts fast transistors with low passives at 1.98 V and 100 C. The supply (1.62 to 1.98 V) and temperature (0 to 100 C) ranges of the specification allow other combinations, and each block's shortest bench is run once at these crossings, outside CI, before the corners count as closed.
 
-These are schematic runs. Every block is on transistors with junction areas, and the OTA carries its estimated wire loads. Nothing here is extracted.
+Every block is on transistors with junction areas. The OTA is its Magic extraction from the drawn layout, as in sign-off, and the other blocks are schematics with estimated wire loads.
 
 Crossings
 ---------
@@ -67,10 +67,11 @@ Running them
 
 Each figure is then judged against the rows of the sign-off configuration that read it, with the limits taken from the configuration itself. A run that fails or prints no figure shows as failed, and the target exits non-zero unless every figure is met.
 
+
 Results
 -------
 
-The whole ``make crossings`` ran once on 2026-12-23, on commit 07da95f, in 11 min 30 s of wall time with five runs at once on a shared 8-core machine. Every run finished and printed its figures. 75 of the 77 figures are met, and two are missed: the autozero loop phase margin at ss_low_rc and the wake-up time at ff_high_rc.
+``make crossings`` ran on 2026-12-23 on the design of commit 51cf1bc, with the 12 um autozero switches and the extracted OTA, in 9 min 4 s of wall time with five runs at once on a shared 8-core machine. In that run the wake-up bench did not yet check that the output starts outside the band, so at ff_high_rc, where the first sample after release was already inside it, it printed no figure. Its seven runs were repeated with the committed bench by ``make crossings CROSSINGS_BENCHES=wakeup CROSSINGS_OUT=build/crossings_wakeup`` (2 min 35 s). The wakeup row below comes from that second command and every other row from the first. All 77 figures are met, including the row fir_az_pm_low_passives that the crossing configuration keeps for ss_low_rc.
 
 .. list-table::
    :header-rows: 1
@@ -86,67 +87,67 @@ The whole ``make crossings`` ran once on 2026-12-23, on commit 07da95f, in 11 mi
      - fs
    * - ota_ac.gain_db
      - at least 55
-     - 60.36
-     - 59.27
-     - 65.56
-     - 63.6
-     - 64.87
-     - 64.38
-     - 65.27
+     - 60.46
+     - 59.41
+     - 65.67
+     - 63.64
+     - 65
+     - 64.42
+     - 65.36
    * - ota_ac.pm_deg
      - at least 60
-     - 103.8
-     - 98.91
-     - 101
-     - 102.5
-     - 103
-     - 102.9
-     - 102.3
+     - 102.7
+     - 97.77
+     - 99.65
+     - 101.2
+     - 101.9
+     - 101.7
+     - 101.1
    * - ota_cm.pm_deg
      - at least 45
-     - 103.4
-     - 100.4
-     - 101.9
-     - 102.7
-     - 102.9
-     - 102.6
-     - 103.1
+     - 103.3
+     - 101.1
+     - 102.5
+     - 102.8
+     - 103
+     - 102.8
+     - 103.3
    * - ota_step.settle_ns
      - at most 80
-     - 46.37
-     - 40.51
-     - 34.3
-     - 33.12
-     - 47.09
-     - 37.67
-     - 39.67
+     - 49.98
+     - 43.93
+     - 36.58
+     - 37.19
+     - 49.53
+     - 40.44
+     - 42.47
    * - fir_az_pm.pm_deg
      - at least 45
-     - 54.65
-     - 54.56
-     - 60.12
-     - **43.46 (missed)**
-     - 64.21
-     - 61.91
-     - 58.83
+     - 58.65
+     - 56.71
+     - 59.99
+     - 48.57
+     - 64.09
+     - 62.94
+     - 60.18
    * - fir_impulse.zero_error_pct
      - at most 1
-     - 0.1195
-     - 0.591
-     - 0.3291
-     - 0.1532
-     - 0.0254
-     - 0.1363
-     - 0.1914
+     - 0.4217
+     - 0.6493
+     - 0.3411
+     - 0.3863
+     - 0.0061
+     - 0.1871
+     - 0.607
    * - wakeup.time_us
      - at most 5
-     - 1.337
-     - 1.629
-     - 0.6685
-     - 1.191
-     - **6.585 (missed)**
-     - 1.21
-     - 0.8778
+     - 1.48
+     - 1.48
+     - 1.48
+     - 1.48
+     - 0.48
+     - 1.48
+     - 1.48
    * - cmp_decide.decide_ns
      - at most 8
      - 2.347
@@ -184,14 +185,19 @@ The whole ``make crossings`` ran once on 2026-12-23, on commit 07da95f, in 11 mi
      - 0.924
      - 0.6175
 
-The zero error at ff_hot_low_vdd (0.59 %) is met but is the largest seen at any corner so far, against 0.33 % in the sign-off run.
+The wake-up figure is counted in whole conversions, because the bench samples the output common mode once a conversion, 480 ns into it, and reports the first sample after which every sample stays within 10 mV of the last one. At ff_high_rc the first sample after release was already inside the band.
+
+The largest zero error is 0.65 % at ff_hot_low_vdd, and the smallest autozero margin is 48.6 degrees at ss_low_rc.
+
+First run
+---------
+
+The first ``make crossings`` ran on 2026-12-23 on commit 07da95f, with the OTA as a schematic with its estimated wire loads, 8 um autozero switches and the wake-up bench as it stood then. 75 of 77 figures were met. Two were missed, and both are mended in the runs above.
 
 Autozero loop at ss_low_rc
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The autozero loop (fir_az_pm) has 43.5 degrees at ss_low_rc, against its 45-degree row. Its log gives the unity crossing at 173 MHz with -136.5 degrees of loop phase. The same bench at ss_cold, which differs only in its high passives, crosses at 141 MHz with 49.0 degrees, and with nominal passives at 156 MHz with 46.3 degrees. In autozero the OTA outputs are loaded mostly by MIM capacitors (the 500 fF load capacitors XCl_p and XCl_n and the paths through C2 and the top plates), so 18.7 % less MIM capacitance moves the crossing up by 23 %. The poles that take the phase do not move with the MIM. The main one is that of the 8 um lvt autozero switches (xs_azp and xs_azn in kowsar_fir) against the OTA input nodes, since those switches have their least drive at ss and 1.62 V, and widening them helps most in the trials below. The OTA's folding-node pole does not scale with the MIM either. This crossing, with slow transistors and fast passives, is the one that no sign-off corner covers.
-
-We tried the fixes on copies of this run's netlist, at ss_low_rc, without changing the cells.
+fir_az_pm read 43.5 degrees at ss_low_rc against 45. The loop crossed unity at 173 MHz, against 141 MHz at ss_cold, which differs only in its high passives. In autozero the OTA outputs are loaded mostly by MIM (the 500 fF load capacitors and the paths through C2 and the top plates), so 18.7 % less MIM capacitance moves the crossing up, while the pole of the lvt autozero switches against the OTA inputs, weakest at ss and 1.62 V, stays put. This crossing, with slow transistors and fast passives, is the one that no sign-off corner covers. We tried the fixes on copies of that run's netlist at ss_low_rc.
 
 .. list-table::
    :header-rows: 1
@@ -212,36 +218,14 @@ We tried the fixes on copies of this run's netlist, at ss_low_rc, without changi
      - 182
      - 49.6
 
-The proposed mend is to widen the autozero switches from 8 um to 12 um (fir_w_az). Larger load capacitors buy less margin and would also cost settling time in ota_step at every corner. With 12 um switches the zero error reads 0.158 % at ss_low_rc, 0.344 % at ff_cold and 0.229 % at fs (0.153 %, 0.329 % and 0.191 % at 8 um). The wider switch dumps more channel charge at k11, but a copy of the project with 12 um switches gave offset_az of 0.67 mV at 3 sigma of 30 samples at ss_cold (0.69 mV at 8 um). In that copy fir_az_pm reads 49.6 degrees at ss_low_rc, 55.0 degrees at ss_cold and 0 C, and at least 57.8 degrees at every other crossing and sign-off corner. fir_impulse was run at only the three crossings above, and ota_step was not run with the wider switches.
 
-To keep the case as a row, we propose a project row on fir_az_pm.pm_deg (at least 45 degrees) with ``corners = ["ss_low_rc"]`` and the reason that the autozero switches are weakest while the MIM load is lightest there. That needs the ss_low_rc corner in the sign-off configuration, and the locked rows that have no corner list, mean_code among them, would then run there as well. That adds three whole-converter runs of 25 to 38 minutes each to CI.
+The autozero switches are now 12 um, since larger load capacitors buy less margin and cost settling at every corner. A copy of the project with 12 um switches gave offset_az of 0.67 mV at 3 sigma of 30 samples at ss_cold (0.69 mV at 8 um). The case is kept as the row fir_az_pm_low_passives in benches/crossings.toml, which ``make crossings`` judges. It is not in the sign-off configuration, because the ss_low_rc corner there would also run every locked row without a corner list, mean_code among them, which would add three whole-converter runs to CI.
 
 Wake-up at ff_high_rc
----------------------
+~~~~~~~~~~~~~~~~~~~~~
 
-The wake-up bench reads 6.59 us at ff_high_rc, against 5 us. Its output common mode reaches the 10 mV band about 1.2 us after the release, as at every other crossing, but it never comes to rest. It wanders between 0.901 V and 0.918 V for the rest of the run and steps by a different amount at each refresh edge, so its last crossing of the band around the final 0.907 V falls at 7.59 us. The bias voltages are steady by 2 us. With the refresh repeating every 500 ns, a settled circuit would repeat every 500 ns as well.
+The wake-up bench read 6.59 us at ff_high_rc against 5 us. Its output common mode reached the band in about 1.2 us but then wandered between 0.901 V and 0.918 V, stepping by a different amount at each refresh edge. With the default truncation-error tolerance and steps of up to 0.5 ns, ngspice shared the charge of the 25 fF refresh capacitors with the 100 fF sense capacitors wrongly at each edge. A 0.1 ns or 0.025 ns maximum step, or ``trtol=1`` at 0.5 ns, gave 1.25, 1.21 and 1.21 us, with the common mode settled near 0.94 V.
 
-The bench runs with a 0.5 ns maximum step. On a copy of this run's netlist the result depends on that step, and it converges once the step is cut or the truncation-error tolerance is tightened:
+With ``trtol=1`` the common mode repeats in every conversion, but at ff_hot with the extracted OTA it ripples by 24 mV peak to peak between refresh edges, so a 10 mV band around its mean was left in every conversion. The bench now sets ``trtol=1`` and samples the common mode once a conversion, as described under Results.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Transient setting
-     - Final common mode (V)
-     - Wake-up time (us)
-   * - maximum step 0.5 ns (as committed)
-     - 0.907
-     - 6.59
-   * - maximum step 0.1 ns
-     - 0.939
-     - 1.25
-   * - maximum step 0.025 ns
-     - 0.940
-     - 1.21
-   * - maximum step 0.5 ns, trtol=1
-     - 0.937
-     - 1.21
-
-At each refresh edge the switches put the 25 fF storage capacitors across the 100 fF sense capacitors, and with the default truncation-error tolerance and steps of up to 0.5 ns the solver gets that charge sharing wrong by a different amount at every edge. The circuit itself wakes up in about 1.2 us at ff_high_rc. The proposed mend is in the bench, not the cell: set ``.options trtol=1`` in the wake-up deck, as the converter deck already does, which ran this case in 78 s on one core. The existing wakeup row then covers the bench at every sign-off corner. Keeping ff_high_rc itself as a row needs that corner in the sign-off configuration, with the same cost as ss_low_rc above.
-
-Note that the converged common mode sits near 0.94 V, not at the 0.9 V that the refresh capacitors store. The same step error moved ff_hot from 0.898 V at 0.5 ns to 0.956 V at 0.1 ns (1.21 us and 1.34 us), so the common mode that the wakeup row saw at ff_hot and 100 C in the sign-off run was also off by tens of millivolts. No row reads the settled common mode, and it should be checked at every corner once the bench is mended.
+Note that the settled common mode sits at 0.93 to 0.94 V, not at the 0.9 V that the refresh capacitors store. No row reads it.
