@@ -60,12 +60,14 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## Commands
 
-`make run` simulates the converter at the typical corner and prints its codes, mean-code errors and power.
+`make run` simulates the converter at the typical corner, the three levels side by side on three cores (about 35 minutes), and prints one line a level with its codes, mean-code error and power.
 
-`make test` is the CI check. It installs what it uses, synthesizes the controller, runs the tests under tests/, runs `signoff run signoff/kowsar.toml` whole, prints signoff/pending, and fails on SIGNOFF FAIL or ERROR.
+`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ (kowsar.toml and ota.toml, side by side), prints signoff/pending, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN.
+
+`make layout` draws the OTA into build/kowsar_ota.gds from layout/kowsar_ota.py, a klayout.db script. `signoff run signoff/ota.toml` checks that layout on its own, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, extraction and the extracted OTA's DC gain into 1 pF per side. signoff/kowsar.toml gives the OTA the same layout, so every bench that holds the OTA simulates its extraction. `$PYTHON_EXE layout/plot_layout.py` draws doc/kowsar_ota_layout.png.
 
 `make crossings` runs the block benches once at the crossings of supply, temperature and passives that the sign-off corners leave out, outside CI, and tables each figure against its row. doc/crossings.rst has the crossings and the last run.
 
-`make logic` runs the controller's self-checking bench and reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
+`make ota-op` prints the OTA's output-stack currents and headroom at ss_cold on the schematic, the table of doc/ota_operating_point.rst.
 
-`make layout` draws the OTA into build/kowsar_ota.gds from layout/kowsar_ota.py (picture in doc/kowsar_ota_layout.png). `signoff run signoff/ota.toml` checks that layout on its own, with DRC in both decks, LVS, extraction and the extracted OTA's DC gain into 1 pF per side.
+`make logic` runs the controller's self-checking bench and reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
