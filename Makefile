@@ -53,12 +53,16 @@ pytest:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, each whole, side by side
+# More jobs than cores, so the eleven whole-converter runs (about 1.3 GB each)
+# start together. With one job a core the last three waited behind the block
+# benches for a second half-hour wave.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
 signoff: ctrl layout
 	@mkdir -p build
 	@for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
+	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
 	done; wait
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff.$$(basename $$config .toml).log; \
