@@ -53,9 +53,9 @@ pytest:
 	python3 -m pytest -q tests
 
 # every configuration in signoff/, each whole, side by side
-# More jobs than cores, so the eleven whole-converter runs (about 1.3 GB each)
-# start together. With one job a core the last three waited behind the block
-# benches for a second half-hour wave.
+# More jobs than cores, so every whole-converter run (about 1.3 GB each) starts
+# at once. With one job a core the last three waited behind the block benches
+# for a second half-hour wave.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
 
