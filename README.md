@@ -19,38 +19,45 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 ## Results
 
-Every block is on transistors (schematic, with junction areas and wire-load estimates). Each figure below is the worst over the row's corners, levels and temperatures in one whole `signoff run signoff/kowsar.toml` from `make test` on a clean clone of commit ed66b3d with an empty HOME, on 2026-12-22 (about 61 minutes on 8 cores). That run ended SIGNOFF OPEN: the only rows it failed are agreement, sndr and missing_codes, which wait for the model and stand in signoff/pending. The clone had no lock beside it, so that run compared no lock. Both planted faults were caught (2 of 2).
+Every block is on transistors with junction areas. The OTA is drawn (layout/kowsar_ota.py), and every bench that holds it simulates its Magic extraction, while the CDAC, comparator, bias, FIR switches and controller are schematics with estimated wire loads. Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit ccfc4a6 with the lock beside it and an empty HOME, on 2026-12-23, which took 54 min 42 s on 8 cores. That run ended SIGNOFF OPEN for signoff/kowsar.toml, whose only failed rows are agreement, sndr and missing_codes, which wait for the model and stand in signoff/pending, and SIGNOFF PASS for signoff/converter.toml and signoff/ota.toml. All three planted faults were caught.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| mean_code_tt | 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 |
-| mean_code | 0.6 LSB | 0.050 LSB | every corner, three levels |
-| power | 1.5 mW | 0.711 mW | tt, level 0 |
-| ota_gain | 55 dB | 60.4 dB | every corner at 0 C and 100 C |
-| ota_pm | 60 deg | 98.9 deg | every corner, CDAC as load |
-| ota_cm_pm | 45 deg | 100.7 deg | every corner, CMFB hold phase |
-| ota_settling | 80 ns | 46.4 ns | every corner, 200 mV step in transfer |
-| offset_az | 2 mV at 3 sigma | 0.69 mV | ss_cold, 30 samples |
-| offset_raw | reported | 5.23 mV | ss_cold, 30 samples |
-| fir_zero | 1 % | 0.33 % | every corner at 0 C and 100 C |
-| wakeup | 5 us | 1.34 us | every corner at 0 C and 100 C |
-| logic_bench, logic_reset | 0 | 0, 0 | Icarus, RTL and gates |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty |
-| agreement, sndr, missing_codes | as specified | not measured | the model is not written yet |
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| mean_code_tt | 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 | extracted OTA, other blocks schematic |
+| mean_code | 0.6 LSB | 0.113 LSB | every corner, three levels (ss_cold, -0.45) | extracted OTA, other blocks schematic |
+| power | 1.5 mW | 0.715 mW | tt, level 0 | extracted OTA, other blocks schematic |
+| ota_gain | 55 dB | 60.5 dB | every corner at 0 C and 100 C (ss_cold, 100 C) | extracted OTA |
+| ota_pm | 60 deg | 97.7 deg | every corner, CDAC as load (ff_hot, 100 C) | extracted OTA |
+| ota_cm_pm | 45 deg | 101.4 deg | every corner, CMFB hold phase (ff_hot, 100 C) | extracted OTA |
+| ota_settling | 80 ns | 50.0 ns | every corner, 200 mV step in transfer (ss_cold, 100 C) | extracted OTA |
+| offset_az | 2 mV at 3 sigma | 1.11 mV | ss_cold, 30 samples | extracted OTA, FIR schematic |
+| offset_raw | reported | -5.58 mV (3 sigma about the mean) | ss_cold, 30 samples | extracted OTA |
+| fir_zero | 1 % | 0.54 % | every corner at 0 C and 100 C (ss_cold, 0 C) | extracted OTA, FIR schematic |
+| wakeup | 5 us | 1.48 us | every corner at 0 C and 100 C, counted in conversions | extracted OTA |
+| logic_bench, logic_reset | 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
+| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty | routed layout |
+| agreement, sndr, missing_codes | as specified | not measured | the model is not written yet | |
 
 The project adds rows of its own for the design review's cases and the block budgets, all met in the same run.
 
-| Row | Limit | Figure |
-|---|---|---|
-| mid_rail_mean_code (level +0.15, ss_cold) | 0.6 LSB | 0.025 LSB |
-| overrange_recovery (tt) | 0 | 0 |
-| cdac_input_ron (ss_cold) | 390 ohm | 272 ohm |
-| fir_switch_settling (ss_cold) | 0.1 of the window | 0.026 |
-| fir_az_pm | 45 deg | 49.0 deg |
-| cmp_decision | 8 ns | 2.83 ns |
-| cmp_wrong | 0 | 0 |
-| cdac_open_delay | 1 ns | 2.41 ns |
-| cdac_reference_tau | 2 ns | 1.08 ns |
+| Row | Limit | Figure | Source |
+|---|---|---|---|
+| mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | 0.6 LSB | 0.025 LSB | extracted OTA, other blocks schematic |
+| overrange_recovery (tt, signoff/converter.toml) | 0 | 0 | extracted OTA, other blocks schematic |
+| cdac_input_ron (ss_cold) | 390 ohm | 272 ohm | schematic |
+| fir_switch_settling (ss_cold) | 0.1 of the window | 0.026 | schematic |
+| fir_az_pm | 45 deg | 53.8 deg | extracted OTA, FIR schematic |
+| cmp_decision | 8 ns | 2.83 ns | schematic |
+| cmp_wrong | 0 | 0 | schematic |
+| cdac_open_delay | 1 ns | 2.41 ns | schematic |
+| cdac_reference_tau | 2 ns | 1.08 ns | schematic |
+| ota_dc_gain (signoff/ota.toml) | 55 dB | 63.6 dB | extracted OTA |
+
+The drawn OTA is 9266 um2 with 781 fF of extracted wiring capacitance (kowsar_ota.area_um2 and kowsar_ota.wiring_fF of signoff/ota.toml in the same run). It is clean in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen.
+
+![OTA layout](doc/kowsar_ota_layout.png)
+
+The block benches also ran once at seven crossings of supply, temperature and passives outside CI, on the extracted OTA (doc/crossings.rst). All 77 figures were met there after two mends.
 
 The blocks are in cells/ (one block a file) with their benches in benches/. The design review's findings and the run that covers each are in doc/design_review.rst, and the design failures met on the way are in doc/notes.rst.
 
@@ -62,7 +69,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make run` simulates the converter at the typical corner, the three levels side by side on three cores (about 35 minutes), and prints one line a level with its codes, mean-code error and power.
 
-`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ (kowsar.toml and ota.toml, side by side), prints signoff/pending, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ side by side (kowsar.toml with the locked rows, converter.toml with the project's two whole-converter rows, and ota.toml for the drawn OTA), prints signoff/pending, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 `make layout` draws the OTA into build/kowsar_ota.gds from layout/kowsar_ota.py, a klayout.db script. `signoff run signoff/ota.toml` checks that layout on its own, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, extraction and the extracted OTA's DC gain into 1 pF per side. signoff/kowsar.toml gives the OTA the same layout, so every bench that holds the OTA simulates its extraction. `$PYTHON_EXE layout/plot_layout.py` draws doc/kowsar_ota_layout.png.
 
