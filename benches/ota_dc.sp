@@ -1,5 +1,4 @@
 OTA differential DC gain into 1 pF per side, biased from kowsar_bias
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/cells/kowsar_bias.spice
 
 * supplies, the bench cells have their own

@@ -69,7 +69,7 @@ print pd_current_ua
 * sees it, against the last one.
 let common = (v(outp) + v(outn))/2
 let conversions = 16
-let samples = vector(16)
+let samples = vector(conversions)
 let index = 0
 while index < conversions
   let at_time = 1u + index*500n + 480n
@@ -77,7 +77,7 @@ while index < conversions
   let samples[index] = sample
   let index = index + 1
 end
-let common_final = samples[15]
+let common_final = samples[conversions - 1]
 meas tran common_down find common at=1u
 let last_outside = -1
 let index = 0
