@@ -4,7 +4,9 @@ SIGNOFF_CONFIG := signoff/kowsar.toml
 LEVELS := -0.45 0.0 0.45
 PYTHON_EXE ?= python3
 
-.PHONY: all install run ota-op test pytest signoff layout
+SHELL := /bin/bash
+
+.PHONY: all install run ota-op test pytest signoff layout converter-speed
 
 all: ctrl
 
@@ -31,7 +33,7 @@ space := $(empty) $(empty)
 
 run: ctrl
 	@mkdir -p build
-	@echo "three whole-converter runs at tt, about 35 minutes"
+	@echo "three whole-converter runs at tt, about 6 minutes"
 	@signoff sim $(SIGNOFF_CONFIG) mean_code --corner tt --at level=$(subst $(space),$(comma),$(LEVELS)) \
 	  -j 3 > build/run.log 2>&1 || true
 	@for level in $(LEVELS); do \
@@ -42,6 +44,11 @@ run: ctrl
 	    $(RUN_FOLDER)/tt_level_$$level/command.log || exit 1; \
 	done
 
+# mean_code at tt and +0.45 with the co-simulated and the gate-level controller
+converter-speed: ctrl layout
+	@echo "mean_code with each controller side by side, about 40 minutes"
+	@python3 benches/converter_speed.py
+
 # OTA output-stack headroom at the slow corner, schematic
 ota-op:
 	@mkdir -p build
@@ -49,27 +56,32 @@ ota-op:
 	  || { cat build/ota_op.log; exit 1; }
 	@sed -n '/^outputs at/,/^bias:/p' build/signoff/design.sim.ota_op/spec/ota_op/ss_cold/run.log
 
-pytest:
+pytest: ctrl
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, each whole, side by side
-# More jobs than cores, so every whole-converter run (about 1.3 GB each) starts
-# at once. With one job a core the last three waited behind the block benches
-# for a second half-hour wave.
+# every configuration in signoff/, each whole, side by side, each timed in
+# processor time (user and system of its children)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-SIGNOFF_JOBS := $(shell echo $$(( $$(nproc) * 3 / 2 )))
+SIGNOFF_JOBS := $(shell nproc)
 
 signoff: ctrl layout
 	@mkdir -p build
 	@for config in $(SIGNOFF_CONFIGS); do \
-	  signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & \
+	  name=$$(basename $$config .toml); \
+	  ( TIMEFORMAT="%U %S %R"; time signoff run -j $(SIGNOFF_JOBS) $$config \
+	    > build/signoff.$$name.log 2>&1 ) 2> build/signoff.$$name.time & \
 	done; wait
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff.$$(basename $$config .toml).log; \
 	  echo "signoff run $$config"; cat $$log; echo; \
 	  tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || status=1; \
 	done; \
-	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+	echo "Open items (signoff/pending):"; cat signoff/pending; echo; \
+	echo "Processor time of each signoff run:"; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  read user system wall < build/signoff.$$(basename $$config .toml).time || status=1; \
+	  echo "$$config: $$user s user, $$system s system, $$wall s wall"; \
+	done; exit $$status
 
 test: install
 	$(MAKE) pytest

@@ -14,17 +14,16 @@ RESET_RELEASE = 0.5e-6 + PERIOD / 2
 FULL_SCALE = 2.4
 
 DECK = """* kowsar_adc whole-converter bench
-* trtol=1 keeps the timestep fine across clock edges. With the default the
-* controller's flops resolved a hold race wrongly at ff_hot.
-.options klu trtol=1
+{options}
 .include {header}
 .include {netlist}
 .include {std_cells}
-.include {root}/build/kowsar_ctrl.spice
+.include {controller}
 .include {root}/cells/kowsar_fir.spice
 .include {root}/cells/kowsar_adc.spice
 
 * supplies, the bench cells have their own
+.param ctrl_vdd={vdd}
 Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
@@ -60,14 +59,14 @@ xadc vdd 0 vinp vinn vrefp vrefn ibias clk rst_n pd
 .control
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done)
-+ i(Vdd) i(Vrefp_src) i(Vrefn_src)
++ i(Vdd) i(Vrefp_src) i(Vrefn_src) {probes}
 tran 0.5n {stop}
 let power = -({vdd}*i(Vdd) + 1.5*i(Vrefp_src) + 0.3*i(Vrefn_src))
 let energy = integ(power)
-linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) energy
+linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) energy {probes}
 set wr_singlescale
 set wr_vecnames
-wrdata {table} v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) energy
+wrdata {table} v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) energy {probes}
 .endc
 .end
 """
@@ -76,6 +75,17 @@ SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set ngbehavior=hsa
 """
+
+# The RTL runs in Icarus behind kit cells, the gate-level netlist on transistors.
+# XSPICE devices force trtol=1 unless xtrtol lifts it. trtol=7 gave the same
+# codes as trtol=1 at tt and ff_hot and moved the OTA's settled common mode by
+# 0.7 mV at most (timestep_study in benches/design.toml). The gate-level
+# netlist keeps trtol=1, because with the default its flops resolved a hold
+# race wrongly at ff_hot.
+CONTROLLERS = {
+    "rtl": ("build/kowsar_ctrl_cosim.spice", ".options klu trtol=7 xtrtol=7"),
+    "gates": ("build/kowsar_ctrl.spice", ".options klu trtol=1"),
+}
 
 NAMES = [f"v(code{bit})" for bit in range(8)] + ["v(done)", "energy"]
 
@@ -106,14 +116,18 @@ def level_source(levels, sign):
     return "pwl(" + " ".join(points) + ")"
 
 
-def run_converter(folder, vdd, levels, conversions):
+def run_converter(folder, vdd, levels, conversions, controller="rtl", probes=(),
+                  options=None):
     """Simulate the converter and return its codes and the table."""
+    netlist, default_options = CONTROLLERS[controller]
+    options = options or default_options
     loads = "\n".join(
         f"xload{name} {name} 0 0 vbench vbench load{name} sky130_fd_sc_hd__buf_1"
         for name in [f"code{bit}" for bit in range(8)] + ["done"])
     stop = conversion_start(conversions) + 2 * PERIOD
     text = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        options=options, controller=ROOT / netlist, probes=" ".join(probes),
         std_cells=STD_CELLS, root=ROOT, vdd=vdd,
         vinp=level_source(levels, +1), vinn=level_source(levels, -1),
         half=PERIOD / 2 - 1e-9, period=PERIOD,
@@ -130,7 +144,7 @@ def run_converter(folder, vdd, levels, conversions):
     if result.returncode != 0 or "Simulation interrupted" in text or "Error" in text:
         raise MeasureError(f"ngspice failed, see {log}")
 
-    table = read_table(folder / "codes.txt", NAMES)
+    table = read_table(folder / "codes.txt", NAMES + list(probes))
     time = table[next(iter(table))]
     bits = [table[f"v(code{bit})"] for bit in range(8)]
     codes = sample_codes(time, table["v(done)"], bits, vdd, PERIOD / 2)

@@ -101,6 +101,13 @@ def mean_code_error(codes, level, first=3, last=18):
     return mean, mean - ideal_code(level)
 
 
+def code_failures(codes, level, tolerance, count):
+    """Count the codes that lie more than tolerance from the ideal code of level."""
+    if len(codes) < count:
+        raise MeasureError(f"{len(codes)} codes, {count} needed")
+    return sum(abs(code - ideal_code(level)) > tolerance for code in codes[:count])
+
+
 def average_power(time, energy, start, stop):
     """Mean power between two instants from a cumulative energy waveform."""
     if stop <= start:

@@ -1,12 +1,15 @@
 #!/usr/bin/env python3
 """Whole converter on transistors: mean code and power at one level."""
 
+import argparse
 import os
 import pathlib
+import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from kowsar_converter import PERIOD, run_converter  # noqa: E402
+from kowsar_converter import CONTROLLERS, run_converter  # noqa: E402
+from kowsar_logic_power import logic_power  # noqa: E402
 from kowsar_measure import (  # noqa: E402
     average_power, bench_folder, ideal_code, mean_code_error, rising_edges, run_bench)
 
@@ -15,10 +18,14 @@ MEASURED = 16
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--controller", choices=sorted(CONTROLLERS), default="rtl")
+    args = parser.parse_args()
+
     folder = bench_folder()
     level = float(os.environ["SIGNOFF_LEVEL"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    codes, time, table = run_converter(folder, vdd, [level], WARMUP + MEASURED)
+    codes, time, table = run_converter(folder, vdd, [level], WARMUP + MEASURED, args.controller)
     mean, error = mean_code_error(codes, level, 1 + WARMUP, WARMUP + MEASURED)
 
     # power over the 16 measured conversions, done edge to done edge
@@ -26,11 +33,21 @@ def main():
     power = average_power(time, table["energy"], done_edges[WARMUP - 1],
                           done_edges[WARMUP + MEASURED - 1])
 
+    # The co-simulated controller draws nothing, so its synthesized netlist's
+    # own power is added from a short run of that netlist at the same corner.
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"mean code {mean:.4f} against {ideal_code(level):.4f}")
     print(f"signed error {error:+.4f} LSB")
     print(f"error_lsb = {abs(error):.4f}")
+    if args.controller == "rtl":
+        logic = logic_power(folder, vdd)
+        print(f"analog_power_mw = {power * 1e3:.4f}")
+        print(f"logic_power_mw = {logic * 1e3:.4f}")
+        power += logic
     print(f"power_mw = {power * 1e3:.4f}")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"controller {args.controller}, processor time {usage.ru_utime + usage.ru_stime:.1f} s")
     return 0
 
 

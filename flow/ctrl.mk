@@ -10,6 +10,7 @@ CTRL_SPICE   := $(CTRL_CELLS)/spice/sky130_fd_sc_hd.spice
 CTRL_RTL     := rtl/kowsar_ctrl.sv
 CTRL_BENCH   := rtl/tb/kowsar_ctrl_tb.sv
 CTRL_RESET_BENCH := rtl/tb/kowsar_ctrl_reset_tb.sv
+CTRL_COSIM   := rtl/cosim/kowsar_ctrl_cosim.sv
 
 # The select checks make sure abc left cmp_clk and refresh as one gate fed
 # by clk itself, which is what keeps them glitch-free.
@@ -39,7 +40,7 @@ endef
 
 .PHONY: ctrl logic logic-bench logic-reset logic-gates ctrl-flow
 
-ctrl: build/kowsar_ctrl.v build/kowsar_ctrl.spice
+ctrl: build/kowsar_ctrl.v build/kowsar_ctrl.spice build/kowsar_ctrl_cosim.spice
 
 build/kowsar_ctrl.v build/kowsar_ctrl.json &: $(CTRL_RTL)
 	@mkdir -p build
@@ -47,6 +48,15 @@ build/kowsar_ctrl.v build/kowsar_ctrl.json &: $(CTRL_RTL)
 
 build/kowsar_ctrl.spice: build/kowsar_ctrl.json scripts/write_spice.py
 	python3 scripts/write_spice.py build/kowsar_ctrl.json $(CTRL_SPICE) $@
+
+# RTL for d_cosim in the converter benches, behind kit cells of the netlist's
+# drive and with the netlist's dec load
+build/kowsar_ctrl_cosim.vvp: $(CTRL_COSIM) $(CTRL_RTL)
+	@mkdir -p build
+	iverilog -g2012 -o $@ $(CTRL_COSIM) $(CTRL_RTL)
+
+build/kowsar_ctrl_cosim.spice: build/kowsar_ctrl.json build/kowsar_ctrl_cosim.vvp scripts/write_cosim.py scripts/write_spice.py
+	python3 scripts/write_cosim.py build/kowsar_ctrl.json $(CTRL_SPICE) build/kowsar_ctrl_cosim.vvp $@
 
 logic: logic-bench logic-reset logic-gates
 

@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, ideal_code, mean_code_error, read_printed, read_table,
+    MeasureError, average_power, code_failures, ideal_code, mean_code_error, read_printed, read_table,
     recovery_failures, rising_edges, sample_codes, zero_error_pct)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
@@ -121,6 +121,20 @@ def test_recovery_needs_every_code_and_an_overrange():
         recovery_failures([128, 255], [0.0, 0.5, 0.0], 3)
     with pytest.raises(MeasureError):
         recovery_failures([128, 128], [0.0, 0.0], 3)
+
+
+def test_code_failures_count_both_sides():
+    # ideal 243.2 at +0.45, tolerance 2
+    assert code_failures([243, 244, 242], 0.45, 2, 3) == 0
+    assert code_failures([246, 240, 243], 0.45, 2, 3) == 2
+    assert code_failures([240, 246, 243], 0.45, 2, 3) == 2
+    # at -0.45 the ideal is 12.8, so 243 is far off
+    assert code_failures([243, 13, 12], -0.45, 2, 3) == 1
+
+
+def test_code_failures_need_every_code():
+    with pytest.raises(MeasureError):
+        code_failures([243, 243], 0.45, 2, 3)
 
 
 IMPULSE = ["res_zero", "top_zero", "res_pulse", "top_pulse"]
