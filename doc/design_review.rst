@@ -66,3 +66,28 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - costs recovery from overrange
      - The controller drives a separate clear in k0 and k1 after a code of 0 or 255 and after rst_n or pd release, and kowsar_fir closes az, the top-plate switches and the C1 short together while it is high
      - Project row overrange_recovery (overrange, a whole-converter run to +1.2 V, mid-scale, -1.2 V and mid-scale at tt)
+   * - R12 a looser timestep moves the common mode
+     - With the default trtol the settled OTA common mode wandered by 17 mV at ff and 100 C, and a setting judged on codes at tt alone could pass
+     - costs mean_code at ff_hot and the wake-up latency
+     - The co-simulated converter runs at trtol=7 xtrtol=7, chosen at tt and ff_hot on the mean-code error and on the common mode sampled late in k11 of every conversion, against trtol=1. The gate-level converter keeps trtol=1
+     - timestep_study in benches/design.toml at tt and ff_hot, level +0.45, trtol 1, 3 and 7 (doc/notes.rst, Timestep of the co-simulated converter)
+   * - R13 power-down current without the controller
+     - The gate-level controller alone draws 5.7 uA in reset and 9.25 uA running at ss_cold, and in power-down it is most of the current
+     - costs the power-down figure
+     - benches/kowsar_logic_power.py runs the synthesized controller alone at the bench's corner, running or with pd high, and its power is added to every supply-current figure. The wrapper's output and dec-load cells are supplied from their own source, so nothing is counted twice
+     - power (mean_code prints analog_power_mw and logic_power_mw beside power_mw), and tests/test_logic_power.py. The power-down figure itself is not built yet
+   * - R14 the controller's power run eats the saving
+     - The gate-level controller alone costs about 117 s of processor time per simulated microsecond
+     - costs CI time
+     - The add-on simulates one reset and two conversions, 1.6 us, and scales its energy to the window
+     - ``make converter-speed``, which times the whole mean_code bench with the add-on
+   * - R15 the co-simulation starts outside the reset state
+     - Every d_cosim output is 0 at the operating point, while the synthesized netlist starts with track, xfer and clear at 1
+     - costs start-up codes and latency
+     - The co-simulation top rtl/cosim/kowsar_ctrl_cosim.sv drives those three inverted, and kit inverters restore them, so 0 at the operating point is their reset value
+     - tests/test_write_cosim.py (port order against the RTL and the netlist, the three inverted outputs) and the start-up codes of ``make converter-speed``
+   * - R16 the comparator drives eight cells, not one
+     - Eight cells of the synthesized netlist read dec, and the comparator's own bench loads it with one flop
+     - costs decision time in the loop
+     - ``make ctrl`` writes the co-simulated controller with the input pin of every cell that reads dec, its other inputs tied
+     - tests/test_write_cosim.py (one load cell for every reader) and the codes of ``make converter-speed``

@@ -6,7 +6,7 @@ if ! command -v make >/dev/null || ! command -v patch >/dev/null; then
   apt-get update -qq
   apt-get install -y -qq make patch
 fi
-python3 -m pip install -q pytest
+python3 -m pip install -q pytest matplotlib
 
 missing=0
 for tool in ngspice yosys iverilog vvp openroad signoff; do
