@@ -49,8 +49,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R8 CI time
      - 22 whole-converter runs were counted, while shared runs need nine
      - minor
-     - Plan for about 45 minutes, circuit faults aimed at block benches, sign-off given 1.5 jobs a core and the project's two whole-converter rows in a configuration of their own, so every whole-converter run starts at once
-     - The CI log's time: 54 min 42 s for ``make test`` on a clean clone of commit ccfc4a6 on 8 cores, against 75 min 28 s at commit a62a498 with one job a core
+     - Circuit faults aimed at block benches, the project's whole-converter rows in a configuration of their own, and the controller's RTL in d_cosim in every whole-converter run but one
+     - The CI log's time: 19 min 45 s and about 139 core-minutes for ``make test`` on a clean clone of commit 632e00b on 8 cores, with the controller co-simulated in the whole-converter runs, against 54 min 42 s at commit ccfc4a6 with the gate-level controller
    * - R9 headroom at ss_cold
      - The PMOS side leaves 0.17 V, and an lvt pair at L = 0.15 um leaves 0.12 V across the tail
      - minor

@@ -77,3 +77,57 @@ First DRC of the drawn OTA
 --------------------------
 
 The first cut of the OTA layout had 60 li.5 and 4 m3.6 errors in the kit's KLayout deck (240 and 12 in Magic's rules). The contacts on the source and drain strips sat too close to the ends of their local-interconnect strips, and some short met3 trunks were under the minimum area. The script now places the contacts with the local-interconnect end enclosure and gives every trunk a minimum length, and ``signoff run signoff/ota.toml`` passes DRC in both decks.
+
+Whole-converter runs too slow for CI
+------------------------------------
+
+A clean-clone ``make test`` of commit e1436e8 failed because all eleven whole-converter runs hit the bench's 60-minute limit. Fourteen runs shared the 8 cores, and each needed about an hour of processor time, most of it in the controller's 1,400 kit-cell MOSFETs and the timesteps that its flops' internal edges forced. The converter benches now run the controller's RTL in Icarus through d_cosim (rtl/cosim/kowsar_ctrl_cosim.sv, written into a SPICE wrapper by ``make ctrl``). The inputs pass through adc_bridge at half the supply, and every output passes through dac_bridge into a kit buffer of the drive that the synthesized netlist has on that port, so the analog blocks still see real edges. The wrapper also carries the input pin of each of the eight cells that read dec in the netlist. Its output and dec-load cells are supplied from a source of their own, and mean_code adds the synthesized netlist's own power from a 1.6 us run of the controller alone at the same corner (benches/kowsar_logic_power.py). One project row, gate_level_codes, keeps the gate-level netlist in a converter run at tt.
+
+Every d_cosim output is 0 at the operating point, whatever the RTL's reset state, while the synthesized netlist starts with track, xfer and clear at 1. The co-simulation top therefore drives those three inverted, and kit inverters restore them.
+
+Timestep of the co-simulated converter
+--------------------------------------
+
+XSPICE devices force trtol=1 unless the deck's own trtol is above 1 and xtrtol is set. trtol=1 was first chosen against the gate-level hold race (Controller race in the whole-converter run), and it also keeps the charge sharing of the common-mode refresh right (Wake-up bench against the refresh ripple). We ran the co-simulated converter at level +0.45 with trtol and xtrtol at 1, 3 and 7 (timestep_study in benches/design.toml, ``signoff sim`` at tt and ff_hot on commit d314de9's benches). The OTA output common mode was sampled late in k11 of every conversion, as the wake-up bench samples it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - trtol
+     - Signed mean-code error
+     - Settled common mode
+     - Largest common-mode change against trtol=1
+   * - tt
+     - 1, 3, 7
+     - -0.0125 LSB in all three, same 18 codes
+     - 915.4 mV
+     - 1.4 mV (second conversion), 0.1 mV settled
+   * - ff_hot
+     - 1
+     - +0.050 LSB
+     - 934.8 mV
+     -
+   * - ff_hot
+     - 3
+     - +0.050 LSB
+     - 935.0 mV
+     - 0.7 mV
+   * - ff_hot
+     - 7
+     - +0.050 LSB
+     - 935.5 mV
+     - 0.8 mV
+
+At ff_hot the three runs give the same mean, and the codes at trtol=3 and 7 differ from those at trtol=1 only in where the 244s fall. The 17 mV drift seen before with the default tolerance did not appear. We did not find out why. A likely reason is that the bridges' events put breakpoints at every clock edge, so the refresh edges are stepped finely anyway. The converter benches use trtol=7 xtrtol=7 with the RTL. The gate-level row keeps trtol=1.
+
+Codes of the two controllers
+----------------------------
+
+``make converter-speed`` ran mean_code at tt and level +0.45 with each controller side by side. The co-simulated run took 232.5 s of processor time and the gate-level run 1161.9 s, a ratio of 5.0. Power read 0.7118 mW with the RTL (0.0242 mW of it from the logic add-on) and 0.7110 mW with the gate-level netlist, so the add-on agrees with the in-loop controller within 0.1%.
+
+The 16 measured codes were not equal. With the RTL they hold three codes of 244 (mean error -0.0125 LSB), and with the gate-level netlist four (+0.050 LSB). The first code that differs is in conversion 9 (counted from 0 after reset), 243 against 244. ``signoff sim benches/design.toml code_trace_rtl code_trace_gates --corner tt --at level=0.45`` repeated both runs with the comparator input recorded, and doc/plot_code_trace.py plots them.
+
+.. image:: code_trace.png
+
+In conversion 9 the two runs agree on the first five trials. The sixth trial sees -0.7 mV with the RTL and -2.1 mV with the gate-level netlist at the comparator's clock edge, within a few mV of its threshold, and the two runs resolve it in opposite directions. Both outcomes are legal SAR paths to neighbouring codes, and the error feedback carries the difference into the next conversions. The comparator inputs at the last trial already differ by 0.6 to 1.1 mV in the first conversions after reset, and the gate-level comparator clock edge comes 35 to 170 ps later, because it passes the flops and a nor2b_1 rather than a bridge and a kit buffer. The dec load cells, whose other inputs are tied, and the different output stages change the charge that the comparator and the CDAC drivers leave on the floating top plates. We did not isolate which of these moves the residue. The difference in the mean of 16 codes is one code in 16, 0.0625 LSB, against the 0.25 LSB limit at tt.

@@ -19,13 +19,15 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 ## Results
 
-Every block is on transistors with junction areas. The OTA is drawn (layout/kowsar_ota.py), and every bench that holds it simulates its Magic extraction, while the CDAC, comparator, bias, FIR switches and controller are schematics with estimated wire loads. Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit ccfc4a6 with the lock beside it and an empty HOME, on 2026-12-23, which took 54 min 42 s on 8 cores. That run ended SIGNOFF OPEN for signoff/kowsar.toml, whose only failed rows are agreement, sndr and missing_codes, which wait for the model and stand in signoff/pending, and SIGNOFF PASS for signoff/converter.toml and signoff/ota.toml. All three planted faults were caught.
+Every block is on transistors with junction areas. The OTA is drawn (layout/kowsar_ota.py), and every bench that holds it simulates its Magic extraction, while the CDAC, comparator, bias, FIR switches and controller are schematics with estimated wire loads. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
+
+Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit 632e00b with the lock beside it and an empty HOME, on 2026-12-23, which took 19 min 45 s on 8 cores. That run ended SIGNOFF OPEN for signoff/kowsar.toml, whose only failed rows are agreement, sndr and missing_codes, which wait for the model and stand in signoff/pending, and SIGNOFF PASS for signoff/converter.toml and signoff/ota.toml. All three planted faults were caught.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
 | mean_code_tt | 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 | extracted OTA, other blocks schematic |
 | mean_code | 0.6 LSB | 0.113 LSB | every corner, three levels (ss_cold, -0.45) | extracted OTA, other blocks schematic |
-| power | 1.5 mW | 0.715 mW | tt, level 0 | extracted OTA, other blocks schematic |
+| power | 1.5 mW | 0.716 mW (analog 0.692, logic 0.024) | tt, level 0 | extracted OTA, other blocks schematic, logic from the synthesized netlist alone |
 | ota_gain | 55 dB | 60.5 dB | every corner at 0 C and 100 C (ss_cold, 100 C) | extracted OTA |
 | ota_pm | 60 deg | 97.7 deg | every corner, CDAC as load (ff_hot, 100 C) | extracted OTA |
 | ota_cm_pm | 45 deg | 101.4 deg | every corner, CMFB hold phase (ff_hot, 100 C) | extracted OTA |
@@ -44,6 +46,7 @@ The project adds rows of its own for the design review's cases and the block bud
 |---|---|---|---|
 | mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | 0.6 LSB | 0.025 LSB | extracted OTA, other blocks schematic |
 | overrange_recovery (tt, signoff/converter.toml) | 0 | 0 | extracted OTA, other blocks schematic |
+| gate_level_codes (tt, level +0.45, signoff/converter.toml) | 0 | 0 | extracted OTA, synthesized controller and other blocks schematic |
 | cdac_input_ron (ss_cold) | 390 ohm | 272 ohm | schematic |
 | fir_switch_settling (ss_cold) | 0.1 of the window | 0.026 | schematic |
 | fir_az_pm | 45 deg | 53.8 deg | extracted OTA, FIR schematic |
@@ -61,15 +64,21 @@ The block benches also ran once at seven crossings of supply, temperature and pa
 
 The blocks are in cells/ (one block a file) with their benches in benches/. The design review's findings and the run that covers each are in doc/design_review.rst, and the design failures met on the way are in doc/notes.rst.
 
+## Simulation time
+
+The clean-clone run above took 19 min 45 s of wall time on 8 cores. Its three sign-off runs used 8,314 s of processor time, about 139 core-minutes (kowsar.toml 7,296 s, converter.toml 1,006 s, ota.toml 12 s). The longest single run is the gate-level converter run of gate_level_codes, about 6 minutes. On 2 cores the same work would take about 70 minutes, its processor time over two cores, which is well above the longest run.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the machine, together with ngspice, Yosys, Icarus Verilog, OpenROAD with the stock flow under FLOW_HOME, and the sky130A kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending.
 
 ## Commands
 
-`make run` simulates the converter at the typical corner, the three levels side by side on three cores (about 35 minutes), and prints one line a level with its codes, mean-code error and power.
+`make run` simulates the converter at the typical corner, the three levels side by side on three cores, and prints one line a level with its codes, mean-code error and power. Each mean_code run took 318 to 376 s of processor time, logic add-on included, in the sign-off run above.
 
-`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ side by side (kowsar.toml with the locked rows, converter.toml with the project's two whole-converter rows, and ota.toml for the drawn OTA), prints signoff/pending, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make converter-speed` runs mean_code at tt and level +0.45 once with each controller, side by side, and prints each run's processor time, their ratio, and both runs' 16 codes and power. On commit d314de9 the co-simulated run took 232.5 s and the gate-level run 1161.9 s, a ratio of 5.0, at 0.7118 and 0.7110 mW. The codes differ in where three or four codes of 244 fall, explained in doc/notes.rst (Codes of the two controllers).
+
+`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ side by side (kowsar.toml with the locked rows, converter.toml with the project's two whole-converter rows, and ota.toml for the drawn OTA), prints signoff/pending and the processor time of each `signoff run`, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN.
 
 `make layout` draws the OTA into build/kowsar_ota.gds from layout/kowsar_ota.py, a klayout.db script. `signoff run signoff/ota.toml` checks that layout on its own, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, extraction and the extracted OTA's DC gain into 1 pF per side. signoff/kowsar.toml gives the OTA the same layout, so every bench that holds the OTA simulates its extraction. `$PYTHON_EXE layout/plot_layout.py` draws doc/kowsar_ota_layout.png.
 
