@@ -46,7 +46,7 @@ run: ctrl
 
 # mean_code at tt and +0.45 with the co-simulated and the gate-level controller
 converter-speed: ctrl layout
-	@echo "mean_code with each controller side by side, about 40 minutes"
+	@echo "mean_code with each controller side by side, about 20 minutes on two cores"
 	@python3 benches/converter_speed.py
 
 # OTA output-stack headroom at the slow corner, schematic
