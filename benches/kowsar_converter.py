@@ -78,8 +78,8 @@ set ngbehavior=hsa
 
 # The RTL runs in Icarus behind kit cells, the gate-level netlist on transistors.
 # XSPICE devices force trtol=1 unless xtrtol lifts it. trtol=7 gave the same
-# codes as trtol=1 at tt and ff_hot and moved the OTA's settled common mode by
-# 0.7 mV at most (timestep_study in benches/design.toml). The gate-level
+# mean code as trtol=1 at tt and ff_hot and moved the OTA's common mode by
+# 1.4 mV at most (timestep_study in benches/design.toml). The gate-level
 # netlist keeps trtol=1, because with the default its flops resolved a hold
 # race wrongly at ff_hot.
 CONTROLLERS = {
