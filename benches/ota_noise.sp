@@ -1,0 +1,129 @@
+OTA noise sampled onto the top plates in transfer, CDAC as load
+
+* supplies, the bench cells have their own
+Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+.include $ROOT/benches/bench_references.inc
+
+* bias, 1 uA with 10 Mohm
+Ibias vbench ibias 1u
+Rbias vbench ibias 10meg
+xbias vdd 0 ibias pd vbn vbp vcn vcp kowsar_bias
+
+* control inputs from kit inverters: pd low, refresh low (hold), track high
+xpdinv vbench 0 0 vbench vbench pd sky130_fd_sc_hd__inv_1
+xrefinv vbench 0 0 vbench vbench refresh sky130_fd_sc_hd__inv_1
+xtrkinv 0 0 0 vbench vbench track sky130_fd_sc_hd__inv_1
+xdac7 vbench 0 0 vbench vbench dac7 sky130_fd_sc_hd__inv_1
+xdac6 vbench 0 0 vbench vbench dac6 sky130_fd_sc_hd__inv_1
+xdac5 vbench 0 0 vbench vbench dac5 sky130_fd_sc_hd__inv_1
+xdac4 vbench 0 0 vbench vbench dac4 sky130_fd_sc_hd__inv_1
+xdac3 vbench 0 0 vbench vbench dac3 sky130_fd_sc_hd__inv_1
+xdac2 vbench 0 0 vbench vbench dac2 sky130_fd_sc_hd__inv_1
+xdac1 vbench 0 0 vbench vbench dac1 sky130_fd_sc_hd__inv_1
+xdac0 vbench 0 0 vbench vbench dac0 sky130_fd_sc_hd__inv_1
+
+* CDAC tracking 0.9 V through 1 kohm per side, top plates crossed onto the outputs
+Vsigp sigp 0 0.9 ac 1
+Vsign sign 0 0.9
+Rsigp sigp vinp 1k
+Rsign sign vinn 1k
+xcdac vdd 0 vinp vinn vrefp vrefn outn outp track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 kowsar_cdac
+
+* amplifier
+xota vdd 0 inp inn outp outn vbn vbp vcn vcp vrefp vrefn refresh kowsar_ota
+
+* loop closed, OTA inputs straight on C1 and C2
+Vlink_p inp fb_p 0
+Vlink_n fb_n inn 0
+
+* C1 left plates shorted, C2 from each output back to the opposite input
+xc1p_0 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_1 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_2 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_3 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_4 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_5 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_6 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_7 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_8 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_9 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_10 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_11 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_12 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_13 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_14 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1p_15 c1_left fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_0 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_1 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_2 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_3 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_4 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_5 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_6 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_7 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_8 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_9 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_10 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_11 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_12 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_13 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_14 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1n_15 c1_left fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_0 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_1 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_2 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_3 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_4 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_5 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_6 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_7 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_8 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_9 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_10 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_11 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_12 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_13 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_14 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2p_15 outn fb_p sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_0 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_1 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_2 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_3 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_4 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_5 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_6 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_7 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_8 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_9 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_10 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_11 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_12 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_13 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_14 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2n_15 outp fb_n sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+Cwire_c1 c1_left 0 20f
+
+* DC state of the switched-capacitor nodes
+* AC analysis holds no charge, so 1e15 H inductors set the operating point that
+* autozero and the CMFB refresh leave behind, and are open from 1 Hz up.
+Laz_p fb_p outn 1e15
+Laz_n fb_n outp 1e15
+Lc1 c1_left fb_p 1e15
+Bcmfb cmfb_dc 0 v = v(vbn) + (v(outp) + v(outn))/2 - (v(vrefp) + v(vrefn))/2
+Lcmfb cmfb_dc xota.cmfb 1e15
+
+.control
+set num_threads=1
+
+* The differential output noise, integrated over every frequency the
+* closed loop passes, is what the top plates hold when their switches open.
+* onoise_total is already the rms value. KLU is left off, because it breaks
+* .noise.
+noise v(outp,outn) vsigp dec 20 1k 10g
+setplot noise2
+let ota_noise_uv = onoise_total*1e6
+print ota_noise_uv
+.endc
+.end
