@@ -47,7 +47,7 @@ xclkbuf clk_in 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
 * reset and power-down from kit inverters
 Vrst rst_src 0 pwl(0 {vdd} {release} {vdd} {release_end} 0)
 xrstinv rst_src 0 0 vbench vbench rst_n sky130_fd_sc_hd__inv_1
-Vpd pd_src 0 {vdd}
+Vpd pd_src 0 {pd_source}
 xpdinv pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__inv_1
 
 xadc vdd 0 vinp vinn vrefp vrefn ibias clk rst_n pd
@@ -90,9 +90,13 @@ CONTROLLERS = {
 NAMES = [f"v(code{bit})" for bit in range(8)] + ["v(done)", "energy"]
 
 
-def conversion_start(index):
-    """First clock edge of conversion index (0 is the first after reset)."""
-    return RESET_RELEASE + 1.5 * PERIOD + index * CONVERSION
+def conversion_start(index, release=RESET_RELEASE):
+    """First clock edge of conversion index after a release of rst_n or pd.
+
+    A release falls on a falling clock edge, and the reset synchronizer lets
+    the phase counter go at the second rising edge after it.
+    """
+    return release + 1.5 * PERIOD + index * CONVERSION
 
 
 def level_source(levels, sign):
@@ -116,21 +120,39 @@ def level_source(levels, sign):
     return "pwl(" + " ".join(points) + ")"
 
 
+def power_down_source(vdd, start, release):
+    """Source ahead of the pd inverter, so pd is high from start to release."""
+    cycles = release / PERIOD - 0.5
+    if abs(cycles - round(cycles)) > 1e-6 or not 0 < start < release:
+        raise ValueError(f"pd window {start:g} to {release:g} s must end on a falling clock edge")
+    return (f"pwl(0 {vdd} {start:.6e} {vdd} {start + 1e-9:.6e} 0 "
+            f"{release:.6e} 0 {release + 1e-9:.6e} {vdd})")
+
+
 def run_converter(folder, vdd, levels, conversions, controller="rtl", probes=(),
-                  options=None):
-    """Simulate the converter and return its codes and the table."""
+                  options=None, power_down=None):
+    """Simulate the converter and return its codes and the table.
+
+    power_down, when given as (start, release, count), holds pd high from
+    start to release and runs count conversions after the release.
+    """
     netlist, default_options = CONTROLLERS[controller]
     options = options or default_options
+    stop = conversion_start(conversions) + 2 * PERIOD
+    pd_source = vdd
+    if power_down:
+        start, release, count = power_down
+        pd_source = power_down_source(vdd, start, release)
+        stop = max(stop, conversion_start(count, release) + 2 * PERIOD)
     loads = "\n".join(
         f"xload{name} {name} 0 0 vbench vbench load{name} sky130_fd_sc_hd__buf_1"
         for name in [f"code{bit}" for bit in range(8)] + ["done"])
-    stop = conversion_start(conversions) + 2 * PERIOD
     text = DECK.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
         options=options, controller=ROOT / netlist, probes=" ".join(probes),
         std_cells=STD_CELLS, root=ROOT, vdd=vdd,
         vinp=level_source(levels, +1), vinn=level_source(levels, -1),
-        half=PERIOD / 2 - 1e-9, period=PERIOD,
+        half=PERIOD / 2 - 1e-9, period=PERIOD, pd_source=pd_source,
         release=RESET_RELEASE, release_end=RESET_RELEASE + 1e-9,
         loads=loads, stop=stop, table=folder / "codes.txt")
     (folder / "converter.sp").write_text(text)

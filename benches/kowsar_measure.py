@@ -140,6 +140,19 @@ def recovery_failures(codes, levels, tolerance):
     return failures
 
 
+def landing_conversion(codes, level, tolerance, count):
+    """Number, from 1, of the first of count codes within tolerance of ideal.
+
+    count + 1 means that none of them landed.
+    """
+    if len(codes) < count:
+        raise MeasureError(f"{len(codes)} codes, {count} needed")
+    for number, code in enumerate(codes[:count], start=1):
+        if abs(code - ideal_code(level)) <= tolerance:
+            return number
+    return count + 1
+
+
 def read_printed(path, names):
     """Values that an ngspice run printed as 'name = number', last one wins."""
     found = {}

@@ -5,8 +5,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, code_failures, ideal_code, mean_code_error, read_printed, read_table,
-    recovery_failures, rising_edges, sample_codes, zero_error_pct)
+    MeasureError, average_power, code_failures, ideal_code, landing_conversion, mean_code_error,
+    read_printed, read_table, recovery_failures, rising_edges, sample_codes, zero_error_pct)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -135,6 +135,26 @@ def test_code_failures_count_both_sides():
 def test_code_failures_need_every_code():
     with pytest.raises(MeasureError):
         code_failures([243, 243], 0.45, 2, 3)
+
+
+def test_landing_counts_from_one():
+    # 131 is the last code within 3 of 128, 132 the first outside
+    assert landing_conversion([0, 255, 132, 124, 131, 128], 0.0, 3, 6) == 5
+    assert landing_conversion([128, 0, 0], 0.0, 3, 3) == 1
+    # at -0.25 the ideal is 64, so a flipped sign would take 192 first
+    assert landing_conversion([192, 70, 66, 64], -0.25, 3, 4) == 3
+
+
+def test_landing_looks_at_count_codes_only():
+    assert landing_conversion([255] * 8 + [128], 0.0, 3, 8) == 9
+    assert landing_conversion([0, 255, 140, 116, 200, 60, 255, 0], 0.0, 3, 8) == 9
+
+
+def test_landing_needs_every_code():
+    with pytest.raises(MeasureError):
+        landing_conversion([128] * 7, 0.0, 3, 8)
+    with pytest.raises(MeasureError):
+        landing_conversion([], 0.0, 3, 8)
 
 
 IMPULSE = ["res_zero", "top_zero", "res_pulse", "top_pulse"]
