@@ -39,6 +39,7 @@ xbd2 d2_src 0 0 vbench vbench dac2 sky130_fd_sc_hd__buf_2
 xbd1 d1_src 0 0 vbench vbench dac1 sky130_fd_sc_hd__buf_2
 xbd0 d0_src 0 0 vbench vbench dac0 sky130_fd_sc_hd__buf_2
 
+* kowsar_cdac and kowsar_comparator come from the cells netlist ahead of this deck
 xcdac vdd 0 vinp vinn vrefp vrefn topp topn track
 + dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 kowsar_cdac
 
@@ -52,6 +53,7 @@ xcmp vdd 0 topn topp cmp_clk dec kowsar_comparator
 * The top plates are held at 0.9 V by an lvt TG on track, like the FIR's
 * top-plate switches, rather than by a large resistor. A resistor would let
 * them follow the input while tracking, and nothing would be sampled.
+* At 10 um the TG settles the top plates well within one clock of tracking.
 Vtopp vtopp 0 0.9
 Vtopn vtopn 0 0.9
 xitrk track 0 0 vbench vbench track_b sky130_fd_sc_hd__inv_1
@@ -199,6 +201,8 @@ while bit >= 0
     let bad = bad + 1
     let t_edge = t_start
   end
+* Each step is read 18 ns after its edge, inside the half clock that the
+* converter's DAC gets, so incomplete settling shows in the weight.
   let t_before = t_edge - 2n
   let t_after = t_edge + 18n
   meas tran step0 find vd at=$&t_before
