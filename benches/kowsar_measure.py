@@ -199,3 +199,44 @@ def run_bench(name, main):
     except (MeasureError, KeyError, OSError) as problem:
         print(f"{name}: {problem}", file=sys.stderr)
         sys.exit(1)
+
+
+def sndr_db(codes, cycles, band_bins):
+    """SNDR of a coherent tone of cycles periods over the record, Hann window.
+
+    The tone keeps bins cycles-1 to cycles+1 and DC bins 0 and 1. Noise and
+    distortion are every other bin up to band_bins.
+    """
+    import numpy
+
+    count = len(codes)
+    if count < 4 * band_bins or not 3 < cycles < band_bins - 2:
+        raise MeasureError(f"{count} codes cannot hold a tone at bin {cycles} in {band_bins} bins")
+    samples = numpy.asarray(codes, dtype=float)
+    # periodic Hann, which puts a coherent tone in exactly three bins
+    window = 0.5 - 0.5 * numpy.cos(2 * numpy.pi * numpy.arange(count) / count)
+    samples = (samples - samples.mean()) * window
+    power = numpy.abs(numpy.fft.rfft(samples)) ** 2
+    signal = power[cycles - 1:cycles + 2].sum()
+    noise = power[2:band_bins + 1].sum() - signal
+    if noise <= 0:
+        raise MeasureError("no noise in the band")
+    return 10 * math.log10(signal / noise)
+
+
+def code_histogram(codes):
+    """Hits of each of the 256 codes."""
+    hits = [0] * 256
+    for code in codes:
+        if not 0 <= code <= 255:
+            raise MeasureError(f"{code} is not an 8-bit code")
+        hits[code] += 1
+    return hits
+
+
+def missing_codes(codes, minimum_average=16):
+    """Codes that a ramp never hit, out of all 256."""
+    if len(codes) < minimum_average * 256:
+        raise MeasureError(f"{len(codes)} codes give fewer than {minimum_average} hits a code")
+    hits = code_histogram(codes)
+    return [code for code, count in enumerate(hits) if count == 0]

@@ -10,6 +10,7 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from kowsar_converter import CONTROLLERS, run_converter  # noqa: E402
 from kowsar_logic_power import logic_power  # noqa: E402
+from kowsar_model import characterize, compile_model, run_model  # noqa: E402
 from kowsar_measure import (  # noqa: E402
     average_power, bench_folder, ideal_code, mean_code_error, rising_edges, run_bench)
 
@@ -45,6 +46,16 @@ def main():
         print(f"logic_power_mw = {logic * 1e3:.4f}")
         power += logic
     print(f"power_mw = {power * 1e3:.4f}")
+
+    # the model at the same corner and level, characterized again here
+    parameters = characterize(folder / "characterization")
+    program = compile_model(folder / "model")
+    model_codes = run_model(program, folder / "model", "level", parameters, WARMUP + MEASURED,
+                            {"stimulus": "level", "level": level})
+    model_mean, model_error = mean_code_error(model_codes, level, 1 + WARMUP, WARMUP + MEASURED)
+    print("model codes: " + " ".join(str(code) for code in model_codes))
+    print(f"model mean code {model_mean:.4f}, signed error {model_error:+.4f} LSB")
+    print(f"agreement_lsb = {abs(model_error - error):.4f}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"controller {args.controller}, processor time {usage.ru_utime + usage.ru_stime:.1f} s")

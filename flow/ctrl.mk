@@ -11,6 +11,7 @@ CTRL_RTL     := rtl/kowsar_ctrl.sv
 CTRL_BENCH   := rtl/tb/kowsar_ctrl_tb.sv
 CTRL_RESET_BENCH := rtl/tb/kowsar_ctrl_reset_tb.sv
 CTRL_COSIM   := rtl/cosim/kowsar_ctrl_cosim.sv
+CTRL_MODEL   := model/kowsar_model.sv
 
 # The select checks make sure abc left cmp_clk and refresh as one gate fed
 # by clk itself, which is what keeps them glitch-free.
@@ -60,9 +61,9 @@ build/kowsar_ctrl_cosim.spice: build/kowsar_ctrl.json build/kowsar_ctrl_cosim.vv
 
 logic: logic-bench logic-reset logic-gates
 
-logic-bench: $(CTRL_RTL) $(CTRL_BENCH)
+logic-bench: $(CTRL_RTL) $(CTRL_BENCH) $(CTRL_MODEL)
 	@mkdir -p build
-	iverilog -g2012 -o build/kowsar_ctrl_tb.vvp $(CTRL_BENCH) $(CTRL_RTL)
+	iverilog -g2012 -o build/kowsar_ctrl_tb.vvp $(CTRL_BENCH) $(CTRL_MODEL) $(CTRL_RTL)
 	$(call ctrl_run,build/kowsar_ctrl_tb.vvp,failures)
 
 logic-reset: $(CTRL_RTL) $(CTRL_RESET_BENCH)
@@ -71,9 +72,9 @@ logic-reset: $(CTRL_RTL) $(CTRL_RESET_BENCH)
 	$(call ctrl_run,build/kowsar_ctrl_reset_tb.vvp,unknown_outputs)
 
 # Both benches again on the mapped netlist with the kit's functional cell models
-logic-gates: build/kowsar_ctrl.v $(CTRL_BENCH) $(CTRL_RESET_BENCH)
+logic-gates: build/kowsar_ctrl.v $(CTRL_BENCH) $(CTRL_RESET_BENCH) $(CTRL_MODEL)
 	iverilog -g2012 $(CTRL_GATE_FLAGS) -o build/kowsar_ctrl_gates_tb.vvp \
-		$(CTRL_BENCH) build/kowsar_ctrl.v $(CTRL_GATE_MODELS)
+		$(CTRL_BENCH) $(CTRL_MODEL) build/kowsar_ctrl.v $(CTRL_GATE_MODELS)
 	$(call ctrl_run,build/kowsar_ctrl_gates_tb.vvp,gate_failures)
 	iverilog -g2012 $(CTRL_GATE_FLAGS) -o build/kowsar_ctrl_gates_reset_tb.vvp \
 		$(CTRL_RESET_BENCH) build/kowsar_ctrl.v $(CTRL_GATE_MODELS)

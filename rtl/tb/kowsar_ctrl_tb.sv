@@ -1,4 +1,4 @@
-// kowsar_ctrl bench: phases, codes and clear against an ideal SAR comparator
+// kowsar_ctrl bench: phases, codes and clear around the real-number model
 `timescale 1ns / 1ps
 
 module kowsar_ctrl_tb;
@@ -11,7 +11,7 @@ module kowsar_ctrl_tb;
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
   logic       pd = 1'b0;
-  logic       dec = 1'b0;
+  logic       dec;
   logic       track, cmp_clk, az, c1_track, xfer, refresh, clear, done;
   logic [7:0] dac, code;
 
@@ -19,11 +19,34 @@ module kowsar_ctrl_tb;
 
   always #(HALF) clk = ~clk;
 
-  // ideal comparator, latched at each cmp_clk rise
-  real vin = 0.0;
+  // model with ideal blocks, no offset and no noise
+  // The FIR is held in clear while known answers are checked, so each code
+  // depends on its own input alone.
+  localparam real TOP_GAIN = 0.9;
+  localparam real ZERO = 256.0 / 272.0;
 
-  always @(posedge cmp_clk)
-    dec <= vin >= (real'(dac) - 128.0) * LSB;
+  real  vin = 0.0;
+  logic hold_clear = 1'b1;
+
+  kowsar_model analog (
+    .vin(vin), .track(track), .dac(dac), .cmp_clk(cmp_clk),
+    .c1_track(c1_track), .clear(clear | hold_clear), .dec(dec)
+  );
+
+  initial begin
+    for (int index = 0; index < 8; index++)
+      analog.weight[index] = 2.0 ** index;
+    analog.weight_dummy      = 1.0;
+    analog.reference         = 1.2;
+    analog.top_gain          = TOP_GAIN;
+    analog.zero              = ZERO;
+    analog.fir_offset        = 0.0;
+    analog.comparator_offset = 0.0;
+    analog.comparator_noise  = 0.0;
+    analog.input_noise       = 0.0;
+    analog.feedback_noise    = 0.0;
+    analog.seed              = 1;
+  end
 
   // check bookkeeping
   int failures = 0;
@@ -62,6 +85,7 @@ module kowsar_ctrl_tb;
   int         k;
   logic       expect_clear;
   logic [7:0] trial_words[8];
+  real        effective;
   logic [7:0] expect_code;
   logic [7:0] last_code;
   logic       have_last_code = 1'b0;
@@ -77,13 +101,19 @@ module kowsar_ctrl_tb;
 
     known_code = input_codes.size() ? input_codes.pop_front() : -1;
     vin = volts;
+    expect_clear = after_release || (have_last_code && (last_code == 8'd0 || last_code == 8'd255));
+
+    // The model's ideal: the SAR resolves the input less the fed-back
+    // residue, a*Vres[n-1]/g.
+    if (!expect_clear && !hold_clear)
+      volts -= ZERO / TOP_GAIN * analog.residue;
+    effective = volts;
     for (int t = 0; t < 8; t++) begin
       trial_words[t] = word | (8'h80 >> t);
       if (volts >= (real'(trial_words[t]) - 128.0) * LSB)
         word = trial_words[t];
     end
     expect_code = word;
-    expect_clear = after_release || (have_last_code && (last_code == 8'd0 || last_code == 8'd255));
   endfunction
 
   // edge counts over one conversion, to catch glitches between samples
@@ -149,7 +179,7 @@ module kowsar_ctrl_tb;
         check("known code", code, known_code[7:0]);
         known_checked++;
       end
-      check("ideal code", code, ideal_code(vin));
+      check("ideal code", code, ideal_code(effective));
       conversions_checked++;
       last_code = code;
       have_last_code = 1'b1;
@@ -257,6 +287,21 @@ module kowsar_ctrl_tb;
     #3 rst_n = 1'b1;
     wait_conversions(5);
 
+    // FIR on from a reset, with an overrange among random inputs
+    repeat (3) @(posedge clk);
+    for (int i = 0; i < 12; i++)
+      add_input((int'($unsigned($random(seed)) % 2200) - 1100) * 1.0e-3);
+    add_input(1.3, 255);
+    add_input(0.0, 128);
+    for (int i = 0; i < 14; i++)
+      add_input((int'($unsigned($random(seed)) % 200) - 100) * 1.0e-4);
+    #4 rst_n = 1'b0;
+    hold_clear = 1'b0;
+    check_reset_values("rst_n, FIR on");
+    repeat (2) @(negedge clk);
+    #3 rst_n = 1'b1;
+    wait_conversions(29);
+
     if (conversions_checked < 40 || known_checked < 20) begin
       failures++;
       $display("FAIL only %0d conversions and %0d known answers checked",
@@ -274,7 +319,7 @@ module kowsar_ctrl_tb;
 
   // Bound the run by cycles so a hung sequence still ends.
   initial begin
-    repeat (12 * 80) @(posedge clk);
+    repeat (12 * 120) @(posedge clk);
     $fatal(1, "bench ran past its cycle limit");
   end
 

@@ -1,0 +1,154 @@
+"""Block characterization at the corner and runs of the real-number model."""
+
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+from kowsar_measure import MeasureError, read_printed
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+REFERENCE = 1.2
+FULL_SCALE = 2.4
+C1_UNITS = 16
+CDAC_UNITS = 256
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+# deck and the figures read from its log
+CHARACTERIZATIONS = {
+    "cdac_weights": ["top_gain", "csample_top_pf", "weight_dummy"]
+                    + [f"weight{index}" for index in range(8)],
+    "fir_impulse": ["res_zero", "top_zero", "res_pulse", "top_pulse"],
+    "cmp_decide": ["noise_estimate_uv"],
+    "cmp_offset": ["offset_mv"],
+    "ota_noise": ["ota_noise_uv"],
+}
+
+MODEL_SOURCES = ["model/kowsar_model_tb.sv", "model/kowsar_model.sv", "rtl/kowsar_ctrl.sv"]
+
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def inline(text):
+    """Deck text with every .include $ROOT/... replaced by the file itself."""
+    def expand(match):
+        return inline((ROOT / match.group(1)).read_text())
+    return INCLUDE.sub(expand, text)
+
+
+def run_deck(folder, name):
+    """Run one bench deck at the corner of $SIGNOFF_HEADER and return its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = [
+        f"* {name} for the model",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        inline((ROOT / "benches" / f"{name}.sp").read_text()).split("\n", 1)[1],
+    ]
+    (folder / "run.sp").write_text("\n".join(deck))
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    log = folder / "run.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
+                                stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name}, see {log}")
+    return log
+
+
+def model_parameters(figures, temperature):
+    """Model parameters from the characterization figures, in volts."""
+    kelvin = temperature + 273.15
+    csample = figures["csample_top_pf"] * 1e-12
+    c1 = csample * C1_UNITS / CDAC_UNITS
+
+    # zero and offset from the two impulse readings
+    step = figures["res_pulse"] - figures["res_zero"]
+    if abs(step) < 1e-3:
+        raise MeasureError(f"impulse residue step of {step * 1e3:.3f} mV is too small")
+    zero = (figures["top_pulse"] - figures["top_zero"]) / step
+    fir_offset = figures["top_zero"] - zero * figures["res_zero"]
+
+    # The OTA's transfer noise is integrated by .noise. C1's own sampling and
+    # the autozero switch each leave 2kT/C1 more on the OTA output, because
+    # C1 = C2.
+    ota_noise = figures["ota_noise_uv"] * 1e-6
+    feedback_noise = math.sqrt(ota_noise ** 2 + 2 * 2 * BOLTZMANN * kelvin / c1)
+
+    parameters = {f"weight{index}": figures[f"weight{index}"] for index in range(8)}
+    parameters.update({
+        "weight_dummy": figures["weight_dummy"],
+        "reference": REFERENCE,
+        "top_gain": figures["top_gain"],
+        "zero": zero,
+        "fir_offset": fir_offset,
+        "comparator_offset": figures["offset_mv"] * 1e-3,
+        "comparator_noise": figures["noise_estimate_uv"] * 1e-6,
+        "input_noise": math.sqrt(2 * BOLTZMANN * kelvin / csample),
+        "feedback_noise": feedback_noise,
+    })
+    return parameters
+
+
+def characterize(folder):
+    """Run every characterization deck at the corner, return the model's parameters."""
+    figures = {}
+    for name, names in CHARACTERIZATIONS.items():
+        log = run_deck(folder / name, name)
+        figures.update(read_printed(log, names))
+    return model_parameters(figures, float(os.environ["SIGNOFF_TEMP"]))
+
+
+def read_codes(path, count):
+    """Codes the model wrote, one a line, each 0 to 255."""
+    try:
+        lines = pathlib.Path(path).read_text().split()
+    except OSError:
+        raise MeasureError(f"{path}: no codes written") from None
+    if len(lines) != count:
+        raise MeasureError(f"{path}: {len(lines)} codes, {count} expected")
+    codes = []
+    for number, line in enumerate(lines, start=1):
+        if not line.isdigit() or int(line) > 255:
+            raise MeasureError(f"{path}:{number}: {line!r} is not a code")
+        codes.append(int(line))
+    return codes
+
+
+def compile_model(folder):
+    """Build the controller and the model into folder/kowsar_model.vvp."""
+    folder.mkdir(parents=True, exist_ok=True)
+    program = folder / "kowsar_model.vvp"
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(program)]
+                            + [str(ROOT / source) for source in MODEL_SOURCES],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise MeasureError(f"iverilog failed: {result.stderr.strip()}")
+    return program
+
+
+def run_model(program, folder, name, parameters, conversions, stimulus, seed=1,
+              hold_clear=False):
+    """Run the model for conversions codes; stimulus holds the bench's plusargs."""
+    path = folder / f"{name}.codes"
+    path.unlink(missing_ok=True)
+    arguments = [f"+{key}={value:.9g}" for key, value in parameters.items()]
+    arguments += [f"+{key}={value}" for key, value in stimulus.items()]
+    arguments += [f"+seed={seed}", f"+conversions={conversions}", f"+out={path}"]
+    if hold_clear:
+        arguments.append("+hold_clear")
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        result = subprocess.run(["vvp", "-n", str(program)] + arguments,
+                                stdout=output, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or "$finish called" not in log.read_text():
+        raise MeasureError(f"model run {name} failed, see {log}")
+    return read_codes(path, conversions)
