@@ -51,7 +51,7 @@ The bit-3 PMOS reference switch at 0.5 um slewed and gave a 2.24 ns time constan
 Comparator output latch
 -----------------------
 
-Driving the NAND latch straight from the StrongArm outputs loaded the two sides unequally, depending on the latch state, and dec never toggled at 1 mV (cmp_decide). Equal inverter buffers fixed that. Near a 2 mV input the losing output still dipped to 0.82 V before it recovered, which tripped mid-supply buffers and gave dec glitches. The first buffers now switch near 0.5 V, and the bench repeats decisions of the same sign and counts glitches, because an alternating sequence hid this. The first pair of 16/0.5 also gave about 1.8 mV of offset sigma, and 24/0.6 with a 6/0.5 latch gives 1.27 mV at a decision time of 2.8 ns at ss_cold. These offsets come from 30 seeded mismatch samples of a slow input ramp, run in plain ngspice outside the committed benches, so no row checks the comparator offset yet.
+Driving the NAND latch straight from the StrongArm outputs loaded the two sides unequally, depending on the latch state, and dec never toggled at 1 mV (cmp_decide). Equal inverter buffers fixed that. Near a 2 mV input the losing output still dipped to 0.82 V before it recovered, which tripped mid-supply buffers and gave dec glitches. The first buffers now switch near 0.5 V, and the bench repeats decisions of the same sign and counts glitches, because an alternating sequence hid this. The first pair of 16/0.5 also gave about 1.8 mV of offset sigma, and 24/0.6 with a 6/0.5 latch gives 1.27 mV at a decision time of 2.8 ns at ss_cold. These offsets first came from 30 seeded mismatch samples of a slow input ramp in plain ngspice outside the committed benches. The bench cmp_offset now ramps the input up and down at the converter's clock, and its project row holds the offset to 10 mV at 3 sigma of 30 samples at ss_cold. It read 3.70 mV (sigma 1.17 mV) in ``signoff sim signoff/kowsar.toml cmp_offset --corner ss_cold`` on commit 3667d27.
 
 Autozero switch against its own loop
 ------------------------------------
@@ -131,3 +131,16 @@ The 16 measured codes were not equal. With the RTL they hold three codes of 244 
 .. image:: code_trace.png
 
 In conversion 9 the two runs agree on the first five trials. The sixth trial sees -0.7 mV with the RTL and -2.1 mV with the gate-level netlist at the comparator's clock edge, within a few mV of its threshold, and the two runs resolve it in opposite directions. Both outcomes are legal SAR paths to neighbouring codes, and the error feedback carries the difference into the next conversions. The comparator inputs at the last trial already differ by 0.6 to 1.1 mV in the first conversions after reset, and the gate-level comparator clock edge comes 35 to 170 ps later, because it passes the flops and a nor2b_1 rather than a bridge and a kit buffer. The dec load cells, whose other inputs are tied, and the different output stages change the charge that the comparator and the CDAC drivers leave on the floating top plates. We did not isolate which of these moves the residue. The difference in the mean of 16 codes is one code in 16, 0.0625 LSB, against the 0.25 LSB limit at tt.
+
+Model bench
+-----------
+
+Three faults were met while the model bench was brought up at tt on commit 454ec3b, each before any figure was used.
+
+The OTA noise bench first printed 15.5 mV rms onto the top plates. ngspice's ``onoise_total`` is already the rms value, not a power, and the deck took its square root a second time. Integrating the written spectrum by hand gave 241 uV, the same as ``onoise_total``, and the deck now prints it as it is.
+
+The model first held the FIR in clear in every run, so the shaped and plain SNDR came out equal. The bench's switch was the plusarg ``+fir_off``, and ``$test$plusargs`` matches a prefix, so ``+fir_offset=...`` set it. The switch is now ``+hold_clear``, which is no prefix of any parameter.
+
+The SNDR routine's test on a synthetic tone with known noise read 82.8 dB against 86.0 dB at the lower noise. ``numpy.hanning`` is the symmetric window, whose ends do not meet over the record, so a coherent tone leaks out of its three bins. The routine now uses the periodic Hann window, and the test agrees within 0.1 dB.
+
+A CDAC unit slip (one unit of bit 7 left out on both sides) gives code 127 no width with exact weights. The weights that cdac_weights measures 18 ns after each bit's edge are not exact, and on the slipped copy at tt they left code 127 about 0.04 LSB wide, so a ramp of 18 hits a code still hit it in some seeds. That slip is therefore aimed at the SNDR row. A model run with the slipped copy's measured weights and the other tt parameters, outside the bench, read 54.6 dB against 68.9 dB. Independently of the slip, the missing-codes ramp runs without noise so that a narrow code is not dithered into view.
