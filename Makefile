@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 
 SHELL := /bin/bash
 
-.PHONY: all install run ota-op test pytest signoff layout converter-speed
+.PHONY: all install run ota-op test pytest signoff layout converter-speed plots
 
 all: ctrl
 
@@ -55,6 +55,20 @@ ota-op:
 	@signoff sim benches/design.toml ota_op --corner ss_cold --schematic > build/ota_op.log 2>&1 \
 	  || { cat build/ota_op.log; exit 1; }
 	@sed -n '/^outputs at/,/^bias:/p' build/signoff/design.sim.ota_op/spec/ota_op/ss_cold/run.log
+
+# datasheet plots in doc/, outside CI, about 5 minutes on one core
+# The commands must stay those that doc/plot_datasheet.py names in its titles.
+PLOT_RUNS := build/plots
+
+plots: ctrl layout
+	signoff sim $(SIGNOFF_CONFIG) model --corner ff_hot -j 1 --out $(PLOT_RUNS)/model
+	signoff sim $(SIGNOFF_CONFIG) ota_ac --corner ff_hot -j 1 --out $(PLOT_RUNS)/ota_ac
+	signoff sim benches/design.toml conversion_trace --corner tt --at level=0.1 -j 1 \
+	  --out $(PLOT_RUNS)/conversion_trace
+	python3 doc/plot_datasheet.py --model $(PLOT_RUNS)/model/spec/model/ff_hot \
+	  --ota $(PLOT_RUNS)/ota_ac/spec/ota_ac/ff_hot_temp_100 \
+	  --trace $(PLOT_RUNS)/conversion_trace/spec/conversion_trace/tt_level_0.1
+	$(PYTHON_EXE) layout/plot_layout.py
 
 pytest: ctrl
 	python3 -m pytest -q tests

@@ -139,6 +139,7 @@ let loop = (tv*ti - 1)/(tv + ti + 2)
 let open = (ac1.v(outp) - ac1.v(outn))/vinj
 let loop_db = db(loop)
 let loop_deg = cph(loop)*180/pi
+wrdata ota_loop.txt loop_db loop_deg
 
 * DC gain at 1 Hz, far below the output pole
 let gain_db = db(open[0])
