@@ -1,0 +1,260 @@
+Kowsar 8-bit noise-shaping SAR ADC
+==================================
+
+Kowsar is an 8-bit differential SAR converter with first-order error-feedback noise shaping, built in SKY130 for a 1.8 V supply. It converts at 2 MS/s, twelve cycles of a 24 MHz clock a conversion, and is meant for per-rail current and droop telemetry below 125 kHz. After every conversion a switched-capacitor FIR filter around a fully differential folded-cascode OTA holds the residue left on the CDAC top plates and feeds it back into the next sample. The quantization error is then shaped by NTF(z) = 1 - a·z^-1, where the zero a = 0.941 is set by capacitor ratios alone, and most of its power leaves the 125 kHz band (OSR 8). The IP contains a bottom-plate-sampled binary CDAC, a StrongArm comparator, the FIR with its OTA, a bias mirror with power-down and a synchronous SystemVerilog controller.
+
+.. csv-table:: Key figures
+   :header: "Parameter", "Value", "Source, run"
+   :widths: 30, 45, 25
+
+   "Resolution", "8 bits", ""
+   "Conversion rate", "2 MS/s from a 24 MHz clock, 12 cycles a conversion", ""
+   "SNDR in 125 kHz, -1 dBFS", "68.41 dB worst corner, 68.93 dB at tt (estimate)", "model, run A"
+   "Power at 2 MS/s", "0.716 mW at tt", "extracted OTA, other blocks schematic, logic from the synthesized netlist, run B"
+   "Supply", "1.62 to 1.98 V", ""
+   "Temperature", "0 to 100 C", ""
+   "Input", "2.4 V p-p differential around 0.9 V", ""
+   "References", "1.5 V (vrefp) and 0.3 V (vrefn)", ""
+   "Bias", "1 uA into ibias", ""
+
+The runs named in this datasheet are listed under Electrical characteristics.
+
+Pins
+----
+
+The pins are listed in the order of the kowsar_adc subcircuit. Logic levels are 0 and vdd. A differential input of Vin gives the ideal code 128 + 256·Vin/2.4 V, so 1 LSB is 9.375 mV and +0.45 of full scale (1.08 V) should average 243.2.
+
+.. csv-table::
+   :header: "Pin", "Direction", "Level", "Function and timing"
+   :widths: 14, 10, 28, 48
+
+   "vdd", "supply", "1.62 to 1.98 V", "Analog and logic supply"
+   "vss", "supply", "0 V", "Ground"
+   "vinp, vinn", "analog in", "0.3 to 1.5 V per side, 0.9 V common mode", "Differential input, 2.4 V p-p full scale. Tracked in k0 and k1 and sampled at the k2 rising edge."
+   "vrefp", "analog in", "1.5 V", "Upper reference, switched onto the bottom plates during the bit trials"
+   "vrefn", "analog in", "0.3 V", "Lower reference"
+   "ibias", "analog in", "1 uA, pin at 0.4 to 0.9 V", "Bias current sourced into a diode-connected NMOS"
+   "clk", "in", "0 / vdd", "24 MHz conversion clock"
+   "rst_n", "in", "0 / vdd", "Reset, active low. Asserts asynchronously, and its release passes a two-flop synchronizer. The FIR memory is cleared."
+   "pd", "in", "0 / vdd", "Power-down, active high. Turns off the bias and the OTA and holds the controller in reset."
+   "code7 .. code0", "out", "0 / vdd", "Offset binary, 128 at 0 V. Registered at the k11 rising edge and valid until the next k11 rising edge. Reads 0 in reset and power-down."
+   "done", "out", "0 / vdd", "High for cycle k11, rising with the new code"
+
+Conversion timing
+-----------------
+
+One conversion is twelve clock cycles, k0 to k11, of T = 41.67 ns. Every decision is registered at a rising edge, which also moves the DAC, so each DAC step settles in a 20.8 ns high half while the comparator fires in the low half.
+
+.. csv-table::
+   :header: "Cycle", "CDAC and comparator", "FIR"
+   :widths: 14, 46, 40
+
+   "k0, k1", "track high, bottom plates follow vin, top plates driven by the OTA outputs", "Transfer. C2 is in feedback and the OTA output holds (C1/C2)·Vres of the last conversion. clear is also high if the last code was 0 or 255, or after reset or pd release."
+   "k2 rising edge", "track falls, the input is sampled and the MSB trial (dac = 10000000) starts. The bottom plates leave vin 1 ns or more after the top-plate switches open.", "C1 rejoins the top plates and autozero starts"
+   "k2 to k9", "One trial a cycle, MSB to LSB. The comparator fires in the low half and its decision is registered at the next rising edge.", "Autozero, C1 tracks the top plates, CMFB refresh in each high half"
+   "k10", "The LSB decision is applied at the rising edge and the residue settles", "Autozero"
+   "k11", "code is registered and done rises at the rising edge", "az opens at the rising edge and C2 returns across the OTA. c1_track opens at the falling edge, so C1 keeps the residue."
+
+The latency is set by the controller. The input sampled at the k2 rising edge appears as a code at the k11 rising edge of the same conversion, 9 cycles (375 ns) later, and the code stays valid for one whole conversion (500 ns). Each code also carries the shaped residue of the conversion before, as the loop equation D[n] = Vin[n] + (Vres[n] - a·Vres[n-1])/g gives (g is the top-plate gain).
+
+.. image:: conversion.png
+   :alt: Comparator input and DAC word over one conversion
+
+Comparator input and DAC word over one conversion at tt and +0.45 of full scale (extracted OTA, other blocks schematic, controller RTL). The plot is made by ``make plots`` and names its run and commit in its title.
+
+Start-up after reset and power-down
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The controller leaves reset at the second rising edge after rst_n rises. That edge starts k0 of the first conversion, so the first done rises 11 cycles later. Because the code reads 0 in reset, the first conversion clears the FIR exactly as an end code does.
+
+In every whole-converter run from reset the first two codes are far off while the OTA's common mode settles. In the overrange bench at tt a mid-scale input gave 63 and 188 (run D). Discard the first two codes after reset.
+
+Power-down keeps the OTA's state well enough that the first code after a 1 us power-down with the clock running was already within 3 of 128 at tt (run D). The project row pd_recovery allows 6 conversions (3 us). On its own the OTA's output common mode settles within 1.48 us of pd release at worst over every corner at 0 C and 100 C, against the specification's 5 us (wakeup row, extracted OTA, run B).
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V, 100 C, resistors and capacitors low). Typ is the tt figure, and min and max are taken over the corners that the row lists. Where only the worst case was kept, that is the one figure given. Limits are the specification's unless the row is marked as a project row.
+
+.. csv-table:: Runs
+   :header: "Run", "Command", "Commit"
+   :widths: 8, 72, 20
+
+   "A", "``signoff sim signoff/kowsar.toml model --corner C`` at each of tt, ss_cold and ff_hot. The blocks are characterized at the corner with the extracted OTA and the other blocks as schematics.", "16d2a77"
+   "B", "``make test`` on a clean clone, 2026-12-23", "632e00b"
+   "C", "``signoff sim signoff/kowsar.toml cmp_offset --corner ss_cold``", "3667d27"
+   "D", "``signoff sim signoff/converter.toml overrange --corner tt``, logic current from the synthesized netlist alone", "ab5d291"
+   "E", "``signoff sim benches/design.toml cdac_weights``", "20717e4"
+
+Conversion
+^^^^^^^^^^
+
+The SNDR is that of 8192 conversions of a -1 dBFS coherent tone at 31.0 kHz, Hann window, in a 125 kHz band. The worst corner is ff_hot, which also has the largest noise estimates. The tt figure was computed with a symmetric Hann window. The bench now applies a periodic Hann window, and the next sign-off run gives the figure at all three corners in the Results table of the project README. Mean-code errors are the magnitude of the error of the mean of 16 codes against ideal, with nominal devices, at -0.45, 0 and +0.45 of full scale.
+
+.. csv-table::
+   :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
+   :widths: 30, 7, 7, 7, 6, 15, 20, 8
+
+   "SNDR, noise shaping (estimate)", "68.41", "68.93", "69.09", "dB", "≥ 60, stretch ≥ 66", "model", "A"
+   "SNDR, FIR held in clear (estimate)", "55.83", "55.83", "55.90", "dB", "reported", "model", "A"
+   "Missing codes, noise-free ramp, FIR in clear", "0", "0", "0", "codes", "0", "model", "A"
+   "Mean-code error at tt", "", "", "0.050", "LSB", "≤ 0.25", "extracted OTA, others schematic", "B"
+   "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, others schematic", "B"
+   "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, others schematic", "B"
+   "Model against transistors, mean-code error", "", "see README", "", "LSB", "≤ 0.3", "model and transistors", ""
+   "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, others schematic", "B"
+   "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, synthesized controller, others schematic", "B"
+
+The missing-code ramp runs about 18 hits a code. The worst mean-code error over every corner was at ss_cold and -0.45 of full scale. The agreement row was not measured when this datasheet was written. The figure of the latest sign-off run is in the Results table of the project README.
+
+.. image:: spectrum.png
+   :alt: Output spectrum of a -1 dBFS tone
+
+Output spectrum of the -1 dBFS tone at ff_hot with and without the FIR (model, made by ``make plots``).
+
+.. image:: histogram.png
+   :alt: Code histogram and DNL of a noise-free ramp
+
+Code histogram and DNL of the noise-free ramp with the FIR in clear at ff_hot (model, made by ``make plots``).
+
+Power
+^^^^^
+
+Power is what vdd, vrefp and vrefn deliver at 2 MS/s, averaged over the measured conversions at mid-scale.
+
+.. csv-table::
+   :header: "Parameter", "Typ", "Unit", "Limit", "Source", "Run"
+   :widths: 34, 14, 8, 10, 26, 8
+
+   "Power at tt, 2 MS/s", "0.716", "mW", "≤ 1.5", "extracted OTA, others schematic", "B"
+   "of which analog blocks", "0.692", "mW", "", "extracted OTA, others schematic", "B"
+   "of which controller", "0.024", "mW", "", "synthesized netlist alone", "B"
+   "Supply current in power-down, tt, clock running", "7.33", "uA", "", "extracted OTA, others schematic", "D"
+   "of which controller held in reset", "7.31", "uA", "", "synthesized netlist alone", "D"
+   "of which analog blocks", "about 0.02", "uA", "", "extracted OTA, others schematic", "D"
+
+FIR and OTA
+^^^^^^^^^^^
+
+The OTA, FIR zero and wake-up rows were run at each corner at 0 C and 100 C, and the offsets are 3 sigma of 30 mismatch samples at ss_cold. The raw offset is a 3-sigma spread about the mean and is reported only.
+
+.. csv-table::
+   :header: "Parameter", "Worst", "Unit", "Limit", "Worst case", "Source", "Run"
+   :widths: 30, 8, 6, 12, 16, 20, 8
+
+   "OTA DC gain", "60.5", "dB", "≥ 55", "ss_cold, 100 C", "extracted OTA", "B"
+   "Differential phase margin, CDAC as load", "97.7", "deg", "≥ 60", "ff_hot, 100 C", "extracted OTA", "B"
+   "Common-mode loop phase margin, CMFB hold", "101.4", "deg", "≥ 45", "ff_hot, 100 C", "extracted OTA", "B"
+   "Autozero loop phase margin", "53.8", "deg", "project ≥ 45", "", "extracted OTA, FIR schematic", "B"
+   "Settling to 0.1% of a 200 mV step", "50.0", "ns", "≤ 80", "ss_cold, 100 C", "extracted OTA", "B"
+   "Offset after autozero, 3 sigma", "1.11", "mV", "± 2", "ss_cold", "extracted OTA, FIR schematic", "B"
+   "Offset before autozero, 3 sigma", "-5.58", "mV", "reported", "ss_cold", "extracted OTA", "B"
+   "FIR zero against its capacitor ratio", "0.54", "%", "≤ 1", "ss_cold, 0 C", "extracted OTA, FIR schematic", "B"
+   "Wake-up after pd release", "1.48", "us", "≤ 5", "", "extracted OTA", "B"
+
+.. image:: ota_loop.png
+   :alt: OTA differential loop gain and phase
+
+Differential loop gain and phase of the OTA in transfer with the CDAC as load, at ff_hot and 100 C (extracted OTA, made by ``make plots``).
+
+Comparator and CDAC
+^^^^^^^^^^^^^^^^^^^
+
+These figures come from schematics, and their limits are the project's own rows.
+
+.. csv-table::
+   :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Run"
+   :widths: 40, 8, 8, 8, 8, 14, 14
+
+   "Comparator decision time, 0.5 and 1 mV inputs", "", "", "2.83", "ns", "≤ 8", "B"
+   "Comparator offset, 3 sigma at ss_cold", "", "", "3.70", "mV", "± 10", "C"
+   "CDAC input path per side while tracking, ss_cold", "", "", "272", "ohm", "≤ 390", "B"
+   "Bottom plates leave the input after the top plates open", "2.41", "", "", "ns", "≥ 1", "B"
+   "Reference switch time constant", "", "", "1.08", "ns", "≤ 2", "B"
+   "Sampling capacitance per side", "1.923", "2.366", "2.879", "pF", "", "E"
+
+The 30 comparator samples of run C have a mean of 0.18 mV and a sigma of 1.17 mV. The same bench on nominal devices gives a systematic offset below 0.1 uV at every corner. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners.
+
+Model parameters
+^^^^^^^^^^^^^^^^
+
+These are the values that run A characterized at each corner and fed to the model. Noise values are estimates and are given as rms at the comparator input or top plates.
+
+.. csv-table::
+   :header: "Parameter", "Min", "Typ", "Max", "Unit"
+   :widths: 52, 12, 12, 12, 12
+
+   "Top-plate gain g", "0.8958", "0.9043", "0.9102", ""
+   "FIR zero a (ideal 256/272 = 0.9412)", "0.9361", "0.9361", "0.9418", ""
+   "FIR offset on the top plates", "-0.241", "-0.111", "-0.111", "mV"
+   "Comparator noise, channel-noise estimate", "184", "202", "225", "uV rms"
+   "kT/C of the sampling capacitance, differential", "51", "59", "73", "uV rms"
+   "Feedback noise, OTA .noise plus two 2kT/C1", "362", "412", "506", "uV rms"
+   "Bit 7 weight, units of 1/256", "128.02", "128.02", "128.05", ""
+   "Dummy weight, units of 1/256", "0.934", "1.004", "1.004", ""
+
+Every bit weight is within 0.05 units of binary at every corner. The smallest noise values are at ss_cold and the largest at ff_hot.
+
+Estimates and open rows
+-----------------------
+
+Every noise figure in this datasheet is an estimate. ngspice devices are silent in transient, so the model adds noise from the .noise analysis of the OTA in its closed loop, a channel-noise estimate of the comparator and kT/C of the sampling and FIR capacitors. Both SNDR rows rest on these estimates, while their distortion and settling parts come from the transistor characterization.
+
+The model is a real-number SystemVerilog model (model/kowsar_model.sv) around the controller RTL and cycle-true to it. Its CDAC weights, top-plate gain, FIR zero and offset, comparator offset and noise, and OTA noise are characterized from transistor runs at each corner before it converts.
+
+The following were not measured, and the datasheet gives no figure for them:
+
+- the agreement of the model with the transistors (see the Results table of the project README)
+- the SNDR at ss_cold and ff_hot with the periodic Hann window
+- INL, DNL on transistors, SFDR and PSRR
+- the reference charge per conversion on its own, which is contained in the power figure
+
+Each row of the specification that has a figure here is met, the stretch SNDR row included.
+
+Application notes
+-----------------
+
+Input drive
+^^^^^^^^^^^
+
+The benches drive each input through 1 kohm. The CDAC samples 1.9 to 2.9 pF per side over the corners (2.4 pF at tt) through lvt transmission gates, so a source must settle the bottom plates within the 83 ns of k0 and k1. As an example, 1 kohm plus the 272 ohm input path into 2.879 pF is a 3.7 ns time constant at ss_cold, and 8-bit settling takes about 6 of them. The bottom plates return from the reference levels at the start of tracking, so the source sees a charge kick every conversion. Keep the common mode at 0.9 V and each side inside 0.3 to 1.5 V (2.4 V p-p differential).
+
+References
+^^^^^^^^^^
+
+The benches feed vrefp and vrefn from separate sources through at most 20 ohm, with 10 nF at each pin. The reference switches settle with a time constant below 2 ns at each bit (1.08 ns worst, schematic, run B), and the 10 nF at the pin supplies the charge of each trial. The CMFB also charges its refresh capacitors half from vrefp and half from vrefn, which sets the OTA output common mode at 0.9 V.
+
+Bias
+^^^^
+
+Source 1 uA into ibias. The pin is a diode-connected NMOS and sits between 0.4 and 0.9 V. The benches used a 1 uA source with 10 Mohm in parallel.
+
+Clock
+^^^^^
+
+The benches drive a 24 MHz clock through 50 ohm with 1 ns edges and a 50% duty cycle into a kit clock buffer (sky130_fd_sc_hd__clkbuf_4). The DAC settles in the high half and the comparator decides in the low half, so the duty cycle must stay close to 50%.
+
+Outputs
+^^^^^^^
+
+code7 to code0 and done come from controller flops. Each drove a sky130_fd_sc_hd__buf_1 in the benches. Sample the code on the falling edge of done or any time before the next k11.
+
+Power-down
+^^^^^^^^^^
+
+Raising pd turns off the bias and the OTA and holds the controller in reset, so the code reads 0 and done stays low. The clock may keep running. After pd falls, the controller starts a conversion at the second rising edge, as after reset, and the first conversion clears the FIR. After 1 us down at tt the first code was already within 3 of 128 (run D), so in that run no code had to be discarded.
+
+End codes and reset
+^^^^^^^^^^^^^^^^^^^
+
+A code of 0 or 255 makes the controller clear the FIR in the next k0 and k1, so the loop state stays bounded when the input overdrives the converter. That conversion loses the noise shaping of the one before. After rst_n the first two codes must be discarded, as described under Start-up after reset and power-down.
+
+Layout
+------
+
+The OTA with its CMFB capacitors is the drawn core. A klayout.db script places its input pair as a common centroid, and the layout is clean in the kit's KLayout deck and in Magic and matches its schematic in netgen (run B). It is 9266 um2 with 781 fF of extracted wiring capacitance (run B), and the OTA figures above come from its extraction.
+
+.. image:: kowsar_ota_layout.png
+   :alt: Layout of the OTA
+
+Layout of kowsar_ota as drawn, plotted by ``make plots``.
