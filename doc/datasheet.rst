@@ -60,7 +60,7 @@ The latency is set by the controller. The input sampled at the k2 rising edge ap
 .. image:: conversion.png
    :alt: Comparator input and DAC word over one conversion
 
-Comparator input and DAC word over one conversion at tt and +0.45 of full scale (extracted OTA, other blocks schematic, controller RTL). The plot is made by ``make plots`` and names its run and commit in its title.
+Comparator input, dec and DAC word over one conversion at tt and +0.1 of full scale, which gave code 154 (extracted OTA, other blocks schematic, controller RTL). The plot is made by ``make plots`` and names its run and commit in its title.
 
 Start-up after reset and power-down
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
