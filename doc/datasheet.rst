@@ -9,8 +9,8 @@ Kowsar is an 8-bit differential SAR converter with first-order error-feedback no
 
    "Resolution", "8 bits", ""
    "Conversion rate", "2 MS/s from a 24 MHz clock, 12 cycles a conversion", ""
-   "SNDR in 125 kHz, -1 dBFS", "68.41 dB worst corner, 68.93 dB at tt (estimate)", "model, run A"
-   "Power at 2 MS/s", "0.716 mW at tt", "extracted OTA, other blocks schematic, logic from the synthesized netlist, run B"
+   "SNDR in 125 kHz, -1 dBFS", "68.41 dB worst corner, 69.01 dB at tt (estimate)", "model, run A"
+   "Power at 2 MS/s", "0.716 mW at tt", "extracted OTA, other blocks schematic, logic from the synthesized netlist, run A"
    "Supply", "1.62 to 1.98 V", ""
    "Temperature", "0 to 100 C", ""
    "Input", "2.4 V p-p differential around 0.9 V", ""
@@ -67,9 +67,9 @@ Start-up after reset and power-down
 
 The controller leaves reset at the second rising edge after rst_n rises. That edge starts k0 of the first conversion, so the first done rises 11 cycles later. Because the code reads 0 in reset, the first conversion clears the FIR exactly as an end code does.
 
-In every whole-converter run from reset the first two codes are far off while the OTA's common mode settles. In the overrange bench at tt a mid-scale input gave 63 and 188 (run D). Discard the first two codes after reset.
+In every whole-converter run from reset the first two codes are far off while the OTA's common mode settles. In the overrange bench at tt a mid-scale input gave 63 and 188 (run A). Discard the first two codes after reset.
 
-Power-down keeps the OTA's state well enough that the first code after a 1 us power-down with the clock running was already within 3 of 128 at tt (run D). The project row pd_recovery allows 6 conversions (3 us). On its own the OTA's output common mode settles within 1.48 us of pd release at worst over every corner at 0 C and 100 C, against the specification's 5 us (wakeup row, extracted OTA, run B).
+Power-down keeps the OTA's state well enough that the first code after a 1 us power-down with the clock running was already within 3 of 128 at tt (run A). The project row pd_recovery allows 6 conversions (3 us). On its own the OTA's output common mode settles within 1.48 us of pd release at worst over every corner at 0 C and 100 C, against the specification's 5 us (wakeup row, extracted OTA, run A).
 
 Electrical characteristics
 --------------------------
@@ -80,32 +80,29 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    :header: "Run", "Command", "Commit"
    :widths: 8, 72, 20
 
-   "A", "``signoff sim signoff/kowsar.toml model --corner C`` at each of tt, ss_cold and ff_hot. The blocks are characterized at the corner with the extracted OTA and the other blocks as schematics.", "16d2a77"
-   "B", "``make test`` on a clean clone, 2026-12-23", "632e00b"
-   "C", "``signoff sim signoff/kowsar.toml cmp_offset --corner ss_cold``", "3667d27"
-   "D", "``signoff sim signoff/converter.toml overrange --corner tt``, logic current from the synthesized netlist alone", "ab5d291"
-   "E", "``signoff sim benches/design.toml cdac_weights``", "20717e4"
+   "A", "``make test`` on a clean clone with the lock beside it, 2026-12-23, which ran every sign-off row. Its model bench characterized the blocks at each corner with the extracted OTA and the other blocks as schematics.", "6b76a6a"
+   "B", "``signoff sim benches/design.toml cdac_weights --corner C`` at tt, ss_cold and ff_hot", "20717e4"
 
 Conversion
 ^^^^^^^^^^
 
-The SNDR is that of 8192 conversions of a -1 dBFS coherent tone at 31.0 kHz, Hann window, in a 125 kHz band. The worst corner is ff_hot, which also has the largest noise estimates. The tt figure was computed with a symmetric Hann window. The bench now applies a periodic Hann window, and the next sign-off run gives the figure at all three corners in the Results table of the project README. Mean-code errors are the magnitude of the error of the mean of 16 codes against ideal, with nominal devices, at -0.45, 0 and +0.45 of full scale.
+The SNDR is that of 8192 conversions of a -1 dBFS coherent tone at 31.0 kHz, Hann window, in a 125 kHz band. The worst corner is ff_hot, which also has the largest noise estimates. Mean-code errors are the magnitude of the error of the mean of 16 codes against ideal, with nominal devices, at -0.45, 0 and +0.45 of full scale.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
    :widths: 30, 7, 7, 7, 6, 15, 20, 8
 
-   "SNDR, noise shaping (estimate)", "68.41", "68.93", "69.09", "dB", "≥ 60, stretch ≥ 66", "model", "A"
+   "SNDR, noise shaping (estimate)", "68.41", "69.01", "69.19", "dB", "≥ 60, stretch ≥ 66", "model", "A"
    "SNDR, FIR held in clear (estimate)", "55.83", "55.83", "55.90", "dB", "reported", "model", "A"
    "Missing codes, noise-free ramp, FIR in clear", "0", "0", "0", "codes", "0", "model", "A"
-   "Mean-code error at tt", "", "", "0.050", "LSB", "≤ 0.25", "extracted OTA, others schematic", "B"
-   "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, others schematic", "B"
-   "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, others schematic", "B"
-   "Model against transistors, mean-code error", "", "see README", "", "LSB", "≤ 0.3", "model and transistors", ""
-   "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, others schematic", "B"
-   "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, synthesized controller, others schematic", "B"
+   "Mean-code error at tt", "", "", "0.050", "LSB", "≤ 0.25", "extracted OTA, others schematic", "A"
+   "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, others schematic", "A"
+   "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, others schematic", "A"
+   "Model against transistors, mean-code error", "0.0625", "0.0625", "0.125", "LSB", "≤ 0.3", "model against extracted OTA, others schematic", "A"
+   "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, others schematic", "A"
+   "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, synthesized controller, others schematic", "A"
 
-The missing-code ramp runs about 18 hits a code. The worst mean-code error over every corner was at ss_cold and -0.45 of full scale. The agreement row was not measured when this datasheet was written. The figure of the latest sign-off run is in the Results table of the project README.
+The missing-code ramp runs about 18 hits a code. The worst mean-code error over every corner was at ss_cold and -0.45 of full scale. The agreement is the magnitude of the model's signed mean-code error less that of the transistors, with the model characterized at the same corner inside the same run. It was worst at ss_cold and -0.45 of full scale and at ff_hot at -0.45 and +0.45.
 
 .. image:: spectrum.png
    :alt: Output spectrum of a -1 dBFS tone
@@ -126,12 +123,12 @@ Power is what vdd, vrefp and vrefn deliver at 2 MS/s, averaged over the measured
    :header: "Parameter", "Typ", "Unit", "Limit", "Source", "Run"
    :widths: 34, 14, 8, 10, 26, 8
 
-   "Power at tt, 2 MS/s", "0.716", "mW", "≤ 1.5", "extracted OTA, others schematic", "B"
-   "of which analog blocks", "0.692", "mW", "", "extracted OTA, others schematic", "B"
-   "of which controller", "0.024", "mW", "", "synthesized netlist alone", "B"
-   "Supply current in power-down, tt, clock running", "7.33", "uA", "", "extracted OTA, others schematic", "D"
-   "of which controller held in reset", "7.31", "uA", "", "synthesized netlist alone", "D"
-   "of which analog blocks", "about 0.02", "uA", "", "extracted OTA, others schematic", "D"
+   "Power at tt, 2 MS/s", "0.716", "mW", "≤ 1.5", "extracted OTA, others schematic", "A"
+   "of which analog blocks", "0.692", "mW", "", "extracted OTA, others schematic", "A"
+   "of which controller", "0.024", "mW", "", "synthesized netlist alone", "A"
+   "Supply current in power-down, tt, clock running", "7.33", "uA", "", "extracted OTA, others schematic", "A"
+   "of which controller held in reset", "7.31", "uA", "", "synthesized netlist alone", "A"
+   "of which analog blocks", "about 0.02", "uA", "", "extracted OTA, others schematic", "A"
 
 FIR and OTA
 ^^^^^^^^^^^
@@ -142,15 +139,15 @@ The OTA, FIR zero and wake-up rows were run at each corner at 0 C and 100 C, and
    :header: "Parameter", "Worst", "Unit", "Limit", "Worst case", "Source", "Run"
    :widths: 30, 8, 6, 12, 16, 20, 8
 
-   "OTA DC gain", "60.5", "dB", "≥ 55", "ss_cold, 100 C", "extracted OTA", "B"
-   "Differential phase margin, CDAC as load", "97.7", "deg", "≥ 60", "ff_hot, 100 C", "extracted OTA", "B"
-   "Common-mode loop phase margin, CMFB hold", "101.4", "deg", "≥ 45", "ff_hot, 100 C", "extracted OTA", "B"
-   "Autozero loop phase margin", "53.8", "deg", "project ≥ 45", "", "extracted OTA, FIR schematic", "B"
-   "Settling to 0.1% of a 200 mV step", "50.0", "ns", "≤ 80", "ss_cold, 100 C", "extracted OTA", "B"
-   "Offset after autozero, 3 sigma", "1.11", "mV", "± 2", "ss_cold", "extracted OTA, FIR schematic", "B"
-   "Offset before autozero, 3 sigma", "-5.58", "mV", "reported", "ss_cold", "extracted OTA", "B"
-   "FIR zero against its capacitor ratio", "0.54", "%", "≤ 1", "ss_cold, 0 C", "extracted OTA, FIR schematic", "B"
-   "Wake-up after pd release", "1.48", "us", "≤ 5", "", "extracted OTA", "B"
+   "OTA DC gain", "60.5", "dB", "≥ 55", "ss_cold, 100 C", "extracted OTA", "A"
+   "Differential phase margin, CDAC as load", "97.7", "deg", "≥ 60", "ff_hot, 100 C", "extracted OTA", "A"
+   "Common-mode loop phase margin, CMFB hold", "101.4", "deg", "≥ 45", "ff_hot, 100 C", "extracted OTA", "A"
+   "Autozero loop phase margin", "53.8", "deg", "project ≥ 45", "", "extracted OTA, FIR schematic", "A"
+   "Settling to 0.1% of a 200 mV step", "50.0", "ns", "≤ 80", "ss_cold, 100 C", "extracted OTA", "A"
+   "Offset after autozero, 3 sigma", "1.11", "mV", "± 2", "ss_cold", "extracted OTA, FIR schematic", "A"
+   "Offset before autozero, 3 sigma", "-5.58", "mV", "reported", "ss_cold", "extracted OTA", "A"
+   "FIR zero against its capacitor ratio", "0.54", "%", "≤ 1", "ss_cold, 0 C", "extracted OTA, FIR schematic", "A"
+   "Wake-up after pd release", "1.48", "us", "≤ 5", "", "extracted OTA", "A"
 
 .. image:: ota_loop.png
    :alt: OTA differential loop gain and phase
@@ -166,14 +163,14 @@ These figures come from schematics, and their limits are the project's own rows.
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Run"
    :widths: 40, 8, 8, 8, 8, 14, 14
 
-   "Comparator decision time, 0.5 and 1 mV inputs", "", "", "2.83", "ns", "≤ 8", "B"
-   "Comparator offset, 3 sigma at ss_cold", "", "", "3.70", "mV", "± 10", "C"
-   "CDAC input path per side while tracking, ss_cold", "", "", "272", "ohm", "≤ 390", "B"
-   "Bottom plates leave the input after the top plates open", "2.41", "", "", "ns", "≥ 1", "B"
-   "Reference switch time constant", "", "", "1.08", "ns", "≤ 2", "B"
-   "Sampling capacitance per side", "1.923", "2.366", "2.879", "pF", "", "E"
+   "Comparator decision time, 0.5 and 1 mV inputs", "", "", "2.83", "ns", "≤ 8", "A"
+   "Comparator offset, 3 sigma at ss_cold", "", "", "3.70", "mV", "± 10", "A"
+   "CDAC input path per side while tracking, ss_cold", "", "", "272", "ohm", "≤ 390", "A"
+   "Bottom plates leave the input after the top plates open", "2.41", "", "", "ns", "≥ 1", "A"
+   "Reference switch time constant", "", "", "1.08", "ns", "≤ 2", "A"
+   "Sampling capacitance per side", "1.923", "2.366", "2.879", "pF", "", "B"
 
-The 30 comparator samples of run C have a mean of 0.18 mV and a sigma of 1.17 mV. The same bench on nominal devices gives a systematic offset below 0.1 uV at every corner. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners.
+The 30 comparator samples of run A have a mean of 0.18 mV and a sigma of 1.17 mV. The same bench on nominal devices gives a systematic offset below 0.1 uV at every corner. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners.
 
 Model parameters
 ^^^^^^^^^^^^^^^^
@@ -204,12 +201,10 @@ The model is a real-number SystemVerilog model (model/kowsar_model.sv) around th
 
 The following were not measured, and the datasheet gives no figure for them:
 
-- the agreement of the model with the transistors (see the Results table of the project README)
-- the SNDR at ss_cold and ff_hot with the periodic Hann window
 - INL, DNL on transistors, SFDR and PSRR
 - the reference charge per conversion on its own, which is contained in the power figure
 
-Each row of the specification that has a figure here is met, the stretch SNDR row included.
+Every row of the specification is met in run A, the stretch SNDR row included, and none stands open. The noise part of each SNDR figure is an estimate, as said above.
 
 Application notes
 -----------------
@@ -222,7 +217,7 @@ The benches drive each input through 1 kohm. The CDAC samples 1.9 to 2.9 pF per 
 References
 ^^^^^^^^^^
 
-The benches feed vrefp and vrefn from separate sources through at most 20 ohm, with 10 nF at each pin. The reference switches settle with a time constant below 2 ns at each bit (1.08 ns worst, schematic, run B), and the 10 nF at the pin supplies the charge of each trial. The CMFB also charges its refresh capacitors half from vrefp and half from vrefn, which sets the OTA output common mode at 0.9 V.
+The benches feed vrefp and vrefn from separate sources through at most 20 ohm, with 10 nF at each pin. The reference switches settle with a time constant below 2 ns at each bit (1.08 ns worst, schematic, run A), and the 10 nF at the pin supplies the charge of each trial. The CMFB also charges its refresh capacitors half from vrefp and half from vrefn, which sets the OTA output common mode at 0.9 V.
 
 Bias
 ^^^^
@@ -242,7 +237,7 @@ code7 to code0 and done come from controller flops. Each drove a sky130_fd_sc_hd
 Power-down
 ^^^^^^^^^^
 
-Raising pd turns off the bias and the OTA and holds the controller in reset, so the code reads 0 and done stays low. The clock may keep running. After pd falls, the controller starts a conversion at the second rising edge, as after reset, and the first conversion clears the FIR. After 1 us down at tt the first code was already within 3 of 128 (run D), so in that run no code had to be discarded.
+Raising pd turns off the bias and the OTA and holds the controller in reset, so the code reads 0 and done stays low. The clock may keep running. After pd falls, the controller starts a conversion at the second rising edge, as after reset, and the first conversion clears the FIR. After 1 us down at tt the first code was already within 3 of 128 (run A), so in that run no code had to be discarded.
 
 End codes and reset
 ^^^^^^^^^^^^^^^^^^^
@@ -252,7 +247,7 @@ A code of 0 or 255 makes the controller clear the FIR in the next k0 and k1, so 
 Layout
 ------
 
-The OTA with its CMFB capacitors is the drawn core. A klayout.db script places its input pair as a common centroid, and the layout is clean in the kit's KLayout deck and in Magic and matches its schematic in netgen (run B). It is 9266 um2 with 781 fF of extracted wiring capacitance (run B), and the OTA figures above come from its extraction.
+The OTA with its CMFB capacitors is the drawn core. A klayout.db script places its input pair as a common centroid, and the layout is clean in the kit's KLayout deck and in Magic and matches its schematic in netgen (run A). It is 9266 um2 with 781 fF of extracted wiring capacitance (run A), and the OTA figures above come from its extraction.
 
 .. image:: kowsar_ota_layout.png
    :alt: Layout of the OTA

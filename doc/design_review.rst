@@ -45,7 +45,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - At -1 dBFS and ff_hot the budget is 67.9 dB, 1.9 dB above the stretch row
      - minor
      - Budget stated at -1 dBFS and ff_hot, C1 and C2 may grow to 24 units
-     - sndr and sndr_stretch at every corner (model not built yet)
+     - sndr and sndr_stretch at every corner on the model, in ``make test`` on a clean clone of commit 6b76a6a: 68.41 dB at ff_hot and -1 dBFS, the worst corner (69.01 dB at tt, 69.19 dB at ss_cold), with C1 and C2 at 16 units. The noise in it is an estimate
    * - R8 CI time
      - 22 whole-converter runs were counted, while shared runs need nine
      - minor
@@ -75,7 +75,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The gate-level controller alone draws 5.7 uA in reset and 9.25 uA running at ss_cold, and in power-down it is most of the current
      - costs the power-down figure
      - benches/kowsar_logic_power.py runs the synthesized controller alone at the bench's corner, running or with pd high, and its power is added to every supply-current figure. The wrapper's output and dec-load cells are supplied from their own source, so nothing is counted twice
-     - power (mean_code prints analog_power_mw and logic_power_mw beside power_mw), and tests/test_logic_power.py. The power-down figure itself is not built yet
+     - power (mean_code prints analog_power_mw and logic_power_mw beside power_mw), and tests/test_logic_power.py. The overrange bench prints the power-down current with the logic's share, 7.33 uA at tt of which 7.31 uA is the controller held in reset, in ``make test`` on a clean clone of commit 6b76a6a
    * - R14 the controller's power run eats the saving
      - The gate-level controller alone costs about 117 s of processor time per simulated microsecond
      - costs CI time

@@ -21,7 +21,7 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 Every block is on transistors with junction areas. The OTA is drawn (layout/kowsar_ota.py), and every bench that holds it simulates its Magic extraction, while the CDAC, comparator, bias, FIR switches and controller are schematics with estimated wire loads. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
 
-Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit 632e00b with the lock beside it and an empty HOME, on 2026-12-23, which took 19 min 45 s on 8 cores. That run ended SIGNOFF OPEN for signoff/kowsar.toml, whose only failed rows are agreement, sndr and missing_codes, which wait for the model and stand in signoff/pending, and SIGNOFF PASS for signoff/converter.toml and signoff/ota.toml. All three planted faults were caught.
+Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit 6b76a6a with the lock beside it and an empty HOME, on 2026-12-23, which took 35 min 36 s on 8 cores. That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml and signoff/ota.toml, with signoff/pending empty. All four planted faults were caught (logic, FIR C2 unit, CDAC unit slip and OTA layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -38,7 +38,14 @@ Each figure below is the worst over the row's corners, levels and temperatures i
 | wakeup | 5 us | 1.48 us | every corner at 0 C and 100 C, counted in conversions | extracted OTA |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty | routed layout |
-| agreement, sndr, missing_codes | as specified | not measured | the model is not written yet | |
+| agreement | 0.3 LSB | 0.125 LSB | every corner, three levels (ss_cold, -0.45) | model against extracted OTA, other blocks schematic |
+| sndr | 60 dB | 68.41 dB (tt 69.01, ss_cold 69.19) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
+| sndr_stretch | 66 dB (stretch) | 68.41 dB | every corner (ff_hot) | model, noise estimated |
+| missing_codes | 0 | 0 | every corner, noise-free ramp with the FIR in clear | model |
+
+The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.83 dB at tt and 55.90 dB at ss_cold and ff_hot, so the noise shaping gains about 13 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 7.33 uA at tt, 7.31 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
+
+![Model spectrum at ff_hot](doc/spectrum.png)
 
 The project adds rows of its own for the design review's cases and the block budgets, all met in the same run.
 
@@ -46,6 +53,8 @@ The project adds rows of its own for the design review's cases and the block bud
 |---|---|---|---|
 | mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | 0.6 LSB | 0.025 LSB | extracted OTA, other blocks schematic |
 | overrange_recovery (tt, signoff/converter.toml) | 0 | 0 | extracted OTA, other blocks schematic |
+| pd_recovery (tt, signoff/converter.toml), conversions after 1 us of power-down until a code within 3 of 128 | 6 | 1 | extracted OTA, other blocks schematic |
+| cmp_offset (ss_cold, 30 samples) | 10 mV at 3 sigma | 3.70 mV | schematic |
 | gate_level_codes (tt, level +0.45, signoff/converter.toml) | 0 | 0 | extracted OTA, synthesized controller and other blocks schematic |
 | cdac_input_ron (ss_cold) | 390 ohm | 272 ohm | schematic |
 | fir_switch_settling (ss_cold) | 0.1 of the window | 0.026 | schematic |
@@ -86,4 +95,8 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make ota-op` prints the OTA's output-stack currents and headroom at ss_cold on the schematic, the table of doc/ota_operating_point.rst.
 
-`make logic` runs the controller's self-checking bench and reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
+`make plots` redraws the datasheet's plots in doc/ (doc/plot_datasheet.py) from runs of the model bench at ff_hot, ota_ac at ff_hot, the design bench conversion_trace at tt and the layout, outside CI.
+
+`signoff sim signoff/kowsar.toml model --corner tt` characterizes the blocks at a corner (cdac_weights, fir_impulse, cmp_decide, cmp_offset and ota_noise, about 2 minutes) and runs the real-number model with the controller's RTL in Icarus. It prints the model's parameters, sndr_db, sndr_plain_db and missing_codes.
+
+`make logic` runs the controller's self-checking bench around the model with ideal blocks and its reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
