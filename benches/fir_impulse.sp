@@ -5,7 +5,7 @@
 .control
 set num_threads=1
 save topp topn
-tran 0.2n 3.6u
+tran 0.2n 3.11u
 let vtop = v(topp) - v(topn)
 
 * residues at k11, before c1_track opens, and top plates after C1 rejoins

@@ -34,6 +34,11 @@ CHARACTERIZATIONS = {
 
 MODEL_SOURCES = ["model/kowsar_model_tb.sv", "model/kowsar_model.sv", "rtl/kowsar_ctrl.sv"]
 
+# The impulse deck's 0.2 ns step serves the fir_zero row. The model takes its
+# zero and offset at a 1 ns step, which halves the run and moved the zero by
+# 0.12% at tt, far below what the SNDR or the mean code can see.
+STEP_CHANGES = {"fir_impulse": ("tran 0.2n 3.11u", "tran 1n 3.11u")}
+
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -47,11 +52,17 @@ def inline(text):
 def run_deck(folder, name):
     """Run one bench deck at the corner of $SIGNOFF_HEADER and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
+    text = inline((ROOT / "benches" / f"{name}.sp").read_text()).split("\n", 1)[1]
+    if name in STEP_CHANGES:
+        old, new = STEP_CHANGES[name]
+        if old not in text:
+            raise MeasureError(f"{name}: no '{old}' line to change")
+        text = text.replace(old, new)
     deck = [
         f"* {name} for the model",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
-        inline((ROOT / "benches" / f"{name}.sp").read_text()).split("\n", 1)[1],
+        text,
     ]
     (folder / "run.sp").write_text("\n".join(deck))
     (folder / ".spiceinit").write_text(SPICEINIT)

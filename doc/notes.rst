@@ -144,3 +144,14 @@ The model first held the FIR in clear in every run, so the shaped and plain SNDR
 The SNDR routine's test on a synthetic tone with known noise read 82.8 dB against 86.0 dB at the lower noise. ``numpy.hanning`` is the symmetric window, whose ends do not meet over the record, so a coherent tone leaks out of its three bins. The routine now uses the periodic Hann window, and the test agrees within 0.1 dB.
 
 A CDAC unit slip (one unit of bit 7 left out on both sides) gives code 127 no width with exact weights. The weights that cdac_weights measures 18 ns after each bit's edge are not exact, and on the slipped copy at tt they left code 127 about 0.04 LSB wide, so a ramp of 18 hits a code still hit it in some seeds. That slip is therefore aimed at the SNDR row. A model run with the slipped copy's measured weights and the other tt parameters, outside the bench, read 54.6 dB against 68.9 dB. Independently of the slip, the missing-codes ramp runs without noise so that a narrow code is not dithered into view.
+
+Sign-off time on two cores
+--------------------------
+
+``make test`` on a clean clone of commit 6b76a6a took 35 min 36 s on 8 cores and 14,992 s of processor time in its three sign-off runs (kowsar.toml 13,283 s, converter.toml 1,693 s, ota.toml 16 s). That is about 125 minutes of work for a machine with two cores, above the 120 minutes that CI has. The same clone run under ``taskset -c 0,1`` spent 1,666 s on converter.toml, the same as on 8 cores, and each mean_code run 464 to 675 s, so the processor time does not shrink on fewer cores. That run was stopped after 39 minutes.
+
+Most of the growth came from the model. Each of the nine mean_code runs characterizes the model again (about 270 s of its 650 s in the 8-core run, 189 s of it the FIR impulse), and the model bench and its planted fault characterize six more times. Three cuts were made, none of which moves a judged figure:
+
+- fir_impulse stops at 3.11 us, just after its last reading, instead of 3.6 us. At tt it gave the same four readings and the same zero errors (0.1148% and 0.2005%) as before.
+- The model takes its FIR zero and offset from the same deck at a 1 ns step instead of 0.2 ns. That run took 41 s against 89 s at tt, and moved the zero from 0.93609 to 0.93721.
+- mean_code runs the controller's own power only at tt, where the power row is judged. The other corners print the analog power alone.
