@@ -35,8 +35,9 @@ CHARACTERIZATIONS = {
 MODEL_SOURCES = ["model/kowsar_model_tb.sv", "model/kowsar_model.sv", "rtl/kowsar_ctrl.sv"]
 
 # The impulse deck's 0.2 ns step serves the fir_zero row. The model takes its
-# zero and offset at a 1 ns step, which halves the run and moved the zero by
-# 0.12% at tt, far below what the SNDR or the mean code can see.
+# zero and offset at a 1 ns step, which halves the run. That moved the zero by
+# 0.12% at tt but by 2.3% at ff_hot (0.9418 to 0.9203), where the agreement
+# row fell from 0.125 to 0.25 LSB, so a finer step is worth its time.
 STEP_CHANGES = {"fir_impulse": ("tran 0.2n 3.11u", "tran 1n 3.11u")}
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)

@@ -155,3 +155,7 @@ Most of the growth came from the model. Each of the nine mean_code runs characte
 - fir_impulse stops at 3.11 us, just after its last reading, instead of 3.6 us. At tt it gave the same four readings and the same zero errors (0.1148% and 0.2005%) as before.
 - The model takes its FIR zero and offset from the same deck at a 1 ns step instead of 0.2 ns. That run took 41 s against 89 s at tt, and moved the zero from 0.93609 to 0.93721.
 - mean_code runs the controller's own power only at tt, where the power row is judged. The other corners print the analog power alone.
+
+``make test`` on a clean clone of commit 4188ba5 then took 24 min 10 s on 8 cores and 10,097 s of processor time (kowsar.toml 8,873 s, converter.toml 1,209 s, ota.toml 14 s), with every configuration at SIGNOFF PASS. Over two cores that is about 84 minutes, but this run's mean_code runs took 329 to 476 s each against 632 to 719 s in the run of 6b76a6a, so the processor time depends on how busy the machine was and the two-core figure is an estimate, not a run.
+
+The 1 ns step was not as harmless as tt suggested. At ff_hot it moved the model's zero from 0.9418 to 0.9203 and its FIR offset from -0.24 mV to +0.47 mV, and the agreement row went from 0.125 LSB to 0.25 LSB (ff_hot, +0.45) against its 0.3 LSB limit. The SNDR moved from 68.41 dB to 68.32 dB. A step of 0.5 ns, or a shorter impulse deck of the model's own at 0.2 ns, should be tried next.
