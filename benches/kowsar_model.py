@@ -11,7 +11,6 @@ from kowsar_measure import MeasureError, read_printed
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
 REFERENCE = 1.2
-FULL_SCALE = 2.4
 C1_UNITS = 16
 CDAC_UNITS = 256
 

@@ -12,14 +12,14 @@ module kowsar_model_tb;
   logic       dec;
   logic       track, cmp_clk, az, c1_track, xfer, refresh, clear, done;
   logic [7:0] dac, code;
-  logic       fir_off = 1'b0;
+  logic       hold_clear = 1'b0;
   real        vin = 0.0;
 
   kowsar_ctrl controller (.*);
 
   kowsar_model analog (
     .vin(vin), .track(track), .dac(dac), .cmp_clk(cmp_clk),
-    .c1_track(c1_track), .clear(clear | fir_off), .dec(dec)
+    .c1_track(c1_track), .clear(clear | hold_clear), .dec(dec)
   );
 
   always #(HALF) clk = ~clk;
@@ -57,7 +57,7 @@ module kowsar_model_tb;
     if (!$value$plusargs("conversions=%d", conversions)) $fatal(1, "no +conversions");
     if (!$value$plusargs("out=%s", output_path)) $fatal(1, "no +out");
     if (!$value$plusargs("stimulus=%s", stimulus_name)) $fatal(1, "no +stimulus");
-    fir_off = $test$plusargs("hold_clear");
+    hold_clear = $test$plusargs("hold_clear");
     if (stimulus_name == "level") begin
       stimulus = LEVEL;
       level = required("level");
