@@ -17,6 +17,10 @@
 .param tend={t3 + 2*tk}
 .csparam tk={tk} t0={t0} t2={t2} tend={tend}
 
+* sweeps made, 2 for coarse and fine, which a later .param line may set to 1
+.param sweeps=2
+.csparam sweeps={sweeps}
+
 * supplies
 vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
@@ -60,80 +64,82 @@ set steps = ( 1n 0.1n )
 set center = 0
 set passed = 0
 foreach sweep 1 2
-  alter vcenter dc = $center
-  alter vspan dc = $spans[$sweep]
-  tran $steps[$sweep] $&tend
-  let vh = v(vdd)[0]/2
-  let vdiff = v(inp) - v(inn)
+  if $sweep le sweeps
+    alter vcenter dc = $center
+    alter vspan dc = $spans[$sweep]
+    tran $steps[$sweep] $&tend
+    let vh = v(vdd)[0]/2
+    let vdiff = v(inp) - v(inn)
 
-  * decision count
-  * dec must be low at the start of the up ramp, high at the start of the down
-  * ramp and low again at the end, and it must change exactly once on each ramp.
-  let level = v(dec) gt vh
-  let last = length(level) - 1
-  let before = last - 1
-  let change = abs(level[1,$&last] - level[0,$&before])
-  let t = time[1,$&last]
-  let up_changes = mean(change*(t gt t0)*(t lt t2))*last
-  let down_changes = mean(change*(t gt t2))*last
-  let dec_t0 = 99
-  let dec_t2 = -99
-  let dec_end = 99
-  meas tran dec_t0 find v(dec) at=$&t0
-  meas tran dec_t2 find v(dec) at=$&t2
-  meas tran dec_end find v(dec) at=$&tend
-  let levels_ok = (dec_t0 lt vh) and (dec_t2 gt vh) and (dec_end lt vh)
-  let changes_ok = (abs(up_changes - 1) lt 0.5) and (abs(down_changes - 1) lt 0.5)
+    * decision count
+    * dec must be low at the start of the up ramp, high at the start of the down
+    * ramp and low again at the end, and it must change exactly once on each ramp.
+    let level = v(dec) gt vh
+    let last = length(level) - 1
+    let before = last - 1
+    let change = abs(level[1,$&last] - level[0,$&before])
+    let t = time[1,$&last]
+    let up_changes = mean(change*(t gt t0)*(t lt t2))*last
+    let down_changes = mean(change*(t gt t2))*last
+    let dec_t0 = 99
+    let dec_t2 = -99
+    let dec_end = 99
+    meas tran dec_t0 find v(dec) at=$&t0
+    meas tran dec_t2 find v(dec) at=$&t2
+    meas tran dec_end find v(dec) at=$&tend
+    let levels_ok = (dec_t0 lt vh) and (dec_t2 gt vh) and (dec_end lt vh)
+    let changes_ok = (abs(up_changes - 1) lt 0.5) and (abs(down_changes - 1) lt 0.5)
 
-  * thresholds
-  * The decision that moved dec was taken at the last cmp_clk rise before it,
-  * and the previous decision held. We take the mean input of those two,
-  * read as the clock starts to rise, before the latch kicks the inputs.
-  let t_up = -1
-  let t_down = -1
-  meas tran t_up when v(dec)=$&vh rise=1 td=$&t0
-  meas tran t_down when v(dec)=$&vh fall=1 td=$&t2
-  let found = (t_up gt t0) and (t_down gt t2)
-  * Reads stay inside the run when dec never moved, and found fails the sweep.
-  let t_up = max(t_up, t0 + tk)
-  let t_down = max(t_down, t2 + tk)
-  let t_hit = tk/2 + floor((t_up - tk/2)/tk)*tk
-  let t_miss = t_hit - tk
-  meas tran vd_hit find vdiff at=$&t_hit
-  meas tran vd_miss find vdiff at=$&t_miss
-  let up_mv = (vd_hit + vd_miss)*500
-  let t_hit = tk/2 + floor((t_down - tk/2)/tk)*tk
-  let t_miss = t_hit - tk
-  meas tran vd_hit find vdiff at=$&t_hit
-  meas tran vd_miss find vdiff at=$&t_miss
-  let down_mv = (vd_hit + vd_miss)*500
-  echo "sweep $sweep: dec rose at $&up_mv mV and fell at $&down_mv mV, changing $&up_changes and $&down_changes times"
+    * thresholds
+    * The decision that moved dec was taken at the last cmp_clk rise before it,
+    * and the previous decision held. We take the mean input of those two,
+    * read as the clock starts to rise, before the latch kicks the inputs.
+    let t_up = -1
+    let t_down = -1
+    meas tran t_up when v(dec)=$&vh rise=1 td=$&t0
+    meas tran t_down when v(dec)=$&vh fall=1 td=$&t2
+    let found = (t_up gt t0) and (t_down gt t2)
+    * Reads stay inside the run when dec never moved, and found fails the sweep.
+    let t_up = max(t_up, t0 + tk)
+    let t_down = max(t_down, t2 + tk)
+    let t_hit = tk/2 + floor((t_up - tk/2)/tk)*tk
+    let t_miss = t_hit - tk
+    meas tran vd_hit find vdiff at=$&t_hit
+    meas tran vd_miss find vdiff at=$&t_miss
+    let up_mv = (vd_hit + vd_miss)*500
+    let t_hit = tk/2 + floor((t_down - tk/2)/tk)*tk
+    let t_miss = t_hit - tk
+    meas tran vd_hit find vdiff at=$&t_hit
+    meas tran vd_miss find vdiff at=$&t_miss
+    let down_mv = (vd_hit + vd_miss)*500
+    echo "sweep $sweep: dec rose at $&up_mv mV and fell at $&down_mv mV, changing $&up_changes and $&down_changes times"
 
-  * next sweep
-  * ngspice takes an if whose expression fails to evaluate as false, so we
-  * count the sweeps that passed rather than those that failed.
-  let next_center = (up_mv + down_mv)/2000
-  let hysteresis_mv = up_mv - down_mv
-  if levels_ok and changes_ok and found
-    let next_passed = $passed + 1
-    set passed = "$&next_passed"
-  else
-    echo "cmp_offset: dec did not change exactly once on each ramp"
+    * next sweep
+    * ngspice takes an if whose expression fails to evaluate as false, so we
+    * count the sweeps that passed rather than those that failed.
+    let next_center = (up_mv + down_mv)/2000
+    let hysteresis_mv = up_mv - down_mv
+    if levels_ok and changes_ok and found
+      let next_passed = $passed + 1
+      set passed = "$&next_passed"
+    else
+      echo "cmp_offset: dec did not change exactly once on each ramp"
+    end
+    set center = "$&next_center"
+    set hysteresis = "$&hysteresis_mv"
+    destroy
   end
-  set center = "$&next_center"
-  set hysteresis = "$&hysteresis_mv"
-  destroy
 end
 
 * offset
 * Positive offset_mv means inp must sit above inn for dec to rise. Averaging
 * the two ramps cancels the lag of the ramp and any hysteresis of the latch.
-if $passed eq 2
+if $passed eq sweeps
   let offset_mv = $center*1000
   let hysteresis_mv = $hysteresis
   print offset_mv hysteresis_mv
 else
-  echo "cmp_offset: no offset, $passed of 2 sweeps passed"
+  echo "cmp_offset: no offset, $passed of $&sweeps sweeps passed"
 end
 .endc
 .end

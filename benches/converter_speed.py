@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""mean_code at tt and +0.45 with each controller, side by side, timed."""
+"""mean_code at tt and mid-scale with each controller, side by side, timed."""
 
 import pathlib
 import re
@@ -8,7 +8,8 @@ import sys
 
 OUT = pathlib.Path("build/converter_speed")
 BENCHES = {"rtl": "mean_code", "gates": "mean_code_gates"}
-LOG = "spec/{bench}/tt_level_0.45/command.log"
+# mid-scale, the one level where mean_code adds the controller's own power
+LOG = "spec/{bench}/tt_level_0.0/command.log"
 
 
 class SpeedError(Exception):
@@ -46,10 +47,9 @@ def report(runs):
 
 
 def main():
-    # signoff sim exits non-zero while the agreement row has no model, so each
-    # run's own log is read instead
+    # each run's own log is read, not signoff sim's exit status
     subprocess.run(["signoff", "sim", "benches/design.toml", *BENCHES.values(),
-                    "--corner", "tt", "--at", "level=0.45", "-j", "2", "--out", str(OUT)],
+                    "--corner", "tt", "--at", "level=0.0", "-j", "2", "--out", str(OUT)],
                    stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     try:
         runs = {name: read_run(OUT / LOG.format(bench=bench)) for name, bench in BENCHES.items()}

@@ -26,18 +26,22 @@ CHARACTERIZATIONS = {
     "cdac_weights": ["top_gain", "csample_top_pf", "weight_dummy"]
                     + [f"weight{index}" for index in range(8)],
     "fir_impulse": ["res_zero", "top_zero", "res_pulse", "top_pulse"],
-    "cmp_decide": ["noise_estimate_uv"],
+    "cmp_noise": ["noise_estimate_uv"],
     "cmp_offset": ["offset_mv"],
     "ota_noise": ["ota_noise_uv"],
 }
 
 MODEL_SOURCES = ["model/kowsar_model_tb.sv", "model/kowsar_model.sv", "rtl/kowsar_ctrl.sv"]
 
-# The impulse deck's 0.2 ns step serves the fir_zero row. The model takes its
-# zero and offset at a 1 ns step, which halves the run. That moved the zero by
-# 0.12% at tt but by 2.3% at ff_hot (0.9418 to 0.9203), where the agreement
-# row fell from 0.125 to 0.25 LSB, so a finer step is worth its time.
-STEP_CHANGES = {"fir_impulse": ("tran 0.2n 3.11u", "tran 1n 3.11u")}
+# Parameters that the model sets in a deck, each written as a .param line that
+# follows the deck's own. The offset deck's fine sweep resolves a mismatched
+# comparator's offset to 0.05 mV; with nominal devices the coarse sweep alone
+# read within 0.0001 mV of both sweeps at every corner (the model bench's logs
+# of the clean-clone sign-off of bdb210c). The impulse deck keeps its 0.2 ns
+# step: at 1 ns the model's zero at ff_hot fell from 0.9418 to 0.9203 and the
+# agreement row read 0.25 LSB at +0.45 against 0.125 LSB at 0.2 ns (and
+# 0.1875 LSB at 0.5 ns), with the transistor codes of that sign-off.
+DECK_PARAMETERS = {"cmp_offset": {"sweeps": "1"}}
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
@@ -53,11 +57,12 @@ def run_deck(folder, name):
     """Run one bench deck at the corner of $SIGNOFF_HEADER and return its log."""
     folder.mkdir(parents=True, exist_ok=True)
     text = inline((ROOT / "benches" / f"{name}.sp").read_text()).split("\n", 1)[1]
-    if name in STEP_CHANGES:
-        old, new = STEP_CHANGES[name]
-        if old not in text:
-            raise MeasureError(f"{name}: no '{old}' line to change")
-        text = text.replace(old, new)
+    overrides = "".join(f".param {key}={value}\n"
+                        for key, value in DECK_PARAMETERS.get(name, {}).items())
+    if overrides:
+        if "\n.control" not in text:
+            raise MeasureError(f"{name}: no .control block to set parameters ahead of")
+        text = text.replace("\n.control", "\n" + overrides + ".control", 1)
     deck = [
         f"* {name} for the model",
         f".include {os.environ['SIGNOFF_HEADER']}",

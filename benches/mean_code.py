@@ -16,6 +16,7 @@ from kowsar_measure import (  # noqa: E402
 
 WARMUP = 2
 MEASURED = 16
+POWER_LEVEL = 0.0  # the power row's level
 
 
 def main():
@@ -36,8 +37,8 @@ def main():
 
     # The co-simulated controller draws nothing, so its synthesized netlist's
     # own power is added from a short run of that netlist at the same corner.
-    # That run costs about a minute, so it is made only at tt, where the power
-    # row is judged, and the other corners print the analog power alone.
+    # That run costs over three minutes, so it is made only at tt and mid-scale,
+    # where the power row is judged, and other runs print the analog power alone.
     print("codes: " + " ".join(str(code) for code in codes))
     print(f"mean code {mean:.4f} against {ideal_code(level):.4f}")
     print(f"signed error {error:+.4f} LSB")
@@ -46,7 +47,7 @@ def main():
         print(f"power_mw = {power * 1e3:.4f}")
     else:
         print(f"analog_power_mw = {power * 1e3:.4f}")
-        if os.environ["SIGNOFF_CORNER"] == "tt":
+        if os.environ["SIGNOFF_CORNER"] == "tt" and level == POWER_LEVEL:
             logic = logic_power(folder, vdd)
             print(f"logic_power_mw = {logic * 1e3:.4f}")
             print(f"power_mw = {(power + logic) * 1e3:.4f}")

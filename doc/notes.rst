@@ -159,3 +159,12 @@ Most of the growth came from the model. Each of the nine mean_code runs characte
 ``make test`` on a clean clone of commit 4188ba5 then took 24 min 10 s on 8 cores and 10,097 s of processor time (kowsar.toml 8,873 s, converter.toml 1,209 s, ota.toml 14 s), with every configuration at SIGNOFF PASS. Over two cores that is about 84 minutes, but this run's mean_code runs took 329 to 476 s each against 632 to 719 s in the run of 6b76a6a, so the processor time depends on how busy the machine was and the two-core figure is an estimate, not a run.
 
 The 1 ns step was not as harmless as tt suggested. At ff_hot it moved the model's zero from 0.9418 to 0.9203 and its FIR offset from -0.24 mV to +0.47 mV, and the agreement row went from 0.125 LSB to 0.25 LSB (ff_hot, +0.45) against its 0.3 LSB limit. The SNDR moved from 68.41 dB to 68.32 dB. A step of 0.5 ns, or a shorter impulse deck of the model's own at 0.2 ns, should be tried next.
+
+The clean-clone ``make test`` of commit bdb210c, whose sign-off was that of 4188ba5, took 28 min 37 s on 8 cores and 12,093 s of processor time (kowsar.toml 10,505 s, converter.toml 1,553 s, ota.toml 16 s). Its mean_code runs spent about 500 s in the converter deck at tt and +0.45, which took 244 s when run again from the same folder beside two other runs, so the processor time of a loaded 8-core run overstates what a two-core machine needs, by an amount that changes from run to run. Three more cuts were made, and one step was put back:
+
+- The model takes its comparator noise from cmp_noise, a deck of its own that makes the reading of the decision bench's eighth decision in the fourth of four (175 ns, 6 s alone at tt) instead of the decision bench's twelve (620 ns, 58 s in that run). It read 201.9026 uV at tt against 201.9010 uV.
+- The model takes its comparator offset from the coarse sweep of cmp_offset alone, set by a ``.param sweeps=1`` line after the deck's own (3.4 s against 13.9 s at tt, alone). With nominal devices the two sweeps read 0.00002 to 0.00003 mV at every corner in that run, and the coarse sweep alone within 0.00001 mV of that.
+- mean_code runs the controller's own power only at tt and mid-scale, the one run that the power row judges, instead of at every level at tt.
+- The model's FIR impulse deck went back to the bench's own 0.2 ns step. With the transistor codes of that run at ff_hot, the agreement read 0.25 LSB with the model's zero taken at 1 ns, 0.1875 LSB at 0.5 ns and 0.125 LSB at 0.2 ns.
+
+A 1 ns largest step in the converter deck was also tried, on a copy of that run's mean_code folder at tt and +0.45: it took 240 s against 244 s, with the same mean code, so the step does not set the deck's run time and it stays at 0.5 ns.

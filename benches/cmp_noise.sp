@@ -1,0 +1,55 @@
+* kowsar_comparator input noise estimate from one decision, for the model
+
+* The model needs only the noise estimate of the decision bench, whose deck
+* runs twelve decisions, kickback and idle current in 620 ns. This deck takes
+* the same reading from four decisions in 175 ns. The input steps from -10 mV
+* to -0.5 mV and then +0.5 mV, and the fourth decision repeats +0.5 mV, as
+* the decision bench's eighth does.
+.param tk=41.667n
+.param te=0.1n
+.param tr=1n
+
+* supplies
+vdd vdd 0 {vdd}
+vdig vdig 0 {vdd}
+
+* inputs, 2.5 pF top-plate stand-ins through 1 kohm, as in the decision bench
+vip ip_src 0 pwl(0 0.895 {tk} 0.895 {tk+te} 0.89975 {2*tk} 0.89975 {2*tk+te} 0.90025)
+vin in_src 0 pwl(0 0.905 {tk} 0.905 {tk+te} 0.90025 {2*tk} 0.90025 {2*tk+te} 0.89975)
+rip ip_src inp 1k
+rin in_src inn 1k
+cip inp 0 2.5p
+cin inn 0 2.5p
+
+* clocks, cmp_clk high in the low half of each cycle
+vck ck_n 0 pulse({vdd} 0 {tk/2} {tr} {tr} {tk/2-tr} {tk})
+vsck sck_n 0 pulse({vdd} 0 0 {tr} {tr} {tk/2-tr} {tk})
+xick ck_n 0 0 vdig vdig cmp_clk sky130_fd_sc_hd__inv_1
+xisk sck_n 0 0 vdig vdig sysclk sky130_fd_sc_hd__inv_1
+
+* comparator with its flip-flop, the load dec has in the converter
+xdut vdd 0 inp inn cmp_clk dec kowsar_comparator
+xreg sysclk dec 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
+
+.control
+set num_threads=1
+save vdd cmp_clk xdut.outp xdut.outn @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
+tran 10p 175n
+let vh = v(vdd)[0]/2
+
+* noise estimate
+* Transient devices are silent, so we integrate the pair's channel noise
+* (gamma = 1, kT at 100 C) over the time the outputs take to drop 0.5 V
+* together, vn^2 = 4kT/(gm T), as the decision bench does.
+meas tran n_clk when v(cmp_clk)=$&vh rise=4
+let out_cm = (v(xdut.outp) + v(xdut.outn))/2
+let v_split = v(vdd)[0] - 0.5
+meas tran n_split when out_cm=$&v_split fall=1 td=$&n_clk
+let gm_pair = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
+meas tran gm_int avg gm_pair from=$&n_clk to=$&n_split
+let t_int = n_split - n_clk
+let noise_estimate_uv = sqrt(4*1.380649e-23*373.15/(gm_int*t_int))*1e6
+let integration_ns = t_int*1e9
+print integration_ns noise_estimate_uv
+.endc
+.end

@@ -85,7 +85,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make run` simulates the converter at the typical corner, the three levels side by side on three cores, and prints one line a level with its codes, mean-code error and power. Each mean_code run took 329 to 476 s of processor time in the sign-off run above, the model's characterization included, and the logic add-on is run at tt only.
 
-`make converter-speed` runs mean_code at tt and level +0.45 once with each controller, side by side, and prints each run's processor time, their ratio, and both runs' 16 codes and power. On commit d314de9 the co-simulated run took 232.5 s and the gate-level run 1161.9 s, a ratio of 5.0, at 0.7118 and 0.7110 mW. The codes differ in where three or four codes of 244 fall, explained in doc/notes.rst (Codes of the two controllers).
+`make converter-speed` runs mean_code at tt and mid-scale, the one level where mean_code adds the controller's own power, once with each controller, side by side, and prints each run's processor time, their ratio, and both runs' 16 codes and power. On commit d314de9, when it ran at level +0.45, the co-simulated run took 232.5 s and the gate-level run 1161.9 s, a ratio of 5.0, at 0.7118 and 0.7110 mW. The codes differ in where three or four codes of 244 fall, explained in doc/notes.rst (Codes of the two controllers).
 
 `make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ side by side (kowsar.toml with the locked rows, converter.toml with the project's two whole-converter rows, and ota.toml for the drawn OTA), prints signoff/pending and the processor time of each `signoff run`, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN.
 
@@ -97,6 +97,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make plots` redraws the datasheet's plots in doc/ (doc/plot_datasheet.py) from runs of the model bench at ff_hot, ota_ac at ff_hot, the design bench conversion_trace at tt and the layout, outside CI.
 
-`signoff sim signoff/kowsar.toml model --corner tt` characterizes the blocks at a corner (cdac_weights, fir_impulse, cmp_decide, cmp_offset and ota_noise, about 2 minutes) and runs the real-number model with the controller's RTL in Icarus. It prints the model's parameters, sndr_db, sndr_plain_db and missing_codes.
+`signoff sim signoff/kowsar.toml model --corner tt` characterizes the blocks at a corner (cdac_weights, fir_impulse, cmp_noise, the coarse sweep of cmp_offset and ota_noise, about 2 minutes) and runs the real-number model with the controller's RTL in Icarus. It prints the model's parameters, sndr_db, sndr_plain_db and missing_codes.
 
 `make logic` runs the controller's self-checking bench around the model with ideal blocks and its reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
