@@ -9,7 +9,7 @@ Kowsar is an 8-bit differential SAR converter with first-order error-feedback no
 
    "Resolution", "8 bits", ""
    "Conversion rate", "2 MS/s from a 24 MHz clock, 12 cycles a conversion", ""
-   "SNDR in 125 kHz, -1 dBFS", "68.32 dB worst corner, 68.89 dB at tt (estimate)", "model, run A"
+   "SNDR in 125 kHz, -1 dBFS", "68.41 dB worst corner, 69.01 dB at tt (estimate)", "model, run A"
    "Power at 2 MS/s", "0.716 mW at tt", "extracted OTA, other blocks schematic, logic from the synthesized netlist, run A"
    "Supply", "1.62 to 1.98 V", ""
    "Temperature", "0 to 100 C", ""
@@ -80,7 +80,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    :header: "Run", "Command", "Commit"
    :widths: 8, 72, 20
 
-   "A", "``make test`` on a clean clone with the lock beside it, 2026-12-23, which ran every sign-off row. Its model bench characterized the blocks at each corner with the extracted OTA and the other blocks as schematics.", "4188ba5"
+   "A", "``make test`` on a clean clone with the lock beside it, 2026-12-23, which ran every sign-off row. Its model bench characterized the blocks at each corner with the extracted OTA and the other blocks as schematics.", "2606f91"
    "B", "``signoff sim benches/design.toml cdac_weights --corner C`` at tt, ss_cold and ff_hot", "20717e4"
 
 Conversion
@@ -92,17 +92,17 @@ The SNDR is that of 8192 conversions of a -1 dBFS coherent tone at 31.0 kHz, Han
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
    :widths: 30, 7, 7, 7, 6, 15, 20, 8
 
-   "SNDR, noise shaping (estimate)", "68.32", "68.89", "69.14", "dB", "≥ 60, stretch ≥ 66", "model", "A"
-   "SNDR, FIR held in clear (estimate)", "55.78", "55.78", "56.46", "dB", "reported", "model", "A"
+   "SNDR, noise shaping (estimate)", "68.41", "69.01", "69.19", "dB", "≥ 60, stretch ≥ 66", "model", "A"
+   "SNDR, FIR held in clear (estimate)", "55.83", "55.83", "55.90", "dB", "reported", "model", "A"
    "Missing codes, noise-free ramp, FIR in clear", "0", "0", "0", "codes", "0", "model", "A"
    "Mean-code error at tt", "", "", "0.050", "LSB", "≤ 0.25", "extracted OTA, others schematic", "A"
    "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, others schematic", "A"
    "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, others schematic", "A"
-   "Model against transistors, mean-code error", "0", "0.0625", "0.25", "LSB", "≤ 0.3", "model against extracted OTA, others schematic", "A"
+   "Model against transistors, mean-code error", "0.0625", "0.0625", "0.125", "LSB", "≤ 0.3", "model against extracted OTA, others schematic", "A"
    "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, others schematic", "A"
    "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, synthesized controller, others schematic", "A"
 
-The missing-code ramp runs about 18 hits a code. The worst mean-code error over every corner was at ss_cold and -0.45 of full scale. The agreement is the magnitude of the model's signed mean-code error less that of the transistors, with the model characterized at the same corner inside the same run. It was worst at ff_hot and +0.45 of full scale, where the model's FIR zero, taken at a coarse 1 ns step, reads 0.920 against 0.942 at the bench's own step (doc/notes.rst, Sign-off time on two cores).
+The missing-code ramp runs about 18 hits a code. The worst mean-code error over every corner was at ss_cold and -0.45 of full scale. The agreement is the magnitude of the model's signed mean-code error less that of the transistors, with the model characterized at the same corner inside the same run. It was worst, 0.125 LSB, at ss_cold and ff_hot at -0.45 and +0.45 of full scale, and 0.0625 LSB in every other run.
 
 .. image:: spectrum.png
    :alt: Output spectrum of a -1 dBFS tone
@@ -182,8 +182,8 @@ These are the values that run A characterized at each corner and fed to the mode
    :widths: 52, 12, 12, 12, 12
 
    "Top-plate gain g", "0.8958", "0.9043", "0.9102", ""
-   "FIR zero a (ideal 256/272 = 0.9412)", "0.9203", "0.9372", "0.9402", ""
-   "FIR offset on the top plates", "-0.130", "-0.101", "+0.469", "mV"
+   "FIR zero a (ideal 256/272 = 0.9412)", "0.9361", "0.9361", "0.9418", ""
+   "FIR offset on the top plates", "-0.241", "-0.111", "-0.111", "mV"
    "Comparator noise, channel-noise estimate", "184", "202", "225", "uV rms"
    "kT/C of the sampling capacitance, differential", "51", "59", "73", "uV rms"
    "Feedback noise, OTA .noise plus two 2kT/C1", "362", "412", "506", "uV rms"

@@ -45,12 +45,12 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - At -1 dBFS and ff_hot the budget is 67.9 dB, 1.9 dB above the stretch row
      - minor
      - Budget stated at -1 dBFS and ff_hot, C1 and C2 may grow to 24 units
-     - sndr and sndr_stretch at every corner on the model, in ``make test`` on a clean clone of commit 4188ba5: 68.32 dB at ff_hot and -1 dBFS, the worst corner (68.89 dB at tt, 69.14 dB at ss_cold), with C1 and C2 at 16 units. The noise in it is an estimate
+     - sndr and sndr_stretch at every corner on the model, in ``make test`` on a clean clone of commit 2606f91: 68.41 dB at ff_hot and -1 dBFS, the worst corner (69.01 dB at tt, 69.19 dB at ss_cold), with C1 and C2 at 16 units. The noise in it is an estimate
    * - R8 CI time
      - 22 whole-converter runs were counted, while shared runs need nine
      - minor
      - Circuit faults aimed at block benches, the project's whole-converter rows in a configuration of their own, and the controller's RTL in d_cosim in every whole-converter run but one
-     - The CI log's time: 24 min 10 s and about 168 core-minutes for ``make test`` on a clean clone of commit 4188ba5 on 8 cores with the model in it (about 84 minutes over two cores, an estimate), and before the model 19 min 45 s and about 139 core-minutes on a clean clone of commit 632e00b, with the controller co-simulated in the whole-converter runs, against 54 min 42 s at commit ccfc4a6 with the gate-level controller
+     - The CI log's time: 28 min 48 s and about 197 core-minutes for ``make test`` on a clean clone of commit 2606f91 on 8 cores with the model in it (about 99 minutes over two cores if the processor time were the same there, an estimate; the converter deck run again beside two other runs took half the time it took in a loaded sign-off), 24 min 10 s and about 168 core-minutes on a clean clone of commit 4188ba5, and before the model 19 min 45 s and about 139 core-minutes on a clean clone of commit 632e00b, with the controller co-simulated in the whole-converter runs, against 54 min 42 s at commit ccfc4a6 with the gate-level controller
    * - R9 headroom at ss_cold
      - The PMOS side leaves 0.17 V, and an lvt pair at L = 0.15 um leaves 0.12 V across the tail
      - minor
@@ -75,7 +75,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The gate-level controller alone draws 5.7 uA in reset and 9.25 uA running at ss_cold, and in power-down it is most of the current
      - costs the power-down figure
      - benches/kowsar_logic_power.py runs the synthesized controller alone at the bench's corner, running or with pd high, and its power is added to every supply-current figure. The wrapper's output and dec-load cells are supplied from their own source, so nothing is counted twice
-     - power (mean_code prints analog_power_mw and logic_power_mw beside power_mw), and tests/test_logic_power.py. The overrange bench prints the power-down current with the logic's share, 7.33 uA at tt of which 7.31 uA is the controller held in reset, in ``make test`` on a clean clone of commit 4188ba5
+     - power (mean_code prints analog_power_mw and logic_power_mw beside power_mw), and tests/test_logic_power.py. The overrange bench prints the power-down current with the logic's share, 7.33 uA at tt of which 7.31 uA is the controller held in reset, in ``make test`` on a clean clone of commit 2606f91
    * - R14 the controller's power run eats the saving
      - The gate-level controller alone costs about 117 s of processor time per simulated microsecond
      - costs CI time

@@ -168,3 +168,5 @@ The clean-clone ``make test`` of commit bdb210c, whose sign-off was that of 4188
 - The model's FIR impulse deck went back to the bench's own 0.2 ns step. With the transistor codes of that run at ff_hot, the agreement read 0.25 LSB with the model's zero taken at 1 ns, 0.1875 LSB at 0.5 ns and 0.125 LSB at 0.2 ns.
 
 A 1 ns largest step in the converter deck was also tried, on a copy of that run's mean_code folder at tt and +0.45: it took 240 s against 244 s, with the same mean code, so the step does not set the deck's run time and it stays at 0.5 ns.
+
+``make test`` on a clean clone of commit 2606f91, with these cuts, took 28 min 48 s on 8 cores and 11,814 s of processor time (kowsar.toml 10,315 s, converter.toml 1,487 s, ota.toml 12 s), every configuration at SIGNOFF PASS. The nine mean_code runs took 5,492 s in all against 6,105 s in the run of bdb210c, and the agreement row read 0.125 LSB at worst. Over two cores that processor time would be about 99 minutes, inside CI's 120; since the converter deck run again beside two other runs took half the time it took in the loaded run of bdb210c, the two-core figure may well be lower, but it is an estimate, not a run.

@@ -21,7 +21,7 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 Every block is on transistors with junction areas. The OTA is drawn (layout/kowsar_ota.py), and every bench that holds it simulates its Magic extraction, while the CDAC, comparator, bias, FIR switches and controller are schematics with estimated wire loads. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
 
-Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit 4188ba5 with the lock beside it and an empty HOME, on 2026-12-23, which took 24 min 10 s on 8 cores. That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml and signoff/ota.toml, with signoff/pending empty. All four planted faults were caught (logic, FIR C2 unit, CDAC unit slip and OTA layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
+Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit 2606f91 with the lock beside it and an empty HOME, on 2026-12-23, which took 28 min 48 s on 8 cores. That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml and signoff/ota.toml, with signoff/pending empty. All four planted faults were caught (logic, FIR C2 unit, CDAC unit slip and OTA layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -38,12 +38,12 @@ Each figure below is the worst over the row's corners, levels and temperatures i
 | wakeup | 5 us | 1.48 us | every corner at 0 C and 100 C, counted in conversions | extracted OTA |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty | routed layout |
-| agreement | 0.3 LSB | 0.25 LSB | every corner, three levels (ff_hot, +0.45) | model against extracted OTA, other blocks schematic |
-| sndr | 60 dB | 68.32 dB (tt 68.89, ss_cold 69.14) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
-| sndr_stretch | 66 dB (stretch) | 68.32 dB | every corner (ff_hot) | model, noise estimated |
+| agreement | 0.3 LSB | 0.125 LSB | every corner, three levels (ss_cold and ff_hot, -0.45 and +0.45) | model against extracted OTA, other blocks schematic |
+| sndr | 60 dB | 68.41 dB (tt 69.01, ss_cold 69.19) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
+| sndr_stretch | 66 dB (stretch) | 68.41 dB | every corner (ff_hot) | model, noise estimated |
 | missing_codes | 0 | 0 | every corner, noise-free ramp with the FIR in clear | model |
 
-The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.78 dB at tt, 55.93 dB at ss_cold and 56.46 dB at ff_hot, so the noise shaping gains about 12 to 13 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 7.33 uA at tt, 7.31 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
+The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.83 dB at tt, 55.90 dB at ss_cold and 55.90 dB at ff_hot, so the noise shaping gains 12.5 to 13.3 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 7.33 uA at tt, 7.31 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
 
 ![Model spectrum at ff_hot](doc/spectrum.png)
 
