@@ -52,8 +52,7 @@ xkreg sysclk kdec 0 0 vdig vdig kq sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save vdd cmp_clk sysclk dec q inp inn kinp kinn kick_clk i(vdd) xdut.outp xdut.outn
-+ @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
+save vdd cmp_clk sysclk dec q inp inn kinp kinn kick_clk i(vdd)
 tran 10p 620n
 let vh = v(vdd)[0]/2
 let tk = 41.667e-9
@@ -119,17 +118,7 @@ meas tran vc0 find vc at=$&k_rise
 meas tran vc_max max vc from=$&k_rise to=$&k_fall
 meas tran vc_min min vc from=$&k_rise to=$&k_fall
 
-* noise estimate
-* Transient devices are silent, so we integrate the pair's channel noise
-* (gamma = 1, kT at 100 C) over the time the outputs take to drop 0.5 V
-* together, vn^2 = 4kT/(gm T). The eighth decision, at +0.5 mV, is used.
-meas tran n_clk when v(cmp_clk)=$&vh rise=9
-let out_cm = (v(xdut.outp) + v(xdut.outn))/2
-let v_split = v(vdd)[0] - 0.5
-meas tran n_split when out_cm=$&v_split fall=1 td=$&n_clk
-let gm_pair = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
-meas tran gm_int avg gm_pair from=$&n_clk to=$&n_split
-let t_int = n_split - n_clk
+* The comparator's noise estimate for the model is made by cmp_noise.sp.
 
 * idle, from one cycle after the last reset
 let t_idle = 13*tk
@@ -143,10 +132,7 @@ let kickback_mv = max(abs(vd_max - vd0), abs(vd_min - vd0))*1000
 let kick_cm_mv = max(abs(vc_max - vc0), abs(vc_min - vc0))*1000
 let kick_residual_uv = abs(vd_next - vd0)*1e6
 let idle_ua = abs(i_idle)*1e6
-let noise_estimate_uv = sqrt(4*1.380649e-23*373.15/(gm_int*t_int))*1e6
-let integration_ns = t_int*1e9
 
 print decide_ns wrong_decisions dec_glitches kickback_mv kick_cm_mv kick_residual_uv idle_ua
-print integration_ns noise_estimate_uv
 .endc
 .end

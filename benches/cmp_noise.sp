@@ -1,10 +1,9 @@
 * kowsar_comparator input noise estimate from one decision, for the model
 
-* The model needs only the noise estimate of the decision bench, whose deck
-* runs twelve decisions, kickback and idle current in 620 ns. This deck takes
-* the same reading from four decisions in 175 ns. The input steps from -10 mV
-* to -0.5 mV and then +0.5 mV, and the fourth decision repeats +0.5 mV, as
-* the decision bench's eighth does.
+* The estimate is taken on a +0.5 mV decision that repeats the one before,
+* after -10 mV and -0.5 mV, the same history as the eighth decision of the
+* decision bench (cmp_decide.sp), which gave this estimate before within
+* 0.002 uV at tt. Four decisions take 175 ns against that bench's 620 ns.
 .param tk=41.667n
 .param te=0.1n
 .param tr=1n
@@ -40,7 +39,7 @@ let vh = v(vdd)[0]/2
 * noise estimate
 * Transient devices are silent, so we integrate the pair's channel noise
 * (gamma = 1, kT at 100 C) over the time the outputs take to drop 0.5 V
-* together, vn^2 = 4kT/(gm T), as the decision bench does.
+* together, vn^2 = 4kT/(gm T).
 meas tran n_clk when v(cmp_clk)=$&vh rise=4
 let out_cm = (v(xdut.outp) + v(xdut.outn))/2
 let v_split = v(vdd)[0] - 0.5

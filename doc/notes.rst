@@ -162,7 +162,7 @@ The 1 ns step was not as harmless as tt suggested. At ff_hot it moved the model'
 
 The clean-clone ``make test`` of commit bdb210c, whose sign-off was that of 4188ba5, took 28 min 37 s on 8 cores and 12,093 s of processor time (kowsar.toml 10,505 s, converter.toml 1,553 s, ota.toml 16 s). Its mean_code runs spent about 500 s in the converter deck at tt and +0.45, which took 244 s when run again from the same folder beside two other runs, so the processor time of a loaded 8-core run overstates what a two-core machine needs, by an amount that changes from run to run. Three more cuts were made, and one step was put back:
 
-- The model takes its comparator noise from cmp_noise, a deck of its own that makes the reading of the decision bench's eighth decision in the fourth of four (175 ns, 6 s alone at tt) instead of the decision bench's twelve (620 ns, 58 s in that run). It read 201.9026 uV at tt against 201.9010 uV.
+- The model takes its comparator noise from cmp_noise, a deck of its own that makes the reading of the decision bench's eighth decision in the fourth of four (175 ns, 6 s alone at tt) instead of the decision bench's twelve (620 ns, 58 s in that run). It read 201.9026 uV at tt against 201.9010 uV. The decision bench no longer makes the estimate, so that it is made in one deck only.
 - The model takes its comparator offset from the coarse sweep of cmp_offset alone, set by a ``.param sweeps=1`` line after the deck's own (3.4 s against 13.9 s at tt, alone). With nominal devices the two sweeps read 0.00002 to 0.00003 mV at every corner in that run, and the coarse sweep alone within 0.00001 mV of that.
 - mean_code runs the controller's own power only at tt and mid-scale, the one run that the power row judges, instead of at every level at tt.
 - The model's FIR impulse deck went back to the bench's own 0.2 ns step. With the transistor codes of that run at ff_hot, the agreement read 0.25 LSB with the model's zero taken at 1 ns, 0.1875 LSB at 0.5 ns and 0.125 LSB at 0.2 ns.
