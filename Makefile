@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 
 SHELL := /bin/bash
 
-.PHONY: all install run ota-op test pytest signoff layout converter-speed plots
+.PHONY: all install run ota-op test pytest signoff layout converter-speed plots wakeup-unsettled
 
 all: ctrl
 
@@ -31,23 +31,45 @@ comma := ,
 empty :=
 space := $(empty) $(empty)
 
-run: ctrl
+run: ctrl layout
 	@mkdir -p build
-	@echo "three whole-converter runs at tt, about 6 minutes"
+	@echo "three whole-converter runs at tt, side by side"
 	@signoff sim $(SIGNOFF_CONFIG) mean_code --corner tt --at level=$(subst $(space),$(comma),$(LEVELS)) \
 	  -j 3 > build/run.log 2>&1 || true
 	@for level in $(LEVELS); do \
 	  awk -v level=$$level '/^codes:/ {sub(/^codes: /, ""); codes = $$0} \
-	    /^error_lsb =/ {error = $$3} /^power_mw =/ {power = $$3} \
-	    END {if (error == "" || power == "") exit 1; \
-	      printf "level %+.2f  error %s LSB  power %s mW  codes %s\n", level, error, power, codes}' \
-	    $(RUN_FOLDER)/tt_level_$$level/command.log || exit 1; \
+	    /^error_lsb =/ {error = $$3} /^analog_power_mw =/ {analog = $$3} \
+	    /^logic_power_mw =/ {logic = $$3} /^power_mw =/ {power = $$3} \
+	    END {if (error == "" || analog == "") exit 1; \
+	      if (power != "") total = sprintf("power %s mW (analog %s, logic %s)", power, analog, logic); \
+	      else total = sprintf("analog power %s mW", analog); \
+	      printf "level %+.2f  error %s LSB  %s  codes %s\n", level, error, total, codes}' \
+	    $(RUN_FOLDER)/tt_level_$$level/command.log \
+	    || { echo "level $$level: no figures, see build/run.log"; exit 1; }; \
 	done
 
 # mean_code at tt and +0.45 with the co-simulated and the gate-level controller
 converter-speed: ctrl layout
 	@echo "mean_code with each controller side by side, about 20 minutes on two cores"
 	@python3 benches/converter_speed.py
+
+# The wake-up bench on a copy whose common mode never settles must print no
+# time, outside CI, about 2 minutes on one core.
+UNSETTLED := build/wakeup_unsettled
+
+wakeup-unsettled: layout
+	@rm -rf $(UNSETTLED) && mkdir -p $(UNSETTLED)/build
+	@git ls-files | tar -cf - -T - | tar -xf - -C $(UNSETTLED)
+	@cp build/*.gds $(UNSETTLED)/build/
+	@cd $(UNSETTLED) && patch -s -p1 < tests/cases/wakeup_unsettled.patch
+	@cd $(UNSETTLED) && signoff sim signoff/kowsar.toml wakeup --corner tt --at temp=0 -j 1 \
+	  > wakeup.log 2>&1 || true
+	@log=$$(ls $(UNSETTLED)/build/signoff/kowsar.sim.wakeup/spec/wakeup/*/run.log) && \
+	  if grep -q '^time_us' $$log; then echo "wakeup printed a time on the unsettled copy:"; \
+	    grep '^time_us' $$log; exit 1; \
+	  elif grep -q 'still moving' $$log; then grep -A1 'still moving' $$log; \
+	    echo "wakeup printed no time on the unsettled copy"; \
+	  else echo "wakeup failed for another reason, see $$log"; exit 1; fi
 
 # OTA output-stack headroom at the slow corner, schematic
 ota-op:

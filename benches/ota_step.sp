@@ -5,7 +5,9 @@
 .control
 set num_threads=1
 save xfir.outp xfir.outn track
-tran 0.1n 3.1u
+* The largest step is 0.5 ns. The default cap of 0.1 ns cost four times the
+* processor time and moved settle_ns by 0.65 ns at most (doc/notes.rst).
+tran 0.1n 3.1u 0 0.5n
 * OTA outputs, crossed onto the top plates
 let vout = v(xfir.outn) - v(xfir.outp)
 

@@ -56,7 +56,7 @@ xota vdd 0 outn outp outp outn vbn vbp vcn vcp vrefp vrefn refresh kowsar_ota
 .control
 set num_threads=1
 save outp outn vbias_meter#branch
-tran 0.2n 9u 0 0.5n
+tran 0.2n 7u 0 0.5n
 
 * bias supply current in power-down
 meas tran pd_current avg vbias_meter#branch from=0.5u to=0.95u
@@ -66,9 +66,10 @@ print pd_current_ua
 * common mode once a conversion, late in k11 after the last refresh edge
 * The refresh edges leave a ripple of up to 24 mV inside each conversion, so
 * settling is judged on the same phase of every conversion, as the converter
-* sees it, against the last one.
+* sees it, against the last one. Twelve conversions let the figure reach
+* 5.98 us, past the row's limit, so a common mode still moving can fail.
 let common = (v(outp) + v(outn))/2
-let conversions = 16
+let conversions = 12
 let samples = vector(conversions)
 let index = 0
 while index < conversions
@@ -88,13 +89,20 @@ while index < conversions
   let index = index + 1
 end
 
-* the output must start outside the band in power-down, or nothing was timed
-if abs(common_down - common_final) > 0.01
-  let time_us = ((last_outside + 1)*500n + 480n)*1e6
-  print common_final
-  print time_us
+* The last sample is the reference, so it must agree with the one before,
+* and the output must start outside the band in power-down, or nothing was timed.
+let common_drift = samples[conversions - 1] - samples[conversions - 2]
+if abs(common_drift) > 0.002
+  echo "output common mode still moving at the end of the window"
+  print common_drift
 else
-  echo "output common mode was already settled in power-down"
+  if abs(common_down - common_final) > 0.01
+    let time_us = ((last_outside + 1)*500n + 480n)*1e6
+    print common_final
+    print time_us
+  else
+    echo "output common mode was already settled in power-down"
+  end
 end
 .endc
 .end
