@@ -170,3 +170,60 @@ The clean-clone ``make test`` of commit bdb210c, whose sign-off was that of 4188
 A 1 ns largest step in the converter deck was also tried, on a copy of that run's mean_code folder at tt and +0.45: it took 240 s against 244 s, with the same mean code, so the step does not set the deck's run time and it stays at 0.5 ns.
 
 ``make test`` on a clean clone of commit 2606f91, with these cuts, took 28 min 48 s on 8 cores and 11,814 s of processor time (kowsar.toml 10,315 s, converter.toml 1,487 s, ota.toml 12 s), every configuration at SIGNOFF PASS. The nine mean_code runs took 5,492 s in all against 6,105 s in the run of bdb210c, and the agreement row read 0.125 LSB at worst. Over two cores that processor time would be about 99 minutes, inside CI's 120; since the converter deck run again beside two other runs took half the time it took in the loaded run of bdb210c, the two-core figure may well be lower, but it is an estimate, not a run.
+
+Largest steps of the block benches
+----------------------------------
+
+ngspice caps the largest step at the deck's print step unless the ``tran`` line gives one, so ota_step ran its 3.1 us at 0.1 ns and fir_offset its 1.6 us at 0.2 ns from start to end, although each reads only a few instants near the end. We gave each a larger cap and compared the figures side by side, each run alone on one core with ``signoff sim`` (ota_step through a copy of the deck in a trial configuration) on commit 4c36c12's benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Largest step
+     - Figures
+     - Processor time
+   * - ota_step, ss_cold, 100 C
+     - 0.1 ns (before)
+     - settle_ns 49.977, step 210.42 mV
+     - 167 s
+   * -
+     - 0.2 ns
+     - 49.418, 210.29 mV
+     - 69 s
+   * -
+     - 0.5 ns
+     - 49.963, 210.33 mV
+     - 43 s
+   * -
+     - 1 ns
+     - 49.554, 210.35 mV
+     - 33 s
+   * - ota_step, ff_hot, 0 C
+     - 0.1 ns (before)
+     - 36.582, 212.73 mV
+     -
+   * -
+     - 0.2 ns
+     - 36.502, 216.98 mV
+     - 73 s
+   * -
+     - 0.5 ns
+     - 37.236, 215.57 mV
+     -
+   * - fir_offset, ss_cold, samples 1 to 3
+     - 0.2 ns (before)
+     - offset -0.0168, 0.1481, 0.3101 mV, raw -3.1531, -0.4401, 3.0751 mV
+     - 123 s
+   * -
+     - 0.5 ns
+     - -0.0138, 0.1460, 0.3118 mV, raw within 0.001 mV
+     - 73 s
+   * -
+     - 1 ns
+     - -0.0189, 0.1391, 0.3170 mV, raw within 0.001 mV
+     - 52 s
+
+The settling time does not move steadily with the cap. At ff_hot the step's start differs by up to 4 mV between the 0.1, 0.2 and 0.5 ns runs, because the six conversions ahead of the step are integrated differently, and 0.2 ns is no closer to the 0.1 ns figures than 0.5 ns. ota_step now caps its step at 0.5 ns (0.65 ns at most on settle_ns, against 30 ns of margin), which takes a quarter of the processor time. fir_offset caps it at 1 ns, which moved no sample by more than 0.01 mV, a fifth of the 0.05 mV tolerance that the model's offsets are held to, at 42% of the processor time.
+
+The wake-up bench now ends after twelve conversions instead of sixteen. Its largest printable figure is then 5.98 us, still above the row's 5 us, and the bench prints no time unless the last two once-a-conversion samples of the common mode agree within 2 mV, since the last sample is the reference for the band. It read 1.48 us at ff_hot and 0 C as before, and its processor time did not fall (93 s against 90 s), because the settled conversions are cheap next to the release. ``make wakeup-unsettled`` runs the bench on a copy whose references climb by 0.2 V over the window (tests/cases/wakeup_unsettled.patch), and there the bench printed no time: the last two samples differed by 12.8 mV at tt and 0 C.
