@@ -75,7 +75,7 @@ The blocks are in cells/ (one block a file) with their benches in benches/. The 
 
 ## Simulation time
 
-The clean-clone run above took 24 min 10 s of wall time on 8 cores. Its three sign-off runs used 10,097 s of processor time, about 168 core-minutes (kowsar.toml 8,873 s, converter.toml 1,209 s, ota.toml 14 s). Over two cores that is about 84 minutes, an estimate and not a run. The processor time of a run depends on how busy the machine is: the run of commit 6b76a6a, before three cuts, took 14,992 s, and its mean_code runs 632 to 719 s each against 329 to 476 s here (doc/notes.rst, Sign-off time on two cores).
+The clean-clone run above took 28 min 48 s of wall time on 8 cores. Its three sign-off runs used 11,814 s of processor time, about 197 core-minutes (kowsar.toml 10,315 s, converter.toml 1,487 s, ota.toml 12 s). Over two cores that is about 99 minutes, an estimate and not a run. The processor time of a run depends on how busy the machine is: the run of commit 6b76a6a, before three cuts, took 14,992 s (doc/notes.rst, Sign-off time on two cores).
 
 ## Tools
 
