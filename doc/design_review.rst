@@ -91,3 +91,28 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - costs decision time in the loop
      - ``make ctrl`` writes the co-simulated controller with the input pin of every cell that reads dec, its other inputs tied
      - tests/test_write_cosim.py (one load cell for every reader) and the codes of ``make converter-speed``
+   * - R17 a schematic device probe finds nothing on an extraction
+     - cmp_noise read the comparator pair's gm through ``@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]``. Extracted devices are renumbered and the drawn pair is split into fingers, so once the comparator is drawn the estimate is never printed, and every run of the model's characterization fails with it
+     - blocks every model row once the comparator is drawn
+     - The model bench finds every device inside kowsar_comparator whose gate is inp in the simulated netlist and writes the sum of their gm into cmp_noise. No other deck that holds the comparator probes one of its devices
+     - R17_TEST
+   * - R18 drawing the CDAC disarms the model's planted fault
+     - The fault that moves a model figure deletes one bit-7 unit from cells/kowsar_cdac.spice. Once the CDAC is drawn the benches simulate the extraction of the unpatched layout, and LVS, which merges parallel units and allows 1% in size, passes 127 units against 128
+     - the faults check fails once the CDAC is drawn
+     - When the CDAC is drawn, the model-moving fault moves to a block that stays schematic (a phase slip in kowsar_fir that stops the error feedback), and the CDAC's layout fault is a slip in its unit map or bit-line channels
+     - Not built yet: the CDAC is still a schematic, and the fault stays on cells/kowsar_cdac.spice until the CDAC is drawn. The sign-off that draws it must catch both faults
+   * - R19 the cost budget out of reach with the first levers
+     - About 76 of 197 core-minutes lay outside every lever first listed, and the converter transients, which none of them touched, were about 80 more. A core-minute bar also passes or fails with the machine's load (197 against 400 core-minutes for the same commit)
+     - blocks the budget
+     - The bar is the wall time of a quiet two-core run, with the processor time printed. The converter deck's largest step is a lever of its own
+     - ``make test`` on a clean clone under ``taskset -c 0,1`` (README, Simulation time)
+   * - R20 a tenth of the margin is finer than one code
+     - One flipped code in 16 moves a mean by 0.0625 LSB, more than a tenth of the mean-code and agreement margins, and small changes do flip codes
+     - blocks the cuts that matter
+     - Cuts are judged on continuous quantities: the residue after the last trial and the OTA common mode once a conversion for a converter setting, the model's parameters within stated tolerances for a characterization deck, and the block figures side by side for a bench's step
+     - R20_TEST
+   * - R21 a shortened wake-up window can no longer fail
+     - With ten conversions after release the largest figure the bench can print is 4.98 us, under the 5 us limit, so a common mode that never settles would pass
+     - costs wakeup, silently
+     - The bench keeps twelve conversions (5.98 us at most) and prints no time unless its last two samples agree within 2 mV
+     - ``make wakeup-unsettled`` (the bench on a copy whose references climb by 0.2 V over the window printed no time, its last two samples 12.8 mV apart, at tt and 0 C on commit 2512a64)
