@@ -18,10 +18,13 @@ install:
 
 ctrl: build/kowsar_ctrl.spice
 
-layout: build/kowsar_ota.gds
+layout: build/kowsar_ota.gds build/kowsar_comparator.gds
 
 build/kowsar_ota.gds: layout/kowsar_ota.py
 	$(PYTHON_EXE) layout/kowsar_ota.py $@
+
+build/kowsar_comparator.gds: layout/kowsar_comparator.py
+	$(PYTHON_EXE) layout/kowsar_comparator.py $@
 
 # converter at typical, the three levels side by side
 # Each level's own log is read for its figures, so a row missed at one level
@@ -69,6 +72,7 @@ plots: ctrl layout
 	  --ota $(PLOT_RUNS)/ota_ac/spec/ota_ac/ff_hot_temp_100 \
 	  --trace $(PLOT_RUNS)/conversion_trace/spec/conversion_trace/tt_level_0.1
 	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/kowsar_comparator.gds doc/kowsar_comparator_layout.png
 
 pytest: ctrl
 	python3 -m pytest -q tests

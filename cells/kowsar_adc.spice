@@ -23,6 +23,7 @@ xctrl clk rst_n pd dec track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
 * wire loads, about 0.1 fF/um on the routes between blocks
 Cwire_track track vss 20f
 Cwire_cmp_clk cmp_clk vss 15f
+* dec from the drawn comparator's pin to the controller
 Cwire_dec dec vss 10f
 Cwire_az az vss 15f
 Cwire_c1_track c1_track vss 15f
