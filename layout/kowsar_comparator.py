@@ -33,10 +33,9 @@ Y_NB = Y_PT + 1.6      # latch NMOS, 3 um, and tail
 Y_GATE = Y_NB - 0.8    # latch and tail gate bars
 Y_MID = Y_NB + 3.4     # p tap between latch and pair
 Y_PB = Y_MID + TAP_H + 1.25  # input pair, 6 um
-Y_INN = Y_PB + 7.4
+Y_INN = Y_PB + 7.4     # gate straps
 Y_INP = Y_PB + 8.1
-Y_TOP = Y_PB + 8.7     # p tap above the pair
-EDGE = Y_TOP + 0.9
+EDGE = Y_PB + 9.5
 
 SPINE = 7.3            # vss spines, both sides
 
@@ -153,7 +152,10 @@ def input_pair():
     xs = [pitch * (i - 5) for i in range(11)]
     nets = ["tail", "tail", "dp", "tail", "dn", "tail", "dn", "tail", "dp", "tail", "tail"]
     y1, y2 = Y_PB, Y_PB + 6
-    gates = device(xs, 0.6, y1, y2)
+
+    # The strips carry li only, with met1 just at the tracks. Full met1 columns
+    # beside the gates added 0.6 fF to each input.
+    gates = device(xs, 0.6, y1, y2, bare=xs)
     box("nsdm", xs[0] - 0.31, y1 - 0.13, xs[-1] + 0.31, y2 + 0.13)
 
     # dummies, gate tied to the outer strip under the row
@@ -178,13 +180,15 @@ def input_pair():
         box("poly", xa, bar_y1, xb, bar_y2)
         xc = (xa + xb) / 2
         head(xc, bar_y, met1=True)
-        strap_y = Y_INP if net == "inp" else Y_INN
-        wire("met1", xc, bar_y, xc, strap_y, 0.3)
-        via1(xc, strap_y)
+        wire("met1", xc, bar_y, xc, Y_INP, 0.3)
+        via1(xc, Y_INP if net == "inp" else Y_INN)
 
-    # gate straps of equal length, each led up on met3 from its own end
-    for net, strap_y, riser_x in (("inp", Y_INP, -3.4), ("inn", Y_INN, 3.4)):
-        box("met2", -3.6, strap_y - 0.16, 3.6, strap_y + 0.16)
+    # Gate straps, inn under inp. Every drop runs up to the inp strap, so both
+    # nets cross the same wires. The inp strap's open top edge and the end
+    # units' open sides left inp 0.2 fF above inn on the extraction, so the inn
+    # strap runs 1 um further at each end.
+    for net, strap_y, reach, riser_x in (("inp", Y_INP, 2.88, -2.88), ("inn", Y_INN, 3.88, 2.88)):
+        wire("met2", -reach, strap_y, reach, strap_y, 0.32)
         via2(riser_x, strap_y)
         box("met3", riser_x - 0.2, strap_y - 0.25, riser_x + 0.2, EDGE)
         label("met3", net, riser_x, EDGE - 0.3)
@@ -194,6 +198,7 @@ def input_pair():
     for net, y in tracks:
         ends = [x for x, n in zip(xs, nets) if n == net]
         for x in ends:
+            cut("mcon", x, y)
             via1(x, y)
         if net == "tail":
             wire("met2", xs[0], y, xs[-1], y, 0.32)
@@ -415,9 +420,8 @@ def draw():
     tap_rail("p", -7.0, 7.0, 0, -SPINE - 0.15, SPINE + 0.15)
     tap_rail("n", -6.6, 6.6, Y_VDD, -6.9, 6.9)
     tap_rail("p", -7.0, 7.0, Y_MID, -SPINE - 0.15, SPINE + 0.15)
-    tap_rail("p", -7.0, 7.0, Y_TOP, -SPINE - 0.15, SPINE + 0.15)
     for s in (-1, 1):
-        box("met1", s * SPINE - 0.15, 0.05, s * SPINE + 0.15, Y_TOP + TAP_H - 0.05)
+        box("met1", s * SPINE - 0.15, 0.05, s * SPINE + 0.15, Y_MID + TAP_H - 0.05)
     label("met1", "vss", -SPINE, Y_MID + 0.25)
     label("met1", "vdd", -6.0, Y_VDD + 0.25)
 
