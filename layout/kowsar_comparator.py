@@ -29,8 +29,8 @@ Y_P = 5.25             # logic PMOS
 Y_VDD = 6.65           # n tap
 Y_LP = 7.55            # latch PMOS, 3 um
 Y_PT = Y_LP + 3
-Y_NB = Y_PT + 1.6      # latch NMOS, 3 um, and tail
-Y_GATE = Y_NB - 0.8    # latch and tail gate bars
+Y_NB = Y_PT + 2.0      # latch NMOS, 3 um, and tail
+Y_GATE = Y_NB - 1.0    # latch and tail gate bars
 Y_MID = Y_NB + 3.4     # p tap between latch and pair
 Y_PB = Y_MID + TAP_H + 1.25  # input pair, 6 um
 Y_INN = Y_PB + 7.4     # gate straps
@@ -214,14 +214,16 @@ def input_pair():
 
 
 def tail():
-    """Tail device on the axis, its sources up to the middle tap."""
+    """Tail device on the axis, 4/0.15 as two 2 um fingers, sources up to the middle tap.
+
+    Its gate bar takes clk_i in poly straight up the axis from the reset bar,
+    which leaves the gap free for the cross-coupling.
+    """
     gates = device([-0.51, 0, 0.51], 0.15, Y_NB, Y_NB + 2)
     for gx1, gx2 in gates:
         box("poly", gx1, Y_GATE - 0.225, gx2, Y_NB)
     box("poly", gates[0][0], Y_GATE - 0.225, gates[-1][1], Y_GATE + 0.225)
-    head(0, Y_GATE, met1=True)
-    via1(0, Y_GATE)
-    via2(0, Y_GATE)
+    box("poly", -0.165, Y_PT - 1.625, 0.165, Y_GATE)
     for x in (-0.51, 0.51):
         box("met1", x - 0.15, Y_NB + 2, x + 0.15, Y_MID + 0.25)
 
@@ -254,7 +256,7 @@ def latch_half(s):
     own_drain = "outn" if s < 0 else "outp"
     own_source = "dp" if s < 0 else "dn"
 
-    # latch NMOS over latch PMOS, gates common through the gap
+    # latch NMOS over latch PMOS, 6/0.5 each as two 3 um fingers, gates common
     xs = [X(5.5), X(4.64), X(3.78)]
     device(xs, 0.5, Y_NB, Y_NB + 3)
     gates = device(xs, 0.5, Y_LP, Y_PT)
@@ -263,12 +265,19 @@ def latch_half(s):
     box("poly", X(3.96), Y_GATE - 0.225, X(6.665), Y_GATE + 0.225)
     head(X(6.5), Y_GATE, met1=True)
 
-    # cross-coupling: this gate to the far drain column, at its own height
-    cross_y = Y_NB - 0.2 if s < 0 else Y_NB - 1.4
+    # Cross-coupling: this gate to the far drain column. The two leads run
+    # side by side between grounded lines, so each sees the other and one
+    # ground. Leads on different rows (NMOS side and PMOS side) gave 0.2 mV of
+    # offset on the extraction.
+    cross_y = Y_GATE + 0.3 if s < 0 else Y_GATE - 0.3
     wire("met1", X(6.5), Y_GATE, X(6.5), cross_y, 0.3)
     via1(X(6.5), cross_y)
     wire("met2", X(6.5), cross_y, X(-4.64), cross_y, 0.32)
     via1(X(-4.64), cross_y)
+    shield_y = Y_GATE + 0.9 if s < 0 else Y_GATE - 0.9
+    wire("met2", -SPINE, shield_y, SPINE, shield_y, 0.32)
+    for side in (-1, 1):
+        via1(side * SPINE, shield_y)
 
     # drain column from NMOS to PMOS
     box("met1", X(4.64) - 0.15, Y_LP, X(4.64) + 0.15, Y_NB + 3)
@@ -378,7 +387,7 @@ def clock_buffer():
         box("met1", x - 0.15, Y_P + 1, x + 0.15, Y_VDD + 0.25)
     via1(0, Y_P + 0.5)
     via2(0, Y_P + 0.5)
-    box("met3", -0.2, Y_P + 0.5, 0.2, Y_GATE)
+    box("met3", -0.2, Y_P + 0.5, 0.2, Y_PT - 1.625)
     label("met3", "clk_i", 0, Y_VDD + 1.0)
 
     # first stage, 0.42/0.15 and 0.84/0.15, clk from below
