@@ -32,7 +32,11 @@ xreg sysclk dec 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
 
 .control
 set num_threads=1
-save vdd cmp_clk xdut.outp xdut.outn @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
+* The pair's gm is summed over the [gm] vectors in gm_probes, one for each
+* device whose gate is inp. An extraction renumbers the devices and splits
+* the pair into fingers, so the model bench finds them in the netlist and sets
+* gm_probes at the top of this block. Left unset, no estimate is printed.
+save vdd cmp_clk xdut.outp xdut.outn $gm_probes
 tran 10p 175n
 let vh = v(vdd)[0]/2
 
@@ -44,7 +48,10 @@ meas tran n_clk when v(cmp_clk)=$&vh rise=4
 let out_cm = (v(xdut.outp) + v(xdut.outn))/2
 let v_split = v(vdd)[0] - 0.5
 meas tran n_split when out_cm=$&v_split fall=1 td=$&n_clk
-let gm_pair = @m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]
+let gm_pair = 0
+foreach probe $gm_probes
+  let gm_pair = gm_pair + $probe
+end
 meas tran gm_int avg gm_pair from=$&n_clk to=$&n_split
 let t_int = n_split - n_clk
 let noise_estimate_uv = sqrt(4*1.380649e-23*373.15/(gm_int*t_int))*1e6

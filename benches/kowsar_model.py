@@ -1,5 +1,6 @@
 """Block characterization at the corner and runs of the real-number model."""
 
+import itertools
 import math
 import os
 import pathlib
@@ -43,6 +44,14 @@ MODEL_SOURCES = ["model/kowsar_model_tb.sv", "model/kowsar_model.sv", "rtl/kowsa
 # 0.1875 LSB at 0.5 ns), with the transistor codes of that sign-off.
 DECK_PARAMETERS = {"cmp_offset": {"sweeps": "1"}}
 
+# Decks that read the comparator pair's gm, with the instance, its subcircuit
+# and the gate net. An extraction renumbers the devices and splits the pair into
+# fingers, so the deck names none: run_deck finds every device on that gate in
+# the simulated netlist and sets gm_probes to their [gm] vectors.
+GM_PROBES = {"cmp_noise": ("xdut", "kowsar_comparator", "inp")}
+
+MOSFET = re.compile(r"^sky130_fd_pr__\w*[np]fet\w*$", re.IGNORECASE)
+
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 
 
@@ -53,23 +62,102 @@ def inline(text):
     return INCLUDE.sub(expand, text)
 
 
-def run_deck(folder, name):
-    """Run one bench deck at the corner of $SIGNOFF_HEADER and return its log."""
-    folder.mkdir(parents=True, exist_ok=True)
+def logical_lines(path):
+    """Lines of a SPICE netlist with every + continuation joined to its line."""
+    try:
+        raw = pathlib.Path(path).read_text().splitlines()
+    except OSError:
+        raise MeasureError(f"{path}: cannot read the netlist") from None
+    lines = []
+    for number, line in enumerate(raw, start=1):
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"{path}:{number}: continuation with no line before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def gate_devices(path, subckt, net):
+    """MOSFETs of subckt in a netlist whose gate is net, as (name, model) pairs.
+
+    Devices are the kit's four-terminal subcircuits, Xname drain gate source
+    bulk model [parameters]. Other instances (capacitors) are passed over.
+    """
+    body = None
+    for number, line in logical_lines(path):
+        tokens = line.split()
+        if not tokens or tokens[0].startswith("*"):
+            continue
+        keyword = tokens[0].lower()
+        if body is None:
+            if keyword == ".subckt" and len(tokens) > 1 and tokens[1].lower() == subckt.lower():
+                body = []
+            continue
+        if keyword == ".ends":
+            break
+        if keyword.startswith("x"):
+            body.append((number, tokens))
+    else:
+        if body is None:
+            raise MeasureError(f"{path}: no subcircuit {subckt}")
+        raise MeasureError(f"{path}: subcircuit {subckt} has no .ends")
+
+    devices = []
+    for number, tokens in body:
+        nodes = list(itertools.takewhile(lambda token: "=" not in token, tokens))
+        for token in tokens[len(nodes):]:
+            key, _, value = token.partition("=")
+            if not key or not value:
+                raise MeasureError(f"{path}:{number}: {token!r} is not a parameter")
+        if len(nodes) < 3:
+            raise MeasureError(f"{path}:{number}: {tokens[0]} has no nodes")
+        model = nodes[-1]
+        if not MOSFET.match(model):
+            continue
+        if len(nodes) != 6:
+            raise MeasureError(f"{path}:{number}: MOSFET {tokens[0]} has "
+                               f"{len(nodes) - 2} nodes, 4 expected")
+        if nodes[2].lower() == net.lower():
+            devices.append((nodes[0], model))
+    if not devices:
+        raise MeasureError(f"{path}: no device of {subckt} has its gate on {net}")
+    return devices
+
+
+def gm_probes(path, instance, subckt, net):
+    """ngspice [gm] vectors of every MOSFET of instance whose gate is net."""
+    return [f"@m.{instance}.{name.lower()}.m{model.lower()}[gm]"
+            for name, model in gate_devices(path, subckt, net)]
+
+
+def deck_text(name):
+    """A bench deck for the corner of $SIGNOFF_HEADER, with the model's settings."""
     text = inline((ROOT / "benches" / f"{name}.sp").read_text()).split("\n", 1)[1]
-    overrides = "".join(f".param {key}={value}\n"
-                        for key, value in DECK_PARAMETERS.get(name, {}).items())
-    if overrides:
-        if "\n.control" not in text:
-            raise MeasureError(f"{name}: no .control block to set parameters ahead of")
-        text = text.replace("\n.control", "\n" + overrides + ".control", 1)
+    parameters = "".join(f".param {key}={value}\n"
+                         for key, value in DECK_PARAMETERS.get(name, {}).items())
+    controls = ""
+    if name in GM_PROBES:
+        probes = gm_probes(os.environ["SIGNOFF_NETLIST"], *GM_PROBES[name])
+        controls = f"set gm_probes = ( {' '.join(probes)} )\n"
+    if parameters or controls:
+        if "\n.control\n" not in text:
+            raise MeasureError(f"{name}: no .control block to set parameters in")
+        text = text.replace("\n.control\n", f"\n{parameters}.control\n{controls}", 1)
     deck = [
         f"* {name} for the model",
         f".include {os.environ['SIGNOFF_HEADER']}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         text,
     ]
-    (folder / "run.sp").write_text("\n".join(deck))
+    return "\n".join(deck)
+
+
+def run_deck(folder, name):
+    """Run one bench deck at the corner of $SIGNOFF_HEADER and return its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck_text(name))
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / "run.log"
     with open(log, "w") as output:
