@@ -47,6 +47,8 @@ xisk sck_n 0 0 vdig vdig sysclk sky130_fd_sc_hd__inv_1
 * comparators and their flip-flops
 xdut vdd 0 inp inn cmp_clk dec kowsar_comparator
 xreg sysclk dec 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
+* route from dec to the controller, the estimate of kowsar_adc
+cdec_route dec 0 10f
 xkick vddk 0 kinp kinn kick_clk kdec kowsar_comparator
 xkreg sysclk kdec 0 0 vdig vdig kq sky130_fd_sc_hd__dfxtp_1
 

@@ -227,3 +227,12 @@ ngspice caps the largest step at the deck's print step unless the ``tran`` line 
 The settling time does not move steadily with the cap. At ff_hot the step's start differs by up to 4 mV between the 0.1, 0.2 and 0.5 ns runs, because the six conversions ahead of the step are integrated differently, and 0.2 ns is no closer to the 0.1 ns figures than 0.5 ns. ota_step now caps its step at 0.5 ns (0.65 ns at most on settle_ns, against 30 ns of margin), which takes a quarter of the processor time. fir_offset caps it at 1 ns, which moved no sample by more than 0.01 mV, a fifth of the 0.05 mV tolerance that the model's offsets are held to, at 42% of the processor time.
 
 The wake-up bench now ends after twelve conversions instead of sixteen. Its largest printable figure is then 5.98 us, still above the row's 5 us, and the bench prints no time unless the last two once-a-conversion samples of the common mode agree within 2 mV, since the last sample is the reference for the band. It read 1.48 us at ff_hot and 0 C as before, and its processor time did not fall (93 s against 90 s), because the settled conversions are cheap next to the release. ``make wakeup-unsettled`` runs the bench on a copy whose references climb by 0.2 V over the window (tests/cases/wakeup_unsettled.patch), and there the bench printed no time: the last two samples differed by 12.8 mV at tt and 0 C.
+
+First comparator layout
+-----------------------
+
+The first cut of layout/kowsar_comparator.py had three met2 spacing errors (0.13 um) between the cross leads of the NAND latch, cleared by moving the dec_b lead down, and its LVS matched. On the extraction, though, cmp_decide never saw dec switch, because the latch resolved the same way at +1 mV and -1 mV. The two cross-coupling leads ran one at the NMOS edge of the gap and one at the PMOS edge, which left outp and outn with different coupling to dp, dn and vdd. Swapping the leads' rows at the axis left 0.2 to 0.3 mV of offset, because the met3 hop added 0.11 fF to outn alone. The leads now run side by side between two grounded met2 lines, outp and outn extract to 8.504 fF each, and the offset of nominal devices is about 0.05 mV at every corner (cmp_offset through a trial configuration, not committed).
+
+The inputs first extracted to 5.21 fF (inp) and 4.83 fF (inn) against the 5 fF budget. Full met1 columns on the pair's strips, beside the gates, cost 0.6 fF per input, so the strips now carry li with met1 only where the tracks connect. A p tap over the gate straps cost another 0.1 to 0.2 fF and was dropped, and grounded lines around the straps raised each input to 5.1 to 5.3 fF, so they were not kept. The upper (inp) strap's open top edge and the end units' open sides left inp about 0.2 fF above inn, and the inn strap now runs 1 um further at each end. The inputs extract to 4.323 and 4.305 fF (``signoff run signoff/comparator.toml`` on commit 518e473).
+
+With its own wire estimates gone, the comparator's schematic has nothing on outp and outn, while the extraction has 8.5 fF each, so the two no longer agree on speed or noise. At tt the decision took 1.53 ns on the schematic and 1.90 ns on the extraction (cmp_decide, commit 518e473), and the model's comparator noise estimate read 207.10 uV on the schematic (``signoff sim signoff/kowsar.toml model --corner tt --schematic``) and 198.65 uV on the extraction, where the outputs take 0.485 ns instead of 0.408 ns to split. The decision benches now carry the 10 fF estimate of the route from dec to the controller that kowsar_adc.spice keeps, and cmp_decide read 3.78 ns at ss_cold on the extraction against 2.83 ns on the old schematic with its estimates.
