@@ -83,19 +83,21 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## Commands
 
-`make run` simulates the converter at the typical corner, the three levels side by side on three cores, and prints one line a level with its codes, mean-code error and power. Each mean_code run took 329 to 476 s of processor time in the sign-off run above, the model's characterization included, and the logic add-on is run at tt only.
+`make run` builds the controller and the layouts, simulates the converter at the typical corner with the three levels side by side on three cores, and prints one line a level with its codes, mean-code error and power. Every level prints its analog power, and level 0, where the power row is judged, also adds the controller's own power from a run of its synthesized netlist. The target fails if a level's error or power is missing.
 
 `make converter-speed` runs mean_code at tt and mid-scale, the one level where mean_code adds the controller's own power, once with each controller, side by side, and prints each run's processor time, their ratio, and both runs' 16 codes and power. On commit d314de9, when it ran at level +0.45, the co-simulated run took 232.5 s and the gate-level run 1161.9 s, a ratio of 5.0, at 0.7118 and 0.7110 mW. The codes differ in where three or four codes of 244 fall, explained in doc/notes.rst (Codes of the two controllers).
 
-`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ side by side (kowsar.toml with the locked rows, converter.toml with the project's two whole-converter rows, and ota.toml for the drawn OTA), prints signoff/pending and the processor time of each `signoff run`, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN.
+`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA and the comparator, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/ side by side (kowsar.toml with the locked rows, converter.toml with the project's whole-converter rows, ota.toml and comparator.toml for the drawn blocks), prints signoff/pending and the processor time of each `signoff run`, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN. `python3 doc/signoff_cost.py` then tables the run time of every bench from the run folders under build/signoff.
 
-`make layout` draws the OTA into build/kowsar_ota.gds from layout/kowsar_ota.py, a klayout.db script. `signoff run signoff/ota.toml` checks that layout on its own, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, extraction and the extracted OTA's DC gain into 1 pF per side. signoff/kowsar.toml gives the OTA the same layout, so every bench that holds the OTA simulates its extraction. `$PYTHON_EXE layout/plot_layout.py` draws doc/kowsar_ota_layout.png.
+`make layout` draws the OTA and the comparator into build/kowsar_ota.gds and build/kowsar_comparator.gds from layout/kowsar_ota.py and layout/kowsar_comparator.py, klayout.db scripts. `signoff run signoff/ota.toml` checks the OTA on its own, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, extraction and the extracted OTA's DC gain into 1 pF per side. `signoff run signoff/comparator.toml` does the same for the comparator, with its decision time on the extraction at every corner, its area and the extracted wiring on inp and inn (benches/cmp_wiring.py). signoff/kowsar.toml gives both blocks their layouts, so every bench that holds one of them simulates its extraction. `$PYTHON_EXE layout/plot_layout.py GDS PNG` draws a layout picture.
 
 `make crossings` runs the block benches once at the crossings of supply, temperature and passives that the sign-off corners leave out, outside CI, and tables each figure against its row. doc/crossings.rst has the crossings and the last run.
 
 `make ota-op` prints the OTA's output-stack currents and headroom at ss_cold on the schematic, the table of doc/ota_operating_point.rst.
 
-`make plots` redraws the datasheet's plots in doc/ (doc/plot_datasheet.py) from runs of the model bench at ff_hot, ota_ac at ff_hot, the design bench conversion_trace at tt and the layout, outside CI.
+`make plots` redraws the datasheet's plots in doc/ (doc/plot_datasheet.py) from runs of the model bench at ff_hot, ota_ac at ff_hot, the design bench conversion_trace at tt and the two layouts, outside CI.
+
+`make wakeup-unsettled` runs the wake-up bench at tt and 0 C on a copy whose references climb by 0.2 V over the window (tests/cases/wakeup_unsettled.patch), outside CI, and fails unless the bench prints no wake-up time there.
 
 `signoff sim signoff/kowsar.toml model --corner tt` characterizes the blocks at a corner (cdac_weights, fir_impulse, cmp_noise, the coarse sweep of cmp_offset and ota_noise, about 2 minutes) and runs the real-number model with the controller's RTL in Icarus. It prints the model's parameters, sndr_db, sndr_plain_db and missing_codes.
 
