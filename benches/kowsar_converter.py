@@ -60,7 +60,8 @@ xadc vdd 0 vinp vinn vrefp vrefn ibias clk rst_n pd
 set num_threads=1
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done)
 + i(Vdd) i(Vrefp_src) i(Vrefn_src) {probes}
-tran 0.5n {stop}
+tran 0.5n {stop} 0 {max_step}
+rusage all
 let power = -({vdd}*i(Vdd) + 1.5*i(Vrefp_src) + 0.3*i(Vrefn_src))
 let energy = integ(power)
 linearize v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(done) energy {probes}
@@ -83,8 +84,8 @@ set ngbehavior=hsa
 # netlist keeps trtol=1, because with the default its flops resolved a hold
 # race wrongly at ff_hot.
 CONTROLLERS = {
-    "rtl": ("build/kowsar_ctrl_cosim.spice", ".options klu trtol=7 xtrtol=7"),
-    "gates": ("build/kowsar_ctrl.spice", ".options klu trtol=1"),
+    "rtl": ("build/kowsar_ctrl_cosim.spice", ".options klu trtol=7 xtrtol=7", 0.5e-9),
+    "gates": ("build/kowsar_ctrl.spice", ".options klu trtol=1", 0.5e-9),
 }
 
 NAMES = [f"v(code{bit})" for bit in range(8)] + ["v(done)", "energy"]
@@ -130,14 +131,15 @@ def power_down_source(vdd, start, release):
 
 
 def run_converter(folder, vdd, levels, conversions, controller="rtl", probes=(),
-                  options=None, power_down=None):
+                  options=None, max_step=None, power_down=None):
     """Simulate the converter and return its codes and the table.
 
     power_down, when given as (start, release, count), holds pd high from
     start to release and runs count conversions after the release.
     """
-    netlist, default_options = CONTROLLERS[controller]
+    netlist, default_options, default_step = CONTROLLERS[controller]
     options = options or default_options
+    max_step = max_step or default_step
     stop = conversion_start(conversions) + 2 * PERIOD
     pd_source = vdd
     if power_down:
@@ -154,7 +156,7 @@ def run_converter(folder, vdd, levels, conversions, controller="rtl", probes=(),
         vinp=level_source(levels, +1), vinn=level_source(levels, -1),
         half=PERIOD / 2 - 1e-9, period=PERIOD, pd_source=pd_source,
         release=RESET_RELEASE, release_end=RESET_RELEASE + 1e-9,
-        loads=loads, stop=stop, table=folder / "codes.txt")
+        loads=loads, stop=stop, max_step=f"{max_step:.6g}", table=folder / "codes.txt")
     (folder / "converter.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
 

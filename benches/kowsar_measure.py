@@ -240,3 +240,71 @@ def missing_codes(codes, minimum_average=16):
         raise MeasureError(f"{len(codes)} codes give fewer than {minimum_average} hits a code")
     hits = code_histogram(codes)
     return [code for code, count in enumerate(hits) if count == 0]
+
+
+def read_usage(path):
+    """Transient timepoints and total analysis time from an ngspice log with rusage all."""
+    found = {}
+    patterns = {"Transient timepoints": int, "Total analysis time (seconds)": float}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            name, _, value = line.partition("=")
+            if name.strip() in patterns:
+                try:
+                    found[name.strip()] = patterns[name.strip()](value.strip())
+                except ValueError:
+                    raise MeasureError(f"{path}: {name.strip()} is not a number") from None
+    missing = [name for name in patterns if name not in found]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return found["Transient timepoints"], found["Total analysis time (seconds)"]
+
+
+STUDY_LISTS = {"codes": int, "residue_lsb": float, "common_mode_mv": float}
+STUDY_FIGURES = ["signed_error_lsb", "transient_timepoints", "analysis_s", "processor_s"]
+
+
+def read_study(path):
+    """Lists and figures that one timestep_study run printed."""
+    run = {}
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            name, colon, values = line.partition(":")
+            if colon and name in STUDY_LISTS:
+                try:
+                    run[name] = [STUDY_LISTS[name](value) for value in values.split()]
+                except ValueError:
+                    raise MeasureError(f"{path}: {name} holds a value that is not a number") from None
+    missing = [name for name in STUDY_LISTS if not run.get(name)]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    if not len(run["codes"]) == len(run["residue_lsb"]) == len(run["common_mode_mv"]):
+        raise MeasureError(f"{path}: codes, residues and common modes differ in number")
+    run.update(read_printed(path, STUDY_FIGURES))
+    run["transient_timepoints"] = int(run["transient_timepoints"])
+    return run
+
+
+def compare_study(reference, trial, settled_from):
+    """Largest residue and common-mode differences of a trial against a reference run.
+
+    Residues are compared up to the first conversion whose code differs,
+    common modes over every conversion from settled_from on.
+    """
+    count = len(reference["codes"])
+    if len(trial["codes"]) != count or not 0 <= settled_from < count:
+        raise MeasureError(f"runs of {count} and {len(trial['codes'])} conversions, "
+                           f"settled from {settled_from}")
+    first = next((index for index in range(count)
+                  if reference["codes"][index] != trial["codes"][index]), None)
+
+    def worst(name, indices):
+        gaps = [(abs(trial[name][index] - reference[name][index]), index) for index in indices]
+        return max(gaps) if gaps else (None, None)
+
+    residue, residue_at = worst("residue_lsb", range(count if first is None else first))
+    common, common_at = worst("common_mode_mv", range(settled_from, count))
+    return {"first_differing_code": first,
+            "residue_lsb": residue, "residue_conversion": residue_at,
+            "common_mode_mv": common, "common_mode_conversion": common_at,
+            "first_common_mode_mv": abs(trial["common_mode_mv"][0] - reference["common_mode_mv"][0])}

@@ -5,8 +5,9 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, code_failures, ideal_code, landing_conversion, mean_code_error,
-    read_printed, read_table, recovery_failures, rising_edges, sample_codes, zero_error_pct)
+    MeasureError, average_power, code_failures, compare_study, ideal_code, landing_conversion,
+    mean_code_error, read_printed, read_study, read_table, read_usage, recovery_failures,
+    rising_edges, sample_codes, zero_error_pct)
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 1.8
@@ -193,3 +194,72 @@ def test_zero_needs_a_residue_step():
     flat = {"res_zero": 0.001, "top_zero": 0.001, "res_pulse": 0.0012, "top_pulse": 0.0011}
     with pytest.raises(MeasureError):
         zero_error_pct(flat, 0.94)
+
+
+def test_usage_read_from_a_run_log():
+    assert read_usage(CASES / "usage_good.log") == (18178, 399.25)
+
+
+@pytest.mark.parametrize("name", ["usage_missing.log", "usage_garbled.log", "no_such.log"])
+def test_bad_usage_logs_fail(name):
+    with pytest.raises((MeasureError, OSError)):
+        read_usage(CASES / name)
+
+
+def test_study_read_from_a_run_log():
+    run = read_study(CASES / "study_good.log")
+    assert run["codes"] == [243, 244, 243, 243]
+    assert run["residue_lsb"] == [0.1, -0.2, 0.3, -0.4]
+    assert run["common_mode_mv"][1] == 915.0
+    assert run["transient_timepoints"] == 31196
+    assert run["processor_s"] == 612.3
+
+
+@pytest.mark.parametrize("name", ["study_garbled.log", "study_missing.log", "study_short.log"])
+def test_bad_study_logs_fail(name):
+    with pytest.raises(MeasureError):
+        read_study(CASES / name)
+
+
+def study(codes, residues, common):
+    return {"codes": codes, "residue_lsb": residues, "common_mode_mv": common}
+
+
+def test_study_compare_known_answer():
+    reference = study([10, 11, 12], [0.10, 0.20, 0.30], [930.0, 915.0, 915.0])
+    trial = study([10, 11, 12], [0.12, 0.15, 0.31], [931.5, 915.3, 914.9])
+    result = compare_study(reference, trial, 1)
+    assert result["first_differing_code"] is None
+    assert result["residue_lsb"] == pytest.approx(0.05)
+    assert result["residue_conversion"] == 1
+    assert result["common_mode_mv"] == pytest.approx(0.3)
+    assert result["common_mode_conversion"] == 1
+    assert result["first_common_mode_mv"] == pytest.approx(1.5)
+
+
+def test_study_compare_is_a_magnitude_in_both_orders():
+    low = study([10, 11, 12], [0.0, 0.0, 0.0], [915.0, 915.0, 915.0])
+    high = study([10, 11, 12], [0.03, 0.01, 0.02], [915.0, 915.2, 915.6])
+    for reference, trial in ((low, high), (high, low)):
+        result = compare_study(reference, trial, 0)
+        assert result["residue_lsb"] == pytest.approx(0.03)
+        assert result["residue_conversion"] == 0
+        assert result["common_mode_mv"] == pytest.approx(0.6)
+        assert result["common_mode_conversion"] == 2
+
+
+def test_study_residues_stop_at_the_first_differing_code():
+    reference = study([10, 11, 12, 13], [0.0, 0.01, 0.5, 0.0], [915.0] * 4)
+    trial = study([10, 11, 13, 13], [0.0, 0.02, -0.5, 0.9], [915.0] * 4)
+    result = compare_study(reference, trial, 0)
+    assert result["first_differing_code"] == 2
+    assert result["residue_lsb"] == pytest.approx(0.01)
+    assert result["residue_conversion"] == 1
+
+
+def test_study_compare_needs_equal_runs():
+    reference = study([10, 11], [0.0, 0.0], [915.0, 915.0])
+    with pytest.raises(MeasureError):
+        compare_study(reference, study([10], [0.0], [915.0]), 0)
+    with pytest.raises(MeasureError):
+        compare_study(reference, reference, 2)
