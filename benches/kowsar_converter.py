@@ -83,6 +83,9 @@ set ngbehavior=hsa
 # 1.4 mV at most (timestep_study in benches/design.toml). The gate-level
 # netlist keeps trtol=1, because with the default its flops resolved a hold
 # race wrongly at ff_hot.
+# The largest step stays at 0.5 ns. 2 ns and 4 ns cut the Newton iterations by
+# 27% and 30%, but at ff_hot and +0.45 the first conversion after reset then
+# samples 0.19 and 0.26 LSB away from this deck (timestep_study).
 CONTROLLERS = {
     "rtl": ("build/kowsar_ctrl_cosim.spice", ".options klu trtol=7 xtrtol=7", 0.5e-9),
     "gates": ("build/kowsar_ctrl.spice", ".options klu trtol=1", 0.5e-9),
