@@ -236,3 +236,108 @@ The first cut of layout/kowsar_comparator.py had three met2 spacing errors (0.13
 The inputs first extracted to 5.21 fF (inp) and 4.83 fF (inn) against the 5 fF budget. Full met1 columns on the pair's strips, beside the gates, cost 0.6 fF per input, so the strips now carry li with met1 only where the tracks connect. A p tap over the gate straps cost another 0.1 to 0.2 fF and was dropped, and grounded lines around the straps raised each input to 5.1 to 5.3 fF, so they were not kept. The upper (inp) strap's open top edge and the end units' open sides left inp about 0.2 fF above inn, and the inn strap now runs 1 um further at each end. The inputs extract to 4.323 and 4.305 fF (``signoff run signoff/comparator.toml`` on commit 518e473).
 
 With its own wire estimates gone, the comparator's schematic has nothing on outp and outn, while the extraction has 8.5 fF each, so the two no longer agree on speed or noise. At tt the decision took 1.53 ns on the schematic and 1.90 ns on the extraction (cmp_decide, commit 518e473), and the model's comparator noise estimate read 207.10 uV on the schematic (``signoff sim signoff/kowsar.toml model --corner tt --schematic``) and 198.65 uV on the extraction, where the outputs take 0.485 ns instead of 0.408 ns to split. The decision benches now carry the 10 fF estimate of the route from dec to the controller that kowsar_adc.spice keeps, and cmp_decide read 3.78 ns at ss_cold on the extraction against 2.83 ns on the old schematic with its estimates.
+
+Largest step of the converter deck
+----------------------------------
+
+``tran 0.5n STOP`` also caps the converter deck's largest step at 0.5 ns. We ran timestep_study (benches/design.toml) with the co-simulated controller and trtol=7 at largest steps of 0.5 ns (the sign-off's deck), 2 ns and 4 ns, and 0.25 ns as a finer reference, at tt and +0.45, ff_hot and +0.45, and ff_hot and -0.3311, each as ``signoff sim benches/design.toml timestep_study --corner CORNER --at level=LEVEL --at trtol=7 --at max_step_ns=STEP -j 1`` on commit f4ff38b, and compared them with ``python3 benches/timestep_study.py compare``. The residue is the differential top-plate voltage late in k10, after the last trial's DAC edge and the comparator's reset and before the autozero switches open at k11, in LSB of the top plate (2.4 V / 256 times the top-plate gain of 0.904 from cdac_weights at tt). Residues are compared up to the first code that differs, and the common mode late in k11 from conversion 2 on (counted from 0 after reset), the first that mean_code averages.
+
+.. list-table:: Against the sign-off's deck (0.5 ns)
+   :header-rows: 1
+
+   * - Corner, level
+     - Step
+     - First differing code
+     - Worst residue difference before it
+     - Worst settled common-mode difference
+     - Signed mean-code error (0.5 ns, step)
+   * - tt, +0.45
+     - 2 ns
+     - none
+     - 0.045 LSB (conversion 17)
+     - 0.24 mV
+     - -0.0125, -0.0125 LSB
+   * - tt, +0.45
+     - 4 ns
+     - none
+     - 0.043 LSB (conversion 16)
+     - 0.25 mV
+     - -0.0125, -0.0125 LSB
+   * - ff_hot, +0.45
+     - 2 ns
+     - conversion 3
+     - 0.193 LSB (conversion 0)
+     - 0.25 mV
+     - +0.050, +0.050 LSB
+   * - ff_hot, +0.45
+     - 4 ns
+     - conversion 0
+     - none compared, last-trial input 2.17 mV (0.26 LSB) apart
+     - 0.19 mV
+     - +0.050, -0.0125 LSB
+   * - ff_hot, -0.3311
+     - 2 ns
+     - conversion 4
+     - 0.007 LSB (conversion 3)
+     - 0.18 mV
+     - -0.0509, -0.0509 LSB
+   * - ff_hot, -0.3311
+     - 4 ns
+     - conversion 4
+     - 0.024 LSB (conversion 3)
+     - 0.11 mV
+     - -0.0509, -0.0509 LSB
+
+At tt and at ff_hot with -0.3311 both steps stay within 0.05 LSB and 1 mV, and the flip in conversion 4 at -0.3311 comes at a sixth trial that sat 1.3 to 1.5 mV from the comparator's threshold in every run. At ff_hot with +0.45 both miss, in conversion 0, the first after reset. Its code (211 against an ideal 243.2) is not an end code, so its residue is carried into the loop and every later residue keeps the offset.
+
+The first conversion after reset is a poor reference. The OTA's common-mode refresh has not run yet, so the top plates sit at 1.77 V common mode at the end of tracking at ff_hot (0.11 V at tt), and their difference drifts by about 55 mV during the first trial. Copies of the ff_hot +0.45 deck stopped at 1.1 us, with only the largest step changed, gave these comparator inputs at the last trial of conversion 0 (plain ngspice, outside signoff):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - 0.25 ns
+     - 0.4 ns
+     - 0.5 ns
+     - 0.6 ns
+     - 0.75 ns
+     - 1 ns
+     - 2 ns
+     - 4 ns
+   * - Last-trial input
+     - -4.47 mV
+     - -3.82 mV
+     - -5.98 mV
+     - -6.02 mV
+     - -5.97 mV
+     - -4.54 mV
+     - -4.35 mV
+     - -3.82 mV
+
+The value falls into three groups that do not follow the step, and the 0.5 ns deck sits in a group of its own, 0.18 LSB from 0.25, 1 and 2 ns. Against the 0.25 ns runs, 2 ns stays within 0.020 LSB and 0.41 mV in all three runs, while 0.5 ns is 0.179 LSB off at ff_hot +0.45 (conversion 0) and 0.055 LSB at tt (conversion 13).
+
+.. list-table:: Cost of one run, 18 conversions
+   :header-rows: 1
+
+   * - Corner, level
+     - Step
+     - Transient timepoints
+     - Newton iterations
+     - Processor time
+   * - tt, +0.45
+     - 0.25 / 0.5 / 2 / 4 ns
+     - 50,504 / 31,196 / 19,669 / 18,178
+     - 171,371 / 117,931 / 86,333 / 81,935
+     - 427 / 272 / 223 / 182 s (last three side by side)
+   * - ff_hot, +0.45
+     - 0.25 / 0.5 / 2 / 4 ns
+     - 50,036 / 31,654 / 20,331 / 18,851
+     - 169,060 / 121,089 / 89,406 / 84,978
+     - 429 / 211 / 211 / 185 s
+   * - ff_hot, -0.3311
+     - 0.25 / 0.5 / 2 / 4 ns
+     - 50,148 / 31,895 / 20,450 / 18,945
+     - 170,653 / 122,845 / 89,436 / 85,072
+     - 437 / 246 / 203 / 164 s
+
+The Newton iterations are the steadier measure of cost: 2 ns and 4 ns take 27% and 30% fewer than 0.5 ns. The largest step stays at 0.5 ns, because against the sign-off's deck neither 2 ns nor 4 ns keeps the first conversion after reset at ff_hot within 0.05 LSB. The cause is in the design rather than the step: the first conversion after reset starts with the top plates far from their common mode and its residue enters the loop. Holding the FIR in clear until the common mode has settled after reset or pd release would make that conversion's residue irrelevant, and the step could then be judged again. It was not tried here, since it changes the controller, and pd_recovery would have to be measured again.
