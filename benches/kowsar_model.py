@@ -26,7 +26,7 @@ set ngbehavior=hsa
 CHARACTERIZATIONS = {
     "cdac_weights": ["top_gain", "csample_top_pf", "weight_dummy"]
                     + [f"weight{index}" for index in range(8)],
-    "fir_impulse": ["res_zero", "top_zero", "res_pulse", "top_pulse"],
+    "model_impulse": ["res_zero", "top_zero", "res_pulse", "top_pulse"],
     "cmp_noise": ["noise_estimate_uv"],
     "cmp_offset": ["offset_mv"],
     "ota_noise": ["ota_noise_uv"],
@@ -38,10 +38,11 @@ MODEL_SOURCES = ["model/kowsar_model_tb.sv", "model/kowsar_model.sv", "rtl/kowsa
 # follows the deck's own. The offset deck's fine sweep resolves a mismatched
 # comparator's offset to 0.05 mV; with nominal devices the coarse sweep alone
 # read within 0.0001 mV of both sweeps at every corner (the model bench's logs
-# of the clean-clone sign-off of bdb210c). The impulse deck keeps its 0.2 ns
-# step: at 1 ns the model's zero at ff_hot fell from 0.9418 to 0.9203 and the
-# agreement row read 0.25 LSB at +0.45 against 0.125 LSB at 0.2 ns (and
-# 0.1875 LSB at 0.5 ns), with the transistor codes of that sign-off.
+# of the clean-clone sign-off of bdb210c). The impulse deck of the model's own
+# keeps the FIR bench's 0.2 ns step: at 1 ns the model's zero at ff_hot fell
+# from 0.9418 to 0.9203 and the agreement row read 0.25 LSB at +0.45 against
+# 0.125 LSB at 0.2 ns (and 0.1875 LSB at 0.5 ns), with the transistor codes of
+# that sign-off.
 DECK_PARAMETERS = {"cmp_offset": {"sweeps": "1"}}
 
 # Decks that read the comparator pair's gm, with the instance, its subcircuit
