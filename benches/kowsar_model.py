@@ -51,6 +51,17 @@ DECK_PARAMETERS = {"cmp_offset": {"sweeps": "1"}}
 # the simulated netlist and sets gm_probes to their [gm] vectors.
 GM_PROBES = {"cmp_noise": ("xdut", "kowsar_comparator", "inp")}
 
+# Decks that go on from the node voltages at the end of another deck, with
+# that deck, the ASCII raw file it writes and the .ic file the next one
+# includes. model_settle runs the conversions ahead of the impulse readings at
+# a coarse step, since nothing is read there.
+HANDOVERS = {"model_impulse": ("model_settle", "settled.raw", "settled.ic")}
+
+# ngspice names a device's internal nodes NAME#suffix (the kit MOSFETs' #body,
+# #dbody and #sbody), and an .ic cannot reach them. Magic's unlabelled nets end
+# in a bare #, and they are kept.
+DEVICE_NODE = re.compile(r"#\w+\)?$")
+
 MOSFET = re.compile(r"^sky130_fd_pr__\w*[np]fet\w*$", re.IGNORECASE)
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
@@ -169,6 +180,60 @@ def run_deck(folder, name):
     return log
 
 
+def last_voltages(path):
+    """Node voltages at the last point of an ngspice ASCII raw file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError:
+        raise MeasureError(f"{path}: no raw file written") from None
+    header = {}
+    for number, line in enumerate(lines):
+        key, _, value = line.partition(":")
+        if key in ("Variables", "Values"):
+            header[key] = number
+        elif key in ("No. Variables", "No. Points"):
+            header[key] = value.strip()
+    try:
+        count = int(header["No. Variables"])
+        points = int(header["No. Points"])
+        variables = [line.split() for line in
+                     lines[header["Variables"] + 1:header["Variables"] + 1 + count]]
+        values = " ".join(lines[header["Values"] + 1:]).split()
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: not an ASCII raw file") from None
+    if points < 1 or len(values) != points * (count + 1) or any(
+            len(variable) != 3 for variable in variables):
+        raise MeasureError(f"{path}: {len(values)} values for {points} points "
+                           f"of {count} variables")
+    voltages = {}
+    for (_, name, kind), text in zip(variables, values[-count:]):
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: {name} is {text!r}") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}: {name} is {value}")
+        if kind == "voltage":
+            voltages[name] = value
+    if not voltages:
+        raise MeasureError(f"{path}: no node voltages")
+    return voltages
+
+
+def hand_over(source, target):
+    """Write the last node voltages of one deck's raw file as .ic lines for the next."""
+    voltages = last_voltages(source)
+    target = pathlib.Path(target)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for name, value in voltages.items():
+        if DEVICE_NODE.search(name):
+            continue
+        node = name if name.startswith("v(") else f"v({name})"
+        lines.append(f".ic {node} = {value!r}\n")
+    target.write_text("".join(lines))
+
+
 def model_parameters(figures, temperature):
     """Model parameters from the characterization figures, in volts."""
     kelvin = temperature + 273.15
@@ -207,6 +272,10 @@ def characterize(folder):
     """Run every characterization deck at the corner, return the model's parameters."""
     figures = {}
     for name, names in CHARACTERIZATIONS.items():
+        if name in HANDOVERS:
+            first, written, included = HANDOVERS[name]
+            run_deck(folder / first, first)
+            hand_over(folder / first / written, folder / name / included)
         log = run_deck(folder / name, name)
         figures.update(read_printed(log, names))
     return model_parameters(figures, float(os.environ["SIGNOFF_TEMP"]))
