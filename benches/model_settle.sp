@@ -9,14 +9,22 @@
 .param vx=0
 .include $ROOT/benches/fir_bench.inc
 .csparam tconv={tconv}
+.tran 0.2n {2*tconv} {2*tconv-2n} 1n
 
+* The run is a .tran line rather than a tran command, which would take its
+* times through $& at six digits and stop 0.8 ps short of conversion 2.
 .control
 set num_threads=1
 set filetype=ascii
 save all
-let t_handover = 2*tconv
-let t_written = t_handover - 2n
-tran 0.2n $&t_handover $&t_written 1n
-write settled.raw
+run
+
+* A run cut short writes nothing, so that the impulse deck cannot start from
+* it. The check makes no vector, because write would add it to the raw file.
+if time[length(time) - 1] < 2*tconv - 1p
+  echo "model_settle: the run stopped short of conversion 2"
+else
+  write settled.raw
+end
 .endc
 .end
