@@ -341,3 +341,40 @@ The value falls into three groups that do not follow the step, and the 0.5 ns de
      - 437 / 246 / 203 / 164 s
 
 The Newton iterations are the steadier measure of cost: 2 ns and 4 ns take 27% and 30% fewer than 0.5 ns. The largest step stays at 0.5 ns, because against the sign-off's deck neither 2 ns nor 4 ns keeps the first conversion after reset at ff_hot within 0.05 LSB. The cause is in the design rather than the step: the first conversion after reset starts with the top plates far from their common mode and its residue enters the loop. Holding the FIR in clear until the common mode has settled after reset or pd release would make that conversion's residue irrelevant, and the step could then be judged again. It was not tried here, since it changes the controller, and pd_recovery would have to be measured again.
+
+The model's own characterization decks
+--------------------------------------
+
+The model used to read its FIR zero and offset from the impulse bench itself. That deck runs 3.11 us at a 0.2 ns step, and it was 74.5 s of the 94.2 s that one characterization took at tt (commit 4c36c12, each deck run again alone). The model now has two decks of its own, and the impulse bench still serves the fir_zero row. model_settle.sp runs the FIR bench from the clear to the start of conversion 2 at a 1 ns largest step, because nothing is read there, and writes every node voltage to an ASCII raw file. model_impulse.sp goes on from those voltages at the bench's 0.2 ns step. The clear is held low, and the pulse falls in conversion 4 instead of 5, so the run ends 0.5 us sooner. The pulse is a current of vpulse/2 over 1 kohm into each input node, which behind the bench's own 1 kohm is the same source as its voltage step.
+
+Three attempts failed on the way. Reading the zero pair one conversion earlier too (conversions 1 and 2, pulse in 3) moved the zero by 0.0032 at tt, because the loop has not settled from the clear by conversion 1. The first hand-over used ``wrnodev``, which keeps six digits and drops every node with a # in its name, such as the kit buffers' a_27_47#, so those nodes restarted at 0 V. The raw file that ``write`` makes keeps all of them at full precision. ngspice names the MOSFETs' internal body nodes NAME#body, and an .ic cannot reach them, so the hand-over leaves them out. A cmp_noise run at a 25 ps largest step moved the noise estimate by -1.5% at tt and +1.2% at ff_hot, too close to the 2% tolerance, so cmp_noise keeps its 10 ps.
+
+The parameters were compared with ``signoff sim signoff/kowsar.toml model --corner C -j 1``, on commit 4c36c12 before and commit 084d449 after, both on the schematic comparator. Only the zero and the FIR offset come from the new decks. Every other parameter is unchanged to the last printed digit, and the SNDR reads 69.18, 69.43 and 68.40 dB at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Tolerance
+     - tt
+     - ss_cold
+     - ff_hot
+   * - zero
+     - 0.001
+     - 0.936092 to 0.936242 (+0.00015)
+     - 0.936058 to 0.936667 (+0.00061)
+     - 0.941795 to 0.941643 (-0.00015)
+   * - fir_offset
+     - 0.05 mV
+     - -0.1115 to -0.1104 mV (+0.0011)
+     - -0.1412 to -0.1414 mV (-0.0002)
+     - -0.2414 to -0.2420 mV (-0.0006)
+   * - weights, top_gain, comparator offset and noise, input and feedback noise
+     - 0.01 unit, 0.1%, 0.05 mV, 2%
+     - unchanged
+     - unchanged
+     - unchanged
+
+Processor time moves with the machine's load, so each characterization's decks were run again from the model bench's run folders, before and after side by side on two cores, twice at every corner. The characterization took 120.0, 117.4 and 121.5 s before and 82.0, 88.1 and 84.7 s after at tt, ss_cold and ff_hot (means of the two rounds), 25 to 32% less. At tt the two new decks took 34,386 transient iterations and 10,912 timepoints against 52,313 and 17,387 for the impulse bench, a figure that the load does not move. Every mean_code run, the model bench and the model's planted fault each characterize once, so the saving repeats in each of them.
+
+The noise estimate of the comparator now sums the gm of every device inside kowsar_comparator whose gate is inp, found in the simulated netlist, so it survives the extraction's renumbered fingers. It read 201.90 uV at tt on the schematic before and after that change (commits 4c36c12 and ff06112).
