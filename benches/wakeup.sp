@@ -56,7 +56,9 @@ xota vdd 0 outn outp outp outn vbn vbp vcn vcp vrefp vrefn refresh kowsar_ota
 .control
 set num_threads=1
 save outp outn vbias_meter#branch
-tran 0.2n 7u 0 0.5n
+* A 1 ns largest step moved the settled common mode by 0.5 mV at most against
+* 0.5 ns and left every figure as it was (doc/notes.rst).
+tran 0.2n 7u 0 1n
 
 * bias supply current in power-down
 meas tran pd_current avg vbias_meter#branch from=0.5u to=0.95u

@@ -226,7 +226,7 @@ ngspice caps the largest step at the deck's print step unless the ``tran`` line 
 
 The settling time does not move steadily with the cap. At ff_hot the step's start differs by up to 4 mV between the 0.1, 0.2 and 0.5 ns runs, because the six conversions ahead of the step are integrated differently, and 0.2 ns is no closer to the 0.1 ns figures than 0.5 ns. ota_step now caps its step at 0.5 ns (0.65 ns at most on settle_ns, against 30 ns of margin), which takes a quarter of the processor time. fir_offset caps it at 1 ns, which moved no sample by more than 0.01 mV, a fifth of the 0.05 mV tolerance that the model's offsets are held to, at 42% of the processor time.
 
-The wake-up bench now ends after twelve conversions instead of sixteen. Its largest printable figure is then 5.98 us, still above the row's 5 us, and the bench prints no time unless the last two once-a-conversion samples of the common mode agree within 2 mV, since the last sample is the reference for the band. It read 1.48 us at ff_hot and 0 C as before, and its processor time did not fall (93 s against 90 s), because the settled conversions are cheap next to the release. ``make wakeup-unsettled`` runs the bench on a copy whose references climb by 0.2 V over the window (tests/cases/wakeup_unsettled.patch), and there the bench printed no time: the last two samples differed by 12.8 mV at tt and 0 C.
+The wake-up bench now ends after twelve conversions instead of sixteen. Its largest printable figure is then 5.98 us, still above the row's 5 us, and the bench prints no time unless the last two once-a-conversion samples of the common mode agree within 2 mV, since the last sample is the reference for the band. It read 1.48 us at ff_hot and 0 C as before, and its processor time did not fall (93 s against 90 s), because the settled conversions are cheap next to the release. Its largest step then went from 0.5 ns to 1 ns. The once-a-conversion samples moved by 0.51 mV at most at ff_hot and 0 C (the settled common mode 927.01 against 927.52 mV) and by 0.33 mV at ss_cold and 100 C, within the 1 mV that a converter setting is held to, and both still read 1.48 us. The run at ss_cold and 100 C took 65 s against 82 s, the two side by side on a loaded machine. ``make wakeup-unsettled`` runs the bench on a copy whose references climb by 0.2 V over the window (tests/cases/wakeup_unsettled.patch), and there the bench printed no time: the last two samples differed by 12.8 mV at tt and 0 C.
 
 First comparator layout
 -----------------------
