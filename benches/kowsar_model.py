@@ -234,6 +234,15 @@ def hand_over(source, target):
     target.write_text("".join(lines))
 
 
+def run_handed_over(folder, name):
+    """Run the deck that name goes on from, hand its voltages over, then run name."""
+    first, written, included = HANDOVERS[name]
+    (folder / first / written).unlink(missing_ok=True)
+    run_deck(folder / first, first)
+    hand_over(folder / first / written, folder / name / included)
+    return run_deck(folder / name, name)
+
+
 def model_parameters(figures, temperature):
     """Model parameters from the characterization figures, in volts."""
     kelvin = temperature + 273.15
@@ -273,11 +282,9 @@ def characterize(folder):
     figures = {}
     for name, names in CHARACTERIZATIONS.items():
         if name in HANDOVERS:
-            first, written, included = HANDOVERS[name]
-            (folder / first / written).unlink(missing_ok=True)
-            run_deck(folder / first, first)
-            hand_over(folder / first / written, folder / name / included)
-        log = run_deck(folder / name, name)
+            log = run_handed_over(folder, name)
+        else:
+            log = run_deck(folder / name, name)
         figures.update(read_printed(log, names))
     return model_parameters(figures, float(os.environ["SIGNOFF_TEMP"]))
 
