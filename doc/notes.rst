@@ -378,3 +378,44 @@ The parameters were compared with ``signoff sim signoff/kowsar.toml model --corn
 Processor time moves with the machine's load, so each characterization's decks were run again from the model bench's run folders, before and after side by side on two cores, twice at every corner. The characterization took 120.0, 117.4 and 121.5 s before and 82.0, 88.1 and 84.7 s after at tt, ss_cold and ff_hot (means of the two rounds), 25 to 32% less. At tt the two new decks took 34,386 transient iterations and 10,912 timepoints against 52,313 and 17,387 for the impulse bench, a figure that the load does not move. Every mean_code run, the model bench and the model's planted fault each characterize once, so the saving repeats in each of them.
 
 The noise estimate of the comparator now sums the gm of every device inside kowsar_comparator whose gate is inp, found in the simulated netlist, so it survives the extraction's renumbered fingers. It read 201.90 uV at tt on the schematic before and after that change (commits 4c36c12 and ff06112).
+
+A shorter impulse bench for the zero row
+----------------------------------------
+
+The fir_zero row used to run the whole FIR impulse deck, 3.11 us at a 0.2 ns step, six times a sign-off and six more for the planted C2 fault. It now runs the model's own pair of decks: model_settle.sp from the clear to the start of conversion 2 at a 1 ns largest step, where nothing is read, and model_impulse.sp from those node voltages at 0.2 ns with the pulse in conversion 4. benches/fir_zero.py then reads the zero from the four readings as before. The fir_impulse bench is a command bench (benches/fir_impulse.py) that runs both decks and shares the hand-over with the model.
+
+We ran ``signoff sim signoff/kowsar.toml fir_impulse --corner tt,ss_cold,ff_hot -j 3`` on commit daf5a8f (the plain deck) and on commit c4fd80b (the new bench), both with the schematic comparator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - zero_error_pct before
+     - zero_error_pct after
+   * - tt
+     - 0 C
+     - 0.0378%
+     - 0.0168%
+   * - tt
+     - 100 C
+     - 0.1917%
+     - 0.1967%
+   * - ss_cold
+     - 0 C
+     - 0.6159%
+     - 0.5611%
+   * - ss_cold
+     - 100 C
+     - 0.4159%
+     - 0.4225%
+   * - ff_hot
+     - 0 C
+     - 0.3299%
+     - 0.3022%
+   * - ff_hot
+     - 100 C
+     - 0.0705%
+     - 0.0550%
+
+The zero error moved by 0.055 percentage points at most, against the 0.1 point (0.001 in the zero) that the model's zero is held to, and the row is met in both runs. The six runs took 673 s of processor time before and 464 s after, about 112 s and 77 s a run, on a machine shared with other runs. The planted C2 fault, applied to a copy of commit c4fd80b, read 6.62% at tt and 0 C and 6.69% at ff_hot and 100 C.

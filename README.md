@@ -99,6 +99,6 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make wakeup-unsettled` runs the wake-up bench at tt and 0 C on a copy whose references climb by 0.2 V over the window (tests/cases/wakeup_unsettled.patch), outside CI, and fails unless the bench prints no wake-up time there.
 
-`signoff sim signoff/kowsar.toml model --corner tt` characterizes the blocks at a corner (cdac_weights, fir_impulse, cmp_noise, the coarse sweep of cmp_offset and ota_noise, about 2 minutes) and runs the real-number model with the controller's RTL in Icarus. It prints the model's parameters, sndr_db, sndr_plain_db and missing_codes.
+`signoff sim signoff/kowsar.toml model --corner tt` characterizes the blocks at a corner (cdac_weights, model_settle and model_impulse, cmp_noise, the coarse sweep of cmp_offset and ota_noise, about 2 minutes) and runs the real-number model with the controller's RTL in Icarus. It prints the model's parameters, sndr_db, sndr_plain_db and missing_codes.
 
 `make logic` runs the controller's self-checking bench around the model with ideal blocks and its reset test in Icarus, on the RTL and on the synthesized netlist, and `make ctrl-flow` takes the controller through the stock flow.
