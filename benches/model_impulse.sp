@@ -1,9 +1,9 @@
-* kowsar_fir impulse for the model: loop-filter zero and offset from conversion 2 on
+* kowsar_fir impulse: loop-filter zero and offset from conversion 2 on
 
 * This deck goes on from the node voltages that model_settle.sp left at the
 * start of conversion 2, so its time 0 is that instant. Every source of the
 * FIR bench repeats each conversion except the clear, which is held low here.
-* The readings run at the impulse bench's 0.2 ns step.
+* The readings run at a 0.2 ns step.
 *
 * The bench's input stays at 0.9 V (vx = 0). The impulse is a current of
 * vpulse/2 over 1 kohm into each input node, which behind the bench's own

@@ -1,4 +1,4 @@
-* kowsar_fir impulse bench for the model: the two conversions after the clear, at a coarse step
+* kowsar_fir impulse bench: the two conversions after the clear, at a coarse step
 
 * Nothing is read before conversion 2, so conversions 0 and 1 run at a 1 ns
 * largest step, and model_impulse.sp goes on from the node voltages at the
