@@ -95,7 +95,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - cmp_noise read the comparator pair's gm through ``@m.xdut.xinp.msky130_fd_pr__nfet_01v8[gm]``. Extracted devices are renumbered and the drawn pair is split into fingers, so once the comparator is drawn the estimate is never printed, and every run of the model's characterization fails with it
      - blocks every model row once the comparator is drawn
      - The model bench finds every device inside kowsar_comparator whose gate is inp in the simulated netlist and writes the sum of their gm into cmp_noise. No other deck that holds the comparator probes one of its devices
-     - R17_TEST
+     - tests/test_gate_devices.py (the schematic's Xinp, four renumbered fingers of an extraction-like netlist, and a missing or garbled netlist). The model bench at tt on commit 553668f read 198.65 uV on the extracted comparator and 207.10 uV on its schematic (doc/notes.rst, First comparator layout)
    * - R18 drawing the CDAC disarms the model's planted fault
      - The fault that moves a model figure deletes one bit-7 unit from cells/kowsar_cdac.spice. Once the CDAC is drawn the benches simulate the extraction of the unpatched layout, and LVS, which merges parallel units and allows 1% in size, passes 127 units against 128
      - the faults check fails once the CDAC is drawn
@@ -110,7 +110,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - One flipped code in 16 moves a mean by 0.0625 LSB, more than a tenth of the mean-code and agreement margins, and small changes do flip codes
      - blocks the cuts that matter
      - Cuts are judged on continuous quantities: the residue after the last trial and the OTA common mode once a conversion for a converter setting, the model's parameters within stated tolerances for a characterization deck, and the block figures side by side for a bench's step
-     - R20_TEST
+     - The side-by-side studies in doc/notes.rst: the converter deck's largest step (2 and 4 ns missed at ff_hot +0.45, so the deck stays at 0.5 ns), the model's own characterization decks, the zero row's shorter impulse bench, and the largest steps of ota_step, fir_offset and wakeup
    * - R21 a shortened wake-up window can no longer fail
      - With ten conversions after release the largest figure the bench can print is 4.98 us, under the 5 us limit, so a common mode that never settles would pass
      - costs wakeup, silently
