@@ -9,7 +9,7 @@ fi
 python3 -m pip install -q pytest matplotlib
 
 missing=0
-for tool in ngspice yosys iverilog vvp openroad signoff; do
+for tool in ngspice yosys iverilog vvp openroad magic netgen signoff; do
   if ! command -v "$tool" >/dev/null; then
     echo "install: $tool is not on PATH" >&2
     missing=1
