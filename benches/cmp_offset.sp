@@ -59,8 +59,11 @@ save vdd inp inn dec
 * between sweeps in variables, because each tran opens its own plot.
 * The fine sweep limits the step to 0.1 ns. At 0.5 ns its threshold moved by
 * one 0.05 mV step against 0.1 and 0.05 ns, which agreed.
+* The coarse sweep runs at 0.5 ns. At 1 ns the extracted comparator's
+* decisions near its threshold toggled, and a fine sweep centred off the
+* threshold read it up to 1.3 mV away (doc/notes.rst).
 set spans = ( 15e-3 1.5e-3 )
-set steps = ( 1n 0.1n )
+set steps = ( 0.5n 0.1n )
 set center = 0
 set passed = 0
 foreach sweep 1 2

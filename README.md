@@ -19,7 +19,7 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 ## Results
 
-Every block is on transistors with junction areas. The OTA is drawn (layout/kowsar_ota.py), and every bench that holds it simulates its Magic extraction, while the CDAC, comparator, bias, FIR switches and controller are schematics with estimated wire loads. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
+Every block is on transistors with junction areas. The OTA and the comparator are drawn (layout/kowsar_ota.py, layout/kowsar_comparator.py), and every bench that holds one of them simulates its Magic extraction, while the CDAC, bias, FIR switches and controller are schematics with estimated wire loads. The routes between blocks are not drawn and stay as estimates in cells/kowsar_adc.spice. Magic extracts capacitance only, so no wire resistance inside the drawn blocks is simulated. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
 
 Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit 2606f91 with the lock beside it and an empty HOME, on 2026-12-23, which took 28 min 48 s on 8 cores. That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml and signoff/ota.toml, with signoff/pending empty. All four planted faults were caught (logic, FIR C2 unit, CDAC unit slip and OTA layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
 
