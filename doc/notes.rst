@@ -419,3 +419,8 @@ We ran ``signoff sim signoff/kowsar.toml fir_impulse --corner tt,ss_cold,ff_hot 
      - 0.0550%
 
 The zero error moved by 0.055 percentage points at most, against the 0.1 point (0.001 in the zero) that the model's zero is held to, and the row is met in both runs. The six runs took 673 s of processor time before and 464 s after, about 112 s and 77 s a run, on a machine shared with other runs. The planted C2 fault, applied to a copy of commit c4fd80b, read 6.62% at tt and 0 C and 6.69% at ff_hot and 100 C.
+
+Comparator offset sweep on the extraction
+-----------------------------------------
+
+The first two-core sign-off with the drawn comparator (``make test`` under ``taskset -c 0,1`` on a clean clone of commit 3462726) failed cmp_offset: 4 of its 30 samples at ss_cold printed no offset. In each of them the coarse sweep, at 1 ns steps and 0.5 mV a decision, saw dec change three times on one ramp, so that sweep was rejected. Its fine sweep still passed, but centred where the coarse sweep had left it, and it read a different threshold: sample 9 read +0.549 mV with the coarse sweep at 1 ns and -0.751 mV with it at 0.5 ns or 0.2 ns (plain ngspice on copies of the sample's run deck). A fine sweep whose span of 1.5 mV starts close to the threshold is not to be trusted, and the coarse sweep must place it well. The coarse sweep now runs at 0.5 ns, where samples 9 and 15 read -0.7511 and 0.5995 mV, within 0.0001 mV of the 0.2 ns runs. ``signoff sim signoff/kowsar.toml cmp_offset --corner ss_cold`` on commit cc39f4a then printed an offset for all 30 samples, 4.50 mV at 3 sigma against the 10 mV row (3.70 mV on the schematic before). The 26 samples that passed at 1 ns may have been centred off their thresholds as well, and we did not check them one by one.
