@@ -82,6 +82,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
 
    "A", "``make test`` on a clean clone with the lock beside it, 2026-12-23, which ran every sign-off row. Its model bench characterized the blocks at each corner with the extracted OTA and the other blocks as schematics.", "2606f91"
    "B", "``signoff sim benches/design.toml cdac_weights --corner C`` at tt, ss_cold and ff_hot", "20717e4"
+   "C", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA and the comparator extracted in every bench that holds them", "cc39f4a"
 
 Conversion
 ^^^^^^^^^^
@@ -157,20 +158,22 @@ Differential loop gain and phase of the OTA in transfer with the CDAC as load, a
 Comparator and CDAC
 ^^^^^^^^^^^^^^^^^^^
 
-These figures come from schematics, and their limits are the project's own rows.
+The comparator figures come from its extraction (run C) and the CDAC figures from schematics. Their limits are the project's own rows.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Run"
    :widths: 40, 8, 8, 8, 8, 14, 14
 
-   "Comparator decision time, 0.5 and 1 mV inputs", "", "", "2.83", "ns", "≤ 8", "A"
-   "Comparator offset, 3 sigma at ss_cold", "", "", "3.70", "mV", "± 10", "A"
+   "Comparator decision time, 0.5 and 1 mV inputs, dec with its route estimate", "1.39", "", "3.78", "ns", "≤ 8", "C"
+   "Comparator offset, 3 sigma at ss_cold", "", "", "4.50", "mV", "± 10", "C"
+   "Comparator area", "", "407.8", "", "um2", "≤ 600", "C"
+   "Comparator input wiring, inp and inn", "", "4.30", "4.32", "fF", "≤ 5 each, 0.2 apart", "C"
    "CDAC input path per side while tracking, ss_cold", "", "", "272", "ohm", "≤ 390", "A"
    "Bottom plates leave the input after the top plates open", "2.41", "", "", "ns", "≥ 1", "A"
    "Reference switch time constant", "", "", "1.08", "ns", "≤ 2", "A"
    "Sampling capacitance per side", "1.923", "2.366", "2.879", "pF", "", "B"
 
-The 30 comparator samples of run A have a mean of 0.18 mV and a sigma of 1.17 mV. The same bench on nominal devices gives a systematic offset below 0.1 uV at every corner. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners.
+The 30 comparator samples of run C have a mean of -0.16 mV and a sigma of 1.45 mV, on the extraction. On the schematic, run A read 3.70 mV at 3 sigma. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners.
 
 Model parameters
 ^^^^^^^^^^^^^^^^

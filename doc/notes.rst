@@ -424,3 +424,185 @@ Comparator offset sweep on the extraction
 -----------------------------------------
 
 The first two-core sign-off with the drawn comparator (``make test`` under ``taskset -c 0,1`` on a clean clone of commit 3462726) failed cmp_offset: 4 of its 30 samples at ss_cold printed no offset. In each of them the coarse sweep, at 1 ns steps and 0.5 mV a decision, saw dec change three times on one ramp, so that sweep was rejected. Its fine sweep still passed, but centred where the coarse sweep had left it, and it read a different threshold: sample 9 read +0.549 mV with the coarse sweep at 1 ns and -0.751 mV with it at 0.5 ns or 0.2 ns (plain ngspice on copies of the sample's run deck). A fine sweep whose span of 1.5 mV starts close to the threshold is not to be trusted, and the coarse sweep must place it well. The coarse sweep now runs at 0.5 ns, where samples 9 and 15 read -0.7511 and 0.5995 mV, within 0.0001 mV of the 0.2 ns runs. ``signoff sim signoff/kowsar.toml cmp_offset --corner ss_cold`` on commit cc39f4a then printed an offset for all 30 samples, 4.50 mV at 3 sigma against the 10 mV row (3.70 mV on the schematic before). The 26 samples that passed at 1 ns may have been centred off their thresholds as well, and we did not check them one by one.
+
+Sign-off on two cores with the drawn comparator
+-----------------------------------------------
+
+The sign-off's budget is now the wall time of ``make test`` on a clean clone under ``taskset -c 0,1``, with the lock beside it and nothing else running on the machine, 80 minutes or less. The first such run, of commit 3462726 on 2026-12-24, took 81 min 4 s and failed cmp_offset on the extracted comparator (see Comparator offset sweep on the extraction). Its three large ``signoff run``\ s used 9,456 s of processor time in all: kowsar.toml 7,795 s, converter.toml 1,493 s, comparator.toml 157 s and ota.toml 11 s (user time). Its mean_code runs took 378 to 485 s of processor time each, and 622 s at tt and mid-scale, where the controller's own power is run as well.
+
+The run of commit cc39f4a, with the coarse offset sweep at 0.5 ns, took 79 min 21 s on 2026-12-24, ended SIGNOFF PASS in all four configurations with every planted fault caught, and used and 9,261 s of processor time (kowsar.toml 7,700 s, converter.toml 1,374 s, comparator.toml 173 s, ota.toml 14 s). The table below gives the run time of every bench, summed over its runs, from that run's folders (``python3 doc/signoff_cost.py``). It is the time from a run's first file to its last, while up to eight runs shared the two cores, so it is larger than the processor time (13,677 s in all against 9,261 s).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Check
+     - Bench
+     - Runs
+     - Run time (s)
+     - Share
+   * - kowsar
+     - spec
+     - mean_code
+     - 9
+     - 4988
+     - 36.5 %
+   * - kowsar
+     - faults
+     - fir_c2_missing_unit
+     - 7
+     - 1207
+     - 8.8 %
+   * - converter
+     - spec
+     - mean_code
+     - 1
+     - 1066
+     - 7.8 %
+   * - converter
+     - spec
+     - gate_codes
+     - 1
+     - 842
+     - 6.2 %
+   * - kowsar
+     - spec
+     - fir_offset
+     - 30
+     - 838
+     - 6.1 %
+   * - kowsar
+     - faults
+     - cdac_bit7_missing_unit
+     - 4
+     - 808
+     - 5.9 %
+   * - kowsar
+     - spec
+     - cmp_offset
+     - 30
+     - 748
+     - 5.5 %
+   * - converter
+     - spec
+     - overrange
+     - 1
+     - 612
+     - 4.5 %
+   * - comparator
+     - spec
+     - cmp_decide
+     - 3
+     - 468
+     - 3.4 %
+   * - kowsar
+     - spec
+     - fir_impulse
+     - 6
+     - 453
+     - 3.3 %
+   * - kowsar
+     - spec
+     - ota_step
+     - 6
+     - 409
+     - 3.0 %
+   * - kowsar
+     - spec
+     - wakeup
+     - 6
+     - 350
+     - 2.6 %
+   * - kowsar
+     - spec
+     - model
+     - 3
+     - 310
+     - 2.3 %
+   * - kowsar
+     - spec
+     - cdac_settle
+     - 3
+     - 187
+     - 1.4 %
+   * - kowsar
+     - spec
+     - cmp_decide
+     - 3
+     - 147
+     - 1.1 %
+   * - kowsar
+     - spec
+     - flow
+     - 1
+     - 143
+     - 1.0 %
+   * - ota
+     - spec
+     - ota_dc
+     - 3
+     - 28
+     - 0.2 %
+   * - kowsar
+     - spec
+     - fir_az_pm
+     - 6
+     - 26
+     - 0.2 %
+   * - kowsar
+     - spec
+     - ota_ac
+     - 6
+     - 15
+     - 0.1 %
+   * - kowsar
+     - spec
+     - ota_cm
+     - 6
+     - 13
+     - 0.1 %
+   * - ota
+     - faults
+     - ota_layout_pair_gate
+     - 1
+     - 8
+     - 0.1 %
+   * - kowsar
+     - faults
+     - ctrl_clear_after_zero_only
+     - 2
+     - 5
+     - 0.0 %
+   * - comparator
+     - faults
+     - comparator_layout_pair_unit
+     - 1
+     - 3
+     - 0.0 %
+   * - comparator
+     - spec
+     - cmp_wiring
+     - 3
+     - 2
+     - 0.0 %
+   * - kowsar
+     - spec
+     - cdac_ron
+     - 1
+     - 1
+     - 0.0 %
+   * - kowsar
+     - spec
+     - logic
+     - 1
+     - 1
+     - 0.0 %
+   * - kowsar
+     - spec
+     - fir_ron
+     - 1
+     - 0
+     - 0.0 %
+
+
+The nine mean_code runs are about 40% of it, and three quarters of each is the converter transient at a 0.5 ns largest step. A larger step was not admitted (Largest step of the converter deck), so the next saving lies in the first conversion after reset, whose residue enters the loop while the common mode is still far off. Then come the two circuit faults, which rerun the impulse bench at six corner-temperatures and the model bench at three, and the two converter rows of converter.toml that run alone (overrange and gate_codes).

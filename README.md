@@ -21,29 +21,29 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 Every block is on transistors with junction areas. The OTA and the comparator are drawn (layout/kowsar_ota.py, layout/kowsar_comparator.py), and every bench that holds one of them simulates its Magic extraction, while the CDAC, bias, FIR switches and controller are schematics with estimated wire loads. The routes between blocks are not drawn and stay as estimates in cells/kowsar_adc.spice. Magic extracts capacitance only, so no wire resistance inside the drawn blocks is simulated. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
 
-Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit 2606f91 with the lock beside it and an empty HOME, on 2026-12-23, which took 28 min 48 s on 8 cores. That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml and signoff/ota.toml, with signoff/pending empty. All four planted faults were caught (logic, FIR C2 unit, CDAC unit slip and OTA layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
+Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit cc39f4a with the lock beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, which took 79 min 21 s on two cores. That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml, signoff/ota.toml and signoff/comparator.toml, with signoff/pending empty. All five planted faults were caught (logic, FIR C2 unit, CDAC unit slip, OTA layout and comparator layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| mean_code_tt | 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 | extracted OTA, other blocks schematic |
-| mean_code | 0.6 LSB | 0.113 LSB | every corner, three levels (ss_cold, -0.45) | extracted OTA, other blocks schematic |
-| power | 1.5 mW | 0.716 mW (analog 0.692, logic 0.024) | tt, level 0 | extracted OTA, other blocks schematic, logic from the synthesized netlist alone |
+| mean_code_tt | 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 | extracted OTA and comparator, other blocks schematic |
+| mean_code | 0.6 LSB | 0.113 LSB | every corner, three levels (ss_cold, -0.45) | extracted OTA and comparator, other blocks schematic |
+| power | 1.5 mW | 0.717 mW (analog 0.693, logic 0.024) | tt, level 0 | extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist alone |
 | ota_gain | 55 dB | 60.5 dB | every corner at 0 C and 100 C (ss_cold, 100 C) | extracted OTA |
 | ota_pm | 60 deg | 97.7 deg | every corner, CDAC as load (ff_hot, 100 C) | extracted OTA |
 | ota_cm_pm | 45 deg | 101.4 deg | every corner, CMFB hold phase (ff_hot, 100 C) | extracted OTA |
-| ota_settling | 80 ns | 50.0 ns | every corner, 200 mV step in transfer (ss_cold, 100 C) | extracted OTA |
-| offset_az | 2 mV at 3 sigma | 1.11 mV | ss_cold, 30 samples | extracted OTA, FIR schematic |
+| ota_settling | 80 ns | 50.1 ns | every corner, 200 mV step in transfer (ss_cold, 100 C) | extracted OTA and comparator, FIR schematic |
+| offset_az | 2 mV at 3 sigma | 1.10 mV | ss_cold, 30 samples | extracted OTA and comparator, FIR schematic |
 | offset_raw | reported | -5.58 mV (3 sigma about the mean) | ss_cold, 30 samples | extracted OTA |
-| fir_zero | 1 % | 0.54 % | every corner at 0 C and 100 C (ss_cold, 0 C) | extracted OTA, FIR schematic |
+| fir_zero | 1 % | 0.56 % | every corner at 0 C and 100 C (ss_cold, 0 C) | extracted OTA and comparator, FIR schematic |
 | wakeup | 5 us | 1.48 us | every corner at 0 C and 100 C, counted in conversions | extracted OTA |
 | logic_bench, logic_reset | 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
 | flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty | routed layout |
-| agreement | 0.3 LSB | 0.125 LSB | every corner, three levels (ss_cold and ff_hot, -0.45 and +0.45) | model against extracted OTA, other blocks schematic |
-| sndr | 60 dB | 68.41 dB (tt 69.01, ss_cold 69.19) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
-| sndr_stretch | 66 dB (stretch) | 68.41 dB | every corner (ff_hot) | model, noise estimated |
+| agreement | 0.3 LSB | 0.125 LSB | every corner, three levels (ss_cold, -0.45, and others) | model against extracted OTA and comparator, other blocks schematic |
+| sndr | 60 dB | 67.63 dB (tt 68.60, ss_cold 69.31) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
+| sndr_stretch | 66 dB (stretch) | 67.63 dB | every corner (ff_hot) | model, noise estimated |
 | missing_codes | 0 | 0 | every corner, noise-free ramp with the FIR in clear | model |
 
-The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.83 dB at tt, 55.90 dB at ss_cold and 55.90 dB at ff_hot, so the noise shaping gains 12.5 to 13.3 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 7.33 uA at tt, 7.31 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
+The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.90 dB at tt, 55.92 dB at ss_cold and 55.75 dB at ff_hot, so the noise shaping gains 11.9 to 13.4 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 7.33 uA at tt, 7.31 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
 
 ![Model spectrum at ff_hot](doc/spectrum.png)
 
@@ -51,23 +51,32 @@ The project adds rows of its own for the design review's cases and the block bud
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | 0.6 LSB | 0.025 LSB | extracted OTA, other blocks schematic |
-| overrange_recovery (tt, signoff/converter.toml) | 0 | 0 | extracted OTA, other blocks schematic |
-| pd_recovery (tt, signoff/converter.toml), conversions after 1 us of power-down until a code within 3 of 128 | 6 | 1 | extracted OTA, other blocks schematic |
-| cmp_offset (ss_cold, 30 samples) | 10 mV at 3 sigma | 3.70 mV | schematic |
-| gate_level_codes (tt, level +0.45, signoff/converter.toml) | 0 | 0 | extracted OTA, synthesized controller and other blocks schematic |
+| mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | 0.6 LSB | 0.025 LSB | extracted OTA and comparator, other blocks schematic |
+| overrange_recovery (tt, signoff/converter.toml) | 0 | 0 | extracted OTA and comparator, other blocks schematic |
+| pd_recovery (tt, signoff/converter.toml), conversions after 1 us of power-down until a code within 3 of 128 | 6 | 1 | extracted OTA and comparator, other blocks schematic |
+| cmp_offset (ss_cold, 30 samples) | 10 mV at 3 sigma | 4.50 mV | extracted comparator |
+| gate_level_codes (tt, level +0.45, signoff/converter.toml) | 0 | 0 | extracted OTA and comparator, synthesized controller and other blocks schematic |
 | cdac_input_ron (ss_cold) | 390 ohm | 272 ohm | schematic |
 | fir_switch_settling (ss_cold) | 0.1 of the window | 0.026 | schematic |
-| fir_az_pm | 45 deg | 53.8 deg | extracted OTA, FIR schematic |
-| cmp_decision | 8 ns | 2.83 ns | schematic |
-| cmp_wrong | 0 | 0 | schematic |
-| cdac_open_delay | 1 ns | 2.41 ns | schematic |
-| cdac_reference_tau | 2 ns | 1.08 ns | schematic |
+| fir_az_pm | 45 deg | 53.8 deg | extracted OTA and comparator, FIR schematic |
+| cmp_decision | 8 ns | 3.78 ns | extracted comparator |
+| cmp_wrong | 0 | 0 | extracted comparator |
+| cdac_open_delay | 1 ns | 2.41 ns | CDAC schematic, extracted comparator |
+| cdac_reference_tau | 2 ns | 1.08 ns | CDAC schematic, extracted comparator |
 | ota_dc_gain (signoff/ota.toml) | 55 dB | 63.6 dB | extracted OTA |
+| cmp_decision (signoff/comparator.toml, dec loaded with the route estimate) | 8 ns | 3.78 ns | extracted comparator |
+| cmp_wrong (signoff/comparator.toml) | 0 | 0 | extracted comparator |
+| cmp_area (signoff/comparator.toml) | 600 um2 | 407.8 um2 | drawn comparator |
+| cmp_inp_wiring, cmp_inn_wiring (signoff/comparator.toml) | 5 fF each | 4.32 fF, 4.30 fF | extracted comparator |
+| cmp_input_imbalance (signoff/comparator.toml) | 0.2 fF | 0.018 fF | extracted comparator |
 
 The drawn OTA is 9266 um2 with 781 fF of extracted wiring capacitance (kowsar_ota.area_um2 and kowsar_ota.wiring_fF of signoff/ota.toml in the same run). It is clean in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen.
 
 ![OTA layout](doc/kowsar_ota_layout.png)
+
+The drawn comparator is 407.8 um2 with 59.1 fF of extracted wiring capacitance (kowsar_comparator.area_um2 and kowsar_comparator.wiring_fF of signoff/comparator.toml in the same run). Its input pair is an ABBA row of four 6 um fingers a side with dummies at both ends, the latch pairs are mirrored about the pair's axis, and inp and inn enter on met3 from the top, away from the clock and the outputs. It is clean in both DRC decks and matches its schematic, and its planted layout fault (one pair finger's gate on the wrong strap) is caught by LVS.
+
+![Comparator layout](doc/kowsar_comparator_layout.png)
 
 The block benches also ran once at seven crossings of supply, temperature and passives outside CI, on the extracted OTA (doc/crossings.rst). All 77 figures were met there after two mends.
 
@@ -75,7 +84,7 @@ The blocks are in cells/ (one block a file) with their benches in benches/. The 
 
 ## Simulation time
 
-The clean-clone run above took 28 min 48 s of wall time on 8 cores. Its three sign-off runs used 11,814 s of processor time, about 197 core-minutes (kowsar.toml 10,315 s, converter.toml 1,487 s, ota.toml 12 s). Over two cores that is about 99 minutes, an estimate and not a run. The processor time of a run depends on how busy the machine is: the run of commit 6b76a6a, before three cuts, took 14,992 s (doc/notes.rst, Sign-off time on two cores).
+The clean-clone run above took 79 min 21 s of wall time under `taskset -c 0,1`, with nothing else running on the machine. Its four sign-off runs used 9,261 s of processor time, about 154 core-minutes (kowsar.toml 7,700 s, converter.toml 1,374 s, comparator.toml 173 s, ota.toml 14 s, user time), and its mean_code runs took 284 to 585 s each. The processor time of a run depends on the machine and its load, and doc/notes.rst (Sign-off on two cores with the drawn comparator) tables the run time of every bench.
 
 ## Tools
 
