@@ -9,15 +9,15 @@ Kowsar is an 8-bit differential SAR converter with first-order error-feedback no
 
    "Resolution", "8 bits", ""
    "Conversion rate", "2 MS/s from a 24 MHz clock, 12 cycles a conversion", ""
-   "SNDR in 125 kHz, -1 dBFS", "68.41 dB worst corner, 69.01 dB at tt (estimate)", "model, run A"
-   "Power at 2 MS/s", "0.716 mW at tt", "extracted OTA, other blocks schematic, logic from the synthesized netlist, run A"
+   "SNDR in 125 kHz, -1 dBFS", "67.63 dB worst corner, 68.60 dB at tt (estimate)", "model, run C"
+   "Power at 2 MS/s", "0.717 mW at tt", "extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist, run C"
    "Supply", "1.62 to 1.98 V", ""
    "Temperature", "0 to 100 C", ""
    "Input", "2.4 V p-p differential around 0.9 V", ""
    "References", "1.5 V (vrefp) and 0.3 V (vrefn)", ""
    "Bias", "1 uA into ibias", ""
 
-The runs named in this datasheet are listed under Electrical characteristics.
+The runs named in this datasheet are listed under Electrical characteristics. Figures of run A predate the drawn comparator, and run C repeats every row with it extracted, within 0.8 dB of SNDR and 0.01 LSB of mean-code error of run A.
 
 Pins
 ----
