@@ -4,13 +4,14 @@ import os
 import pathlib
 import subprocess
 
-from kowsar_measure import MeasureError, read_table, sample_codes
+from kowsar_measure import MeasureError, hold_cycles, read_table, sample_codes
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 STD_CELLS = pathlib.Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 PERIOD = 1 / 24e6
 CONVERSION = 12 * PERIOD
 RESET_RELEASE = 0.5e-6 + PERIOD / 2
+HOLD = hold_cycles(ROOT / "rtl/kowsar_ctrl.sv") * PERIOD
 FULL_SCALE = 2.4
 
 DECK = """* kowsar_adc whole-converter bench
@@ -97,10 +98,11 @@ NAMES = [f"v(code{bit})" for bit in range(8)] + ["v(done)", "energy"]
 def conversion_start(index, release=RESET_RELEASE):
     """First clock edge of conversion index after a release of rst_n or pd.
 
-    A release falls on a falling clock edge, and the reset synchronizer lets
-    the phase counter go at the second rising edge after it.
+    A release falls on a falling clock edge, the reset synchronizer lets the
+    controller go at the second rising edge after it, and conversion 0, the
+    first that carries done, starts once the hold has run.
     """
-    return release + 1.5 * PERIOD + index * CONVERSION
+    return release + 1.5 * PERIOD + HOLD + index * CONVERSION
 
 
 def level_source(levels, sign):

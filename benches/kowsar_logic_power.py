@@ -10,13 +10,14 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, bench_folder, read_table, rising_edges, run_bench,
-    sample_codes)
+    MeasureError, average_power, bench_folder, hold_cycles, read_table, rising_edges,
+    run_bench, sample_codes)
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONTROLLER = ROOT / "build/kowsar_ctrl.spice"
 PERIOD = 1 / 24e6
 RESET_RELEASE = 1.5 * PERIOD
+HOLD = hold_cycles(ROOT / "rtl/kowsar_ctrl.sv") * PERIOD
 WINDOW_CONVERSIONS = 2
 CONVERSIONS = WINDOW_CONVERSIONS + 1
 
@@ -106,8 +107,8 @@ FAILURES = ["Error", "Simulation interrupted", "Timestep too small", "aborted"]
 
 
 def conversion_start(index):
-    """Rising clock edge that opens k0 of conversion index after reset."""
-    return RESET_RELEASE + 1.5 * PERIOD + index * 12 * PERIOD
+    """Rising clock edge that opens k0 of conversion index after reset and the hold."""
+    return RESET_RELEASE + 1.5 * PERIOD + HOLD + index * 12 * PERIOD
 
 
 def done_time(index):

@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import re
 import sys
 
 
@@ -101,6 +102,13 @@ def mean_code_error(codes, level, first=3, last=18):
     return mean, mean - ideal_code(level)
 
 
+def code_distance(codes, level):
+    """Largest distance of any code from the ideal code of level, in LSB."""
+    if not codes:
+        raise MeasureError("no code to judge")
+    return max(abs(code - ideal_code(level)) for code in codes)
+
+
 def code_failures(codes, level, tolerance, count):
     """Count the codes that lie more than tolerance from the ideal code of level."""
     if len(codes) < count:
@@ -185,6 +193,15 @@ def zero_error_pct(values, ideal):
         raise MeasureError(f"residue step of {step * 1e3:.3f} mV is too small to read a zero")
     measured = (values["top_pulse"] - values["top_zero"]) / step
     return measured, abs(measured / ideal - 1) * 100
+
+
+def hold_cycles(rtl):
+    """The controller's start-up hold, HOLD_CYCLES in its RTL."""
+    found = re.findall(r"^\s*parameter\s+int\s+HOLD_CYCLES\s*=\s*(\d+)\s*$",
+                       pathlib.Path(rtl).read_text(), re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{rtl}: {len(found)} HOLD_CYCLES parameters, expected one")
+    return int(found[0])
 
 
 def bench_folder():

@@ -8,13 +8,15 @@ import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from kowsar_converter import CONTROLLERS, run_converter  # noqa: E402
+from kowsar_converter import (  # noqa: E402
+    CONTROLLERS, CONVERSION, PERIOD, RESET_RELEASE, run_converter)
 from kowsar_logic_power import logic_power  # noqa: E402
 from kowsar_model import characterize, compile_model, run_model  # noqa: E402
 from kowsar_measure import (  # noqa: E402
-    average_power, bench_folder, ideal_code, mean_code_error, rising_edges, run_bench)
+    average_power, bench_folder, code_distance, ideal_code, mean_code_error, rising_edges,
+    run_bench)
 
-WARMUP = 2
+# The controller's hold after rst_n gives no done, so every code is measured.
 MEASURED = 16
 POWER_LEVEL = 0.0  # the power row's level
 
@@ -27,13 +29,13 @@ def main():
     folder = bench_folder()
     level = float(os.environ["SIGNOFF_LEVEL"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    codes, time, table = run_converter(folder, vdd, [level], WARMUP + MEASURED, args.controller)
-    mean, error = mean_code_error(codes, level, 1 + WARMUP, WARMUP + MEASURED)
+    codes, time, table = run_converter(folder, vdd, [level], MEASURED, args.controller)
+    mean, error = mean_code_error(codes, level, 1, MEASURED)
 
-    # power over the 16 measured conversions, done edge to done edge
+    # power over the 16 conversions that end in the 16 dones
     done_edges = rising_edges(time, table["v(done)"], vdd / 2)
-    power = average_power(time, table["energy"], done_edges[WARMUP - 1],
-                          done_edges[WARMUP + MEASURED - 1])
+    power = average_power(time, table["energy"], done_edges[0] - CONVERSION,
+                          done_edges[MEASURED - 1])
 
     # The co-simulated controller draws nothing, so its synthesized netlist's
     # own power is added from a short run of that netlist at the same corner.
@@ -43,6 +45,8 @@ def main():
     print(f"mean code {mean:.4f} against {ideal_code(level):.4f}")
     print(f"signed error {error:+.4f} LSB")
     print(f"error_lsb = {abs(error):.4f}")
+    print(f"code_distance_lsb = {code_distance(codes, level):.4f}")
+    print(f"first done {(done_edges[0] - RESET_RELEASE) / PERIOD:.1f} clock cycles after rst_n release")
     if args.controller == "gates":
         print(f"power_mw = {power * 1e3:.4f}")
     else:
@@ -55,9 +59,9 @@ def main():
     # the model at the same corner and level, characterized again here
     parameters = characterize(folder / "characterization")
     program = compile_model(folder / "model")
-    model_codes = run_model(program, folder / "model", "level", parameters, WARMUP + MEASURED,
+    model_codes = run_model(program, folder / "model", "level", parameters, MEASURED,
                             {"stimulus": "level", "level": level})
-    model_mean, model_error = mean_code_error(model_codes, level, 1 + WARMUP, WARMUP + MEASURED)
+    model_mean, model_error = mean_code_error(model_codes, level, 1, MEASURED)
     print("model codes: " + " ".join(str(code) for code in model_codes))
     print(f"model mean code {model_mean:.4f}, signed error {model_error:+.4f} LSB")
     print(f"agreement_lsb = {abs(model_error - error):.4f}")

@@ -1,20 +1,21 @@
 #!/usr/bin/env python3
 """Whole converter driven to both end codes and back, then powered down and restarted."""
 
+import math
 import os
 import pathlib
 import resource
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from kowsar_converter import PERIOD, conversion_start, run_converter  # noqa: E402
+from kowsar_converter import CONVERSION, HOLD, PERIOD, conversion_start, run_converter  # noqa: E402
 from kowsar_logic_power import logic_power  # noqa: E402
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, bench_folder, landing_conversion, recovery_failures,
-    rising_edges, run_bench)
+    MeasureError, average_power, bench_folder, code_distance, landing_conversion,
+    recovery_failures, rising_edges, run_bench)
 
-# two warm-up conversions, then +1.2 V, mid-scale, -1.2 V and mid-scale again
-LEVELS = [0.0] * 2 + [0.5] * 3 + [0.0] * 3 + [-0.5] * 3 + [0.0] * 3
+# +1.2 V, mid-scale, -1.2 V and mid-scale again
+LEVELS = [0.5] * 3 + [0.0] * 3 + [-0.5] * 3 + [0.0] * 3
 TOLERANCE = 3
 
 # pd goes high half a cycle into the conversion after the last level, once its
@@ -22,7 +23,12 @@ TOLERANCE = 3
 DOWN_START = conversion_start(len(LEVELS)) + PERIOD / 2
 DOWN_RELEASE = DOWN_START + 1e-6
 DOWN_WINDOW = 0.5e-6
-AFTER_RELEASE = 8
+
+# pd_recovery counts conversions from pd release, the hold's among them, so a
+# longer hold leaves fewer codes to land in
+HOLD_CONVERSIONS = math.ceil(HOLD / CONVERSION - 1e-9)
+RECOVERY_LIMIT = 6
+AFTER_RELEASE = RECOVERY_LIMIT - HOLD_CONVERSIONS + 2
 
 SUPPLIES = {"vdd": "i(Vdd)", "vrefp": "i(Vrefp_src)", "vrefn": "i(Vrefn_src)"}
 
@@ -57,7 +63,7 @@ def split_codes(time, done, codes, vdd):
     expected = conversion_start(0, DOWN_RELEASE) + 11 * PERIOD
     if first is None or abs(first - expected) > PERIOD / 4:
         raise MeasureError(f"first done after release at {first}, expected near {expected:g} s")
-    return before, after
+    return before, after, first
 
 
 def main():
@@ -67,7 +73,7 @@ def main():
         folder, vdd, LEVELS, len(LEVELS), probes=list(SUPPLIES.values()),
         power_down=(DOWN_START, DOWN_RELEASE, AFTER_RELEASE))
     converter_seconds = processor_seconds()
-    before, after = split_codes(time, table["v(done)"], codes, vdd)
+    before, after, first_done = split_codes(time, table["v(done)"], codes, vdd)
 
     failures = recovery_failures(before, LEVELS, TOLERANCE)
     print("levels: " + " ".join(f"{level:+.2f}" for level in LEVELS))
@@ -84,10 +90,14 @@ def main():
 
     # restart at mid-scale
     print("codes after pd release: " + " ".join(str(code) for code in after))
+    latency = first_done - DOWN_RELEASE
+    print(f"first done {latency / PERIOD:.1f} clock cycles after pd release")
+    print(f"pd_latency_us = {latency * 1e6:.4f}")
+    print(f"pd_code_distance_lsb = {code_distance(after, 0.0):.4f}")
     landing = landing_conversion(after, 0.0, TOLERANCE, AFTER_RELEASE)
     if landing > AFTER_RELEASE:
-        print(f"none of the {AFTER_RELEASE} codes after pd release landed within {TOLERANCE} of 128")
-    print(f"pd_recovery_conversions = {landing}")
+        print(f"none of the {AFTER_RELEASE} codes after the hold landed within {TOLERANCE} of 128")
+    print(f"pd_recovery_conversions = {HOLD_CONVERSIONS + landing}")
 
     print(f"processor time {converter_seconds:.1f} s converter, "
           f"{processor_seconds() - converter_seconds:.1f} s logic")

@@ -1,11 +1,18 @@
 // Kowsar conversion controller. A phase counter runs the twelve clock
 // cycles k0..k11 of one conversion: tracking and FIR transfer in k0 and k1,
 // eight SAR trials in k2..k9 whose decisions are taken at each next rising
-// edge, then the residue hold with the code and done in k11. Every phase
-// output comes from a flop, or from one gate of a flop and the clock, so the
-// analog blocks never see a glitch.
+// edge, then the residue hold with the code and done in k11. After every
+// release of rst_n or pd the controller first holds for HOLD_CYCLES with the
+// FIR cleared and the CMFB refreshed in every cycle, so the first code that
+// carries done is already valid. Every phase output comes from a flop, or
+// from one gate of a flop and the clock, so the analog blocks never see a
+// glitch.
 
-module kowsar_ctrl (
+module kowsar_ctrl #(
+  // Two conversions: 23 refreshes take the common mode from the rail to
+  // within 5 mV, and they cover the OTA's wake-up after pd.
+  parameter int HOLD_CYCLES = 24
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       pd,
@@ -35,11 +42,24 @@ module kowsar_ctrl (
 
   assign reset_n = reset_sync[1];
 
-  // phase counter
+  // start-up hold
+  logic [5:0] hold_count;
+  logic       holding;
+
+  assign holding = hold_count != 6'd0;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)     hold_count <= 6'(HOLD_CYCLES);
+    else if (holding) hold_count <= hold_count - 6'd1;
+
+  // phase counter, parked at k0 through the hold
   logic [3:0] phase;
   logic [3:0] next_phase;
 
-  assign next_phase = (phase >= 4'd11) ? 4'd0 : phase + 4'd1;
+  always_comb
+    if (holding)             next_phase = 4'd0;
+    else if (phase >= 4'd11) next_phase = 4'd0;
+    else                     next_phase = phase + 4'd1;
 
   // trial bit, one-hot over k2..k9
   logic [7:0] trial;
@@ -48,8 +68,8 @@ module kowsar_ctrl (
     if (phase >= 4'd2 && phase <= 4'd9) trial = 8'h80 >> (phase - 4'd2);
     else                                trial = 8'd0;
 
-  // Reset leaves code at 0, so the first conversion after rst_n or pd
-  // release clears the FIR exactly as an overrange code does.
+  // Reset leaves code at 0, so the hold and the first conversion after it
+  // clear the FIR exactly as an overrange code does.
   logic overrange;
 
   assign overrange = (code == 8'd0) || (code == 8'd255);
@@ -93,7 +113,7 @@ module kowsar_ctrl (
       refresh_enable <= 1'b0;
       c1_hold        <= 1'b0;
     end else begin
-      refresh_enable <= phase >= 4'd1 && phase <= 4'd8;
+      refresh_enable <= (phase >= 4'd1 && phase <= 4'd8) || hold_count > 6'd1;
       c1_hold        <= phase >= 4'd2 && phase <= 4'd10;
     end
 

@@ -5,7 +5,8 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 from kowsar_measure import (  # noqa: E402
-    MeasureError, average_power, code_failures, compare_study, ideal_code, landing_conversion,
+    MeasureError, average_power, code_distance, code_failures, compare_study, hold_cycles,
+    ideal_code, landing_conversion,
     mean_code_error, read_printed, read_study, read_table, read_usage, recovery_failures,
     rising_edges, sample_codes, zero_error_pct)
 
@@ -131,6 +132,38 @@ def test_code_failures_count_both_sides():
     assert code_failures([240, 246, 243], 0.45, 2, 3) == 2
     # at -0.45 the ideal is 12.8, so 243 is far off
     assert code_failures([243, 13, 12], -0.45, 2, 3) == 1
+
+
+def test_code_distance_is_the_worst_code_on_either_side():
+    # ideal 243.2 at +0.45: 241 is 2.2 below, 245 is 1.8 above
+    assert code_distance([243, 241, 245], 0.45) == pytest.approx(2.2)
+    assert code_distance([245, 241, 243], 0.45) == pytest.approx(2.2)
+    assert code_distance([128, 130, 127], 0.0) == pytest.approx(2.0)
+    assert code_distance([0, 128], 0.0) == pytest.approx(128.0)
+
+
+def test_code_distance_needs_a_code():
+    with pytest.raises(MeasureError):
+        code_distance([], 0.0)
+
+
+def test_hold_read_from_the_rtl(tmp_path):
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text("module m #(\n  parameter int HOLD_CYCLES = 36\n) ();\nendmodule\n")
+    assert hold_cycles(rtl) == 36
+    assert hold_cycles(pathlib.Path(__file__).resolve().parent.parent / "rtl/kowsar_ctrl.sv") >= 20
+
+
+@pytest.mark.parametrize("text", [
+    "module m ();\nendmodule\n",
+    "parameter int HOLD_CYCLES = 24\nparameter int HOLD_CYCLES = 36\n",
+    "parameter int HOLD_CYCLES = many\n",
+])
+def test_bad_hold_fails(tmp_path, text):
+    rtl = tmp_path / "ctrl.sv"
+    rtl.write_text(text)
+    with pytest.raises(MeasureError):
+        hold_cycles(rtl)
 
 
 def test_code_failures_need_every_code():

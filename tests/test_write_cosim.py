@@ -18,7 +18,7 @@ PORT = re.compile(r"\b(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)")
 def sv_ports(path, module):
     """(direction, bit name) of a module's ports, vectors MSB first."""
     text = path.read_text()
-    header = re.search(rf"module\s+{module}\s*\((.*?)\);", text, re.S).group(1)
+    header = re.search(rf"module\s+{module}\s*(?:#\s*\(.*?\)\s*)?\((.*?)\);", text, re.S).group(1)
     ports = []
     for direction, high, low, name in PORT.findall(header):
         if high:

@@ -79,6 +79,21 @@ module kowsar_ctrl_reset_tb;
     pd = 1'b0;
     check_half_cycles(2 * 24, "after both released");
 
+    // clock stopped in a low half, reset asserted and released while it stands
+    @(negedge clk) clock_running = 1'b0;
+    #7 rst_n = 1'b0;
+    #5 check_known("reset, clock stopped again");
+    #30 rst_n = 1'b1;
+    #5 check_known("released, clock stopped");
+    #30 clock_running = 1'b1;
+    check_half_cycles(2 * 24, "after release with the clock stopped");
+
+    // one-cycle rst_n pulse
+    @(negedge clk) #3 rst_n = 1'b0;
+    check_half_cycles(2, "one-cycle reset");
+    rst_n = 1'b1;
+    check_half_cycles(2 * 24, "after one-cycle reset");
+
     $display("%0d checks of %0d output bits", checks, 26);
 `ifdef GATES
     $display("gate_unknown_outputs = %0d", unknown_outputs);
@@ -90,7 +105,7 @@ module kowsar_ctrl_reset_tb;
 
   // Bound the run by cycles so a stopped clock still ends it.
   initial begin
-    #(HALF * 2 * 12 * 20);
+    #(HALF * 2 * 12 * 30);
     $fatal(1, "reset bench ran past its cycle limit");
   end
 

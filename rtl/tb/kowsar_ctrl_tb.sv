@@ -7,6 +7,7 @@ module kowsar_ctrl_tb;
   localparam real LSB = 2.4 / 256.0;
   localparam real SETTLE = 10.0;
   localparam int  REPORT_LIMIT = 20;
+  localparam int  HOLD_CYCLES = 24;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b1;
@@ -79,8 +80,14 @@ module kowsar_ctrl_tb;
 
   // expected sequence
   // The controller leaves reset at the second rising edge after release
-  // (two-flop synchronizer), so k1 starts at the third.
+  // (two-flop synchronizer) and holds for HOLD_CYCLES, so k0 of the first
+  // conversion starts at edge HOLD_CYCLES + 2 and k1 at the edge after it.
+  localparam int FIRST_K0 = HOLD_CYCLES + 2;
+  localparam int FIRST_DONE = FIRST_K0 + 11;
+
   logic       held;
+  logic       in_hold;
+  logic       hold_refresh;
   int         edges_since_release;
   int         k;
   logic       expect_clear;
@@ -94,6 +101,8 @@ module kowsar_ctrl_tb;
   int         known_checked = 0;
 
   assign held = !rst_n || pd;
+  assign in_hold = !held && edges_since_release < FIRST_K0;
+  assign hold_refresh = !held && edges_since_release >= 3 && edges_since_release < FIRST_K0;
 
   function automatic void start_conversion(logic after_release);
     logic [7:0] word = 8'd0;
@@ -145,6 +154,32 @@ module kowsar_ctrl_tb;
     check("clear falls", clear_falls, expect_clear);
   endfunction
 
+  // The hold refreshes in every cycle but its first, and nothing else moves.
+  int holds_checked = 0;
+
+  function automatic void check_hold_counts();
+    check("hold refresh rises", refresh_rises, HOLD_CYCLES - 1);
+    check("hold cmp_clk rises", cmp_rises, 0);
+    check("hold az rises", az_rises, 0);
+    check("hold c1_track rises", c1_rises, 0);
+    check("hold done rises", done_rises, 0);
+    check("hold track falls", track_falls, 0);
+    holds_checked++;
+  endfunction
+
+  // latency from release to the first done, in rising clock edges
+  logic waiting_first_done = 1'b0;
+  int   latencies_checked = 0;
+
+  always @(posedge held) waiting_first_done = 1'b1;
+
+  always @(posedge done)
+    if (waiting_first_done) begin
+      waiting_first_done = 1'b0;
+      check("first done edge", edges_since_release, FIRST_DONE);
+      latencies_checked++;
+    end
+
   // The first edge or assertion while held starts the sequence again.
   logic in_reset = 1'b0;
 
@@ -161,7 +196,11 @@ module kowsar_ctrl_tb;
     end else begin
       in_reset = 1'b0;
       edges_since_release++;
-      if (edges_since_release >= 3) begin
+      if (edges_since_release == FIRST_K0) begin
+        check_hold_counts();
+        clear_counts();
+      end
+      if (edges_since_release > FIRST_K0) begin
         k = (k == 11) ? 0 : k + 1;
         if (k == 0) begin
           check_counts();
@@ -174,7 +213,7 @@ module kowsar_ctrl_tb;
   // code at k11
   always @(posedge clk) begin
     #(SETTLE);
-    if (!held && edges_since_release >= 3 && k == 11) begin
+    if (!held && edges_since_release > FIRST_K0 && k == 11) begin
       if (known_code >= 0) begin
         check("known code", code, known_code[7:0]);
         known_checked++;
@@ -195,9 +234,9 @@ module kowsar_ctrl_tb;
     check("clear", clear, k <= 1 && expect_clear);
     check("az", az, k >= 2 && k <= 10);
     check("c1_track", c1_track, (k >= 2 && k <= 10) || (k == 11 && !low_half));
-    check("refresh", refresh, trials && !low_half);
+    check("refresh", refresh, (trials || hold_refresh) && !low_half);
     check("cmp_clk", cmp_clk, trials && low_half);
-    check("done", done, k == 11);
+    check("done", done, k == 11 && !in_hold);
     if (trials)
       check("dac", dac, trial_words[k - 2]);
     else if (k >= 10)
@@ -262,7 +301,7 @@ module kowsar_ctrl_tb;
     #1 rst_n = 1'b0;
     repeat (3) @(posedge clk);
     #7 rst_n = 1'b1;
-    wait_conversions(41);
+    wait_conversions(43);
 
     // power-down in the middle of the trials
     repeat (5) @(posedge clk);
@@ -273,7 +312,7 @@ module kowsar_ctrl_tb;
     check_reset_values("pd");
     repeat (4) @(posedge clk);
     #5 pd = 1'b0;
-    wait_conversions(5);
+    wait_conversions(7);
 
     // asynchronous reset in a high half, then overrange low
     repeat (7) @(posedge clk);
@@ -285,7 +324,7 @@ module kowsar_ctrl_tb;
     check_reset_values("rst_n");
     repeat (2) @(negedge clk);
     #3 rst_n = 1'b1;
-    wait_conversions(5);
+    wait_conversions(7);
 
     // FIR on from a reset, with an overrange among random inputs
     repeat (3) @(posedge clk);
@@ -300,14 +339,16 @@ module kowsar_ctrl_tb;
     check_reset_values("rst_n, FIR on");
     repeat (2) @(negedge clk);
     #3 rst_n = 1'b1;
-    wait_conversions(29);
+    wait_conversions(31);
 
-    if (conversions_checked < 40 || known_checked < 20) begin
+    if (conversions_checked < 40 || known_checked < 20 || holds_checked < 4 || latencies_checked < 4) begin
       failures++;
-      $display("FAIL only %0d conversions and %0d known answers checked",
-               conversions_checked, known_checked);
+      $display("FAIL only %0d conversions, %0d known answers, %0d holds and %0d latencies checked",
+               conversions_checked, known_checked, holds_checked, latencies_checked);
     end
     $display("%0d conversions checked, %0d against known answers", conversions_checked, known_checked);
+    $display("%0d holds checked, first done %0d rising clock edges after each release",
+             holds_checked, FIRST_DONE);
 `ifdef GATES
     $display("gate_failures = %0d", failures);
 `else
@@ -319,7 +360,7 @@ module kowsar_ctrl_tb;
 
   // Bound the run by cycles so a hung sequence still ends.
   initial begin
-    repeat (12 * 120) @(posedge clk);
+    repeat (12 * 130) @(posedge clk);
     $fatal(1, "bench ran past its cycle limit");
   end
 
