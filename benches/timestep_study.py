@@ -13,7 +13,6 @@ from kowsar_measure import (  # noqa: E402
     MeasureError, bench_folder, compare_study, interpolate, mean_code_error, read_study,
     read_usage, run_bench)
 
-WARMUP = 2
 MEASURED = 16
 OUTPUTS = ["v(xadc.xfir.outp)", "v(xadc.xfir.outn)"]
 TOP_PLATES = ["v(xadc.topp)", "v(xadc.topn)"]
@@ -43,22 +42,22 @@ def simulate():
     step_ns = os.environ.get("SIGNOFF_MAX_STEP_NS")
     max_step = float(step_ns) * 1e-9 if step_ns else rtl_step
 
-    codes, time, table = run_converter(folder, vdd, [level], WARMUP + MEASURED,
+    codes, time, table = run_converter(folder, vdd, [level], MEASURED,
                                        probes=OUTPUTS + TOP_PLATES, options=options,
                                        max_step=max_step)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     timepoints, analysis = read_usage(folder / "converter.log")
-    _, error = mean_code_error(codes, level, 1 + WARMUP, WARMUP + MEASURED)
+    _, error = mean_code_error(codes, level, 1, MEASURED)
 
     # residue after the last trial
     difference = [p - n for p, n in zip(table[TOP_PLATES[0]], table[TOP_PLATES[1]])]
     residues = [interpolate(time, difference, conversion_start(index) + RESIDUE_AT) / TOP_LSB
-                for index in range(WARMUP + MEASURED)]
+                for index in range(MEASURED)]
 
     # OTA output common mode late in k11, after the last refresh edge
     common = [(a + b) / 2 for a, b in zip(table[OUTPUTS[0]], table[OUTPUTS[1]])]
     samples = [interpolate(time, common, conversion_start(index) + 11.5 * PERIOD)
-               for index in range(WARMUP + MEASURED)]
+               for index in range(MEASURED)]
 
     print(f"options: {options.strip()}, largest step {max_step * 1e9:g} ns")
     print("codes: " + " ".join(str(code) for code in codes))
@@ -76,7 +75,7 @@ def compare(reference_path, trial_path):
     """Residue and common mode of a trial run against a reference run, from their logs."""
     reference = read_study(reference_path)
     trial = read_study(trial_path)
-    result = compare_study(reference, trial, WARMUP)
+    result = compare_study(reference, trial, 0)
     first = result["first_differing_code"]
     print(f"first differing code: {'none' if first is None else f'conversion {first}'}")
     if result["residue_lsb"] is None:
