@@ -27,29 +27,30 @@ build/kowsar_comparator.gds: layout/kowsar_comparator.py
 	$(PYTHON_EXE) layout/kowsar_comparator.py $@
 
 # converter at typical, the three levels side by side
-# Each level's own log is read for its figures, so a row missed at one level
-# still prints the others.
-RUN_FOLDER := build/signoff/kowsar.sim.mean_code/spec/mean_code
-comma := ,
-empty :=
-space := $(empty) $(empty)
+# Each level runs in its own folder and prints its line as soon as it ends, so
+# a row missed at one level still prints the others.
+RUN_FOLDERS := build/run
 
 run: ctrl layout
-	@mkdir -p build
-	@echo "three whole-converter runs at tt, side by side"
-	@signoff sim $(SIGNOFF_CONFIG) mean_code --corner tt --at level=$(subst $(space),$(comma),$(LEVELS)) \
-	  -j 3 > build/run.log 2>&1 || true
-	@for level in $(LEVELS); do \
-	  awk -v level=$$level '/^codes:/ {sub(/^codes: /, ""); codes = $$0} \
-	    /^error_lsb =/ {error = $$3} /^analog_power_mw =/ {analog = $$3} \
-	    /^logic_power_mw =/ {logic = $$3} /^power_mw =/ {power = $$3} \
-	    END {if (error == "" || analog == "") exit 1; \
-	      if (power != "") total = sprintf("power %s mW (analog %s, logic %s)", power, analog, logic); \
-	      else total = sprintf("analog power %s mW", analog); \
-	      printf "level %+.2f  error %s LSB  %s  codes %s\n", level, error, total, codes}' \
-	    $(RUN_FOLDER)/tt_level_$$level/command.log \
-	    || { echo "level $$level: no figures, see build/run.log"; exit 1; }; \
-	done
+	@mkdir -p $(RUN_FOLDERS)
+	@echo "three whole-converter runs at tt, one a core; each prints its line as it ends,"
+	@echo "after about 7 to 20 minutes (logs in $(RUN_FOLDERS))"
+	@status=0; for level in $(LEVELS); do \
+	  ( signoff sim $(SIGNOFF_CONFIG) mean_code --corner tt --at level=$$level -j 1 \
+	      --out $(RUN_FOLDERS)/level_$$level > $(RUN_FOLDERS)/level_$$level.log 2>&1; \
+	    awk -v level=$$level '/^codes:/ {sub(/^codes: /, ""); codes = $$0} \
+	      /^error_lsb =/ {error = $$3} /^code_distance_lsb =/ {distance = $$3} \
+	      /^analog_power_mw =/ {analog = $$3} \
+	      /^logic_power_mw =/ {logic = $$3} /^power_mw =/ {power = $$3} \
+	      END {if (error == "" || analog == "" || distance == "") exit 1; \
+	        if (power != "") total = sprintf("power %s mW (analog %s, logic %s)", power, analog, logic); \
+	        else total = sprintf("analog power %s mW", analog); \
+	        printf "level %+.2f  error %s LSB  worst code %s LSB off  %s  codes %s\n", \
+	          level, error, distance, total, codes}' \
+	      $(RUN_FOLDERS)/level_$$level/spec/mean_code/tt_level_$$level/command.log \
+	    || { echo "level $$level: no figures, see $(RUN_FOLDERS)/level_$$level.log"; exit 1; } ) & \
+	done; \
+	for job in $(LEVELS); do wait -n || status=1; done; exit $$status
 
 # mean_code at tt and +0.45 with the co-simulated and the gate-level controller
 converter-speed: ctrl layout

@@ -65,11 +65,18 @@ Comparator input, dec and DAC word over one conversion at tt and +0.1 of full sc
 Start-up after reset and power-down
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The controller leaves reset at the second rising edge after rst_n rises. That edge starts k0 of the first conversion, so the first done rises 11 cycles later. Because the code reads 0 in reset, the first conversion clears the FIR exactly as an end code does.
+The controller leaves reset at the second rising edge after rst_n rises and then holds for 24 cycles. Through the hold the FIR is cleared (the OTA in unity gain drives the top plates), the SC-CMFB is refreshed in the high half of every cycle but the first, and done stays low. The hold's 23 refreshes take the OTA's common mode from a rail to within about 5 mV of 0.9 V, whatever state the clock or the reset left it in. The first conversion starts after the hold and clears the FIR once more, since the code reads 0 in reset. Every code that carries done is therefore valid, the first one included.
 
-In every whole-converter run from reset the first two codes are far off while the OTA's common mode settles. In the overrange bench at tt a mid-scale input gave 63 and 188 (run A). Discard the first two codes after reset.
+The same hold follows a release of pd, where it also covers the OTA's wake-up.
 
-Power-down keeps the OTA's state well enough that the first code after a 1 us power-down with the clock running was already within 3 of 128 at tt (run A). The project row pd_recovery allows 6 conversions (3 us). On its own the OTA's output common mode settles within 1.48 us of pd release at worst over every corner at 0 C and 100 C, against the specification's 5 us (wakeup row, extracted OTA, run A).
+.. csv-table:: Start-up latency
+   :header: "From", "To", "Cycles", "Time", "Run"
+   :widths: 20, 20, 15, 15, 10
+
+   "rst_n release", "first done", "36.5", "1.52 us", "E"
+   "pd release", "first done", "36.5", "1.52 us", "E"
+
+The release of rst_n or pd falls on a falling clock edge in the benches, so the count includes the half cycle to the first rising edge. In run E at tt the first codes with done were 127 at mid-scale after rst_n (mean_code), and 128 after 1 us of power-down (overrange bench), within the project rows' 1.5 LSB. The project row pd_latency holds the pd latency within 5 us.
 
 Electrical characteristics
 --------------------------
@@ -83,6 +90,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    "A", "``make test`` on a clean clone with the lock beside it, 2026-12-23, which ran every sign-off row. Its model bench characterized the blocks at each corner with the extracted OTA and the other blocks as schematics.", "2606f91"
    "B", "``signoff sim benches/design.toml cdac_weights --corner C`` at tt, ss_cold and ff_hot", "20717e4"
    "C", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA and the comparator extracted in every bench that holds them", "cc39f4a"
+   "E", "``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.0`` and ``signoff sim signoff/converter.toml overrange --corner tt``, 2026-12-24, with the start-up hold", "f14a2be"
 
 Conversion
 ^^^^^^^^^^
@@ -240,12 +248,12 @@ code7 to code0 and done come from controller flops. Each drove a sky130_fd_sc_hd
 Power-down
 ^^^^^^^^^^
 
-Raising pd turns off the bias and the OTA and holds the controller in reset, so the code reads 0 and done stays low. The clock may keep running. After pd falls, the controller starts a conversion at the second rising edge, as after reset, and the first conversion clears the FIR. After 1 us down at tt the first code was already within 3 of 128 (run A), so in that run no code had to be discarded.
+Raising pd turns off the bias and the OTA and holds the controller in reset, so the code reads 0 and done stays low. The clock may keep running or stop. After pd falls, the controller holds for 24 cycles as after reset, and its first code with done is valid (Start-up after reset and power-down).
 
 End codes and reset
 ^^^^^^^^^^^^^^^^^^^
 
-A code of 0 or 255 makes the controller clear the FIR in the next k0 and k1, so the loop state stays bounded when the input overdrives the converter. That conversion loses the noise shaping of the one before. After rst_n the first two codes must be discarded, as described under Start-up after reset and power-down.
+A code of 0 or 255 makes the controller clear the FIR in the next k0 and k1, so the loop state stays bounded when the input overdrives the converter. That conversion loses the noise shaping of the one before.
 
 Layout
 ------

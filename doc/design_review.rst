@@ -116,3 +116,18 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - costs wakeup, silently
      - The bench keeps twelve conversions (5.98 us at most) and prints no time unless its last two samples agree within 2 mV
      - ``make wakeup-unsettled`` (the bench on a copy whose references climb by 0.2 V over the window printed no time, its last two samples 12.8 mV apart, at tt and 0 C on commit 2512a64)
+   * - R22 refresh during reset does not make the first code valid
+     - With rst_n held and the clock stopped, as at many power-ups, no refresh runs at all, and with the clock running the benches' 12-cycle reset leaves about 60 mV of a 0.87 V common-mode error (0.8 to the 12th), so the first codes with done stay wrong
+     - the first codes stay wrong
+     - After every release of rst_n or pd the controller holds for HOLD_CYCLES (24) with the FIR cleared, the CMFB refreshed in every cycle but the first (23 refreshes, about 5 mV left) and done low
+     - Project row first_codes (mean_code's worst code with done at every corner and level, within 1.5 LSB); the logic bench checks the hold's 23 refreshes, done low and the first done 37 rising edges after each release; the reset test releases rst_n with the clock stopped and gives a one-cycle rst_n pulse
+   * - R23 a done hold after pd breaks the overrange bench and passes pd_recovery whatever its length
+     - With a hold after pd the overrange bench expected the first done at conversion 0 and raised, and once counted from the first done, pd_recovery read 1 for any hold, so a 6 us hold passed; the pd restart runs only at tt, so nothing showed that the hold covers ff_hot at 0 C
+     - pd latency unchecked
+     - The hold is a constant in the RTL, the benches expect the first done after it, pd_recovery counts conversions from pd release (the hold's two among them), and the wake-up bench is driven with the hold's timing
+     - Project rows pd_first_codes (every code with done after pd release within 1.5 LSB of 128), pd_latency (within 5 us) and pd_recovery at tt (converter.toml), and first_common (the common mode at the first released sampling edge within 10 mV of settled, wakeup at every corner at 0 C and 100 C)
+   * - The first codes after reset carry done and are wrong
+     - ``make run`` at tt printed 31 and 216 at mid-scale, 0 and 12 at -0.45 and 255 at +0.45 as the first codes with done, because the SC-CMFB was never refreshed in reset and the first residue entered the loop with the top plates far from 0.9 V
+     - a droop monitor raises a false alarm
+     - The hold of R22
+     - first_codes and pd_first_codes; ``make run`` prints each level's worst code; a copy whose controller raises done one conversion early (tests/cases/ctrl_early_done.patch) fails first_codes (doc/notes.rst, First code after reset)

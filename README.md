@@ -25,23 +25,23 @@ Each figure below is the worst over the row's corners, levels and temperatures i
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| mean_code_tt | 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 | extracted OTA and comparator, other blocks schematic |
-| mean_code | 0.6 LSB | 0.113 LSB | every corner, three levels (ss_cold, -0.45) | extracted OTA and comparator, other blocks schematic |
-| power | 1.5 mW | 0.717 mW (analog 0.693, logic 0.024) | tt, level 0 | extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist alone |
-| ota_gain | 55 dB | 60.5 dB | every corner at 0 C and 100 C (ss_cold, 100 C) | extracted OTA |
-| ota_pm | 60 deg | 97.7 deg | every corner, CDAC as load (ff_hot, 100 C) | extracted OTA |
-| ota_cm_pm | 45 deg | 101.4 deg | every corner, CMFB hold phase (ff_hot, 100 C) | extracted OTA |
-| ota_settling | 80 ns | 50.1 ns | every corner, 200 mV step in transfer (ss_cold, 100 C) | extracted OTA and comparator, FIR schematic |
-| offset_az | 2 mV at 3 sigma | 1.10 mV | ss_cold, 30 samples | extracted OTA and comparator, FIR schematic |
+| mean_code_tt | ≤ 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 | extracted OTA and comparator, other blocks schematic |
+| mean_code | ≤ 0.6 LSB | 0.113 LSB | every corner, three levels (ss_cold, -0.45) | extracted OTA and comparator, other blocks schematic |
+| power | ≤ 1.5 mW | 0.717 mW (analog 0.693, logic 0.024) | tt, level 0 | extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist alone |
+| ota_gain | ≥ 55 dB | 60.5 dB | every corner at 0 C and 100 C (ss_cold, 100 C) | extracted OTA |
+| ota_pm | ≥ 60 deg | 97.7 deg | every corner, CDAC as load (ff_hot, 100 C) | extracted OTA |
+| ota_cm_pm | ≥ 45 deg | 101.4 deg | every corner, CMFB hold phase (ff_hot, 100 C) | extracted OTA |
+| ota_settling | ≤ 80 ns | 50.1 ns | every corner, 200 mV step in transfer (ss_cold, 100 C) | extracted OTA and comparator, FIR schematic |
+| offset_az | ± 2 mV at 3 sigma | 1.10 mV | ss_cold, 30 samples | extracted OTA and comparator, FIR schematic |
 | offset_raw | reported | -5.58 mV (3 sigma about the mean) | ss_cold, 30 samples | extracted OTA |
-| fir_zero | 1 % | 0.56 % | every corner at 0 C and 100 C (ss_cold, 0 C) | extracted OTA and comparator, FIR schematic |
-| wakeup | 5 us | 1.48 us | every corner at 0 C and 100 C, counted in conversions | extracted OTA |
-| logic_bench, logic_reset | 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
-| flow_setup, flow_hold, flow_violations | 0 ns, 0 ns, 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty | routed layout |
-| agreement | 0.3 LSB | 0.125 LSB | every corner, three levels (ss_cold, -0.45, and others) | model against extracted OTA and comparator, other blocks schematic |
-| sndr | 60 dB | 67.63 dB (tt 68.60, ss_cold 69.31) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
-| sndr_stretch | 66 dB (stretch) | 67.63 dB | every corner (ff_hot) | model, noise estimated |
-| missing_codes | 0 | 0 | every corner, noise-free ramp with the FIR in clear | model |
+| fir_zero | ≤ 1 % | 0.56 % | every corner at 0 C and 100 C (ss_cold, 0 C) | extracted OTA and comparator, FIR schematic |
+| wakeup | ≤ 5 us | 1.48 us | every corner at 0 C and 100 C, counted in conversions | extracted OTA |
+| logic_bench, logic_reset | ≤ 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, ≤ 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty | routed layout |
+| agreement | ≤ 0.3 LSB | 0.125 LSB | every corner, three levels (ss_cold, -0.45, and others) | model against extracted OTA and comparator, other blocks schematic |
+| sndr | ≥ 60 dB | 67.63 dB (tt 68.60, ss_cold 69.31) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
+| sndr_stretch | ≥ 66 dB (stretch) | 67.63 dB | every corner (ff_hot) | model, noise estimated |
+| missing_codes | ≤ 0 | 0 | every corner, noise-free ramp with the FIR in clear | model |
 
 The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.90 dB at tt, 55.92 dB at ss_cold and 55.75 dB at ff_hot, so the noise shaping gains 11.9 to 13.4 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 7.33 uA at tt, 7.31 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
 
@@ -51,24 +51,24 @@ The project adds rows of its own for the design review's cases and the block bud
 
 | Row | Limit | Figure | Source |
 |---|---|---|---|
-| mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | 0.6 LSB | 0.025 LSB | extracted OTA and comparator, other blocks schematic |
-| overrange_recovery (tt, signoff/converter.toml) | 0 | 0 | extracted OTA and comparator, other blocks schematic |
-| pd_recovery (tt, signoff/converter.toml), conversions after 1 us of power-down until a code within 3 of 128 | 6 | 1 | extracted OTA and comparator, other blocks schematic |
-| cmp_offset (ss_cold, 30 samples) | 10 mV at 3 sigma | 4.50 mV | extracted comparator |
-| gate_level_codes (tt, level +0.45, signoff/converter.toml) | 0 | 0 | extracted OTA and comparator, synthesized controller and other blocks schematic |
-| cdac_input_ron (ss_cold) | 390 ohm | 272 ohm | schematic |
-| fir_switch_settling (ss_cold) | 0.1 of the window | 0.026 | schematic |
-| fir_az_pm | 45 deg | 53.8 deg | extracted OTA and comparator, FIR schematic |
-| cmp_decision | 8 ns | 3.78 ns | extracted comparator |
-| cmp_wrong | 0 | 0 | extracted comparator |
-| cdac_open_delay | 1 ns | 2.41 ns | CDAC schematic, extracted comparator |
-| cdac_reference_tau | 2 ns | 1.08 ns | CDAC schematic, extracted comparator |
-| ota_dc_gain (signoff/ota.toml) | 55 dB | 63.6 dB | extracted OTA |
-| cmp_decision (signoff/comparator.toml, dec loaded with the route estimate) | 8 ns | 3.78 ns | extracted comparator |
-| cmp_wrong (signoff/comparator.toml) | 0 | 0 | extracted comparator |
-| cmp_area (signoff/comparator.toml) | 600 um2 | 407.8 um2 | drawn comparator |
-| cmp_inp_wiring, cmp_inn_wiring (signoff/comparator.toml) | 5 fF each | 4.32 fF, 4.30 fF | extracted comparator |
-| cmp_input_imbalance (signoff/comparator.toml) | 0.2 fF | 0.018 fF | extracted comparator |
+| mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | ≤ 0.6 LSB | 0.025 LSB | extracted OTA and comparator, other blocks schematic |
+| overrange_recovery (tt, signoff/converter.toml) | ≤ 0 | 0 | extracted OTA and comparator, other blocks schematic |
+| pd_recovery (tt, signoff/converter.toml), conversions after 1 us of power-down until a code within 3 of 128 | ≤ 6 | 1 | extracted OTA and comparator, other blocks schematic |
+| cmp_offset (ss_cold, 30 samples) | ± 10 mV at 3 sigma | 4.50 mV | extracted comparator |
+| gate_level_codes (tt, level +0.45, signoff/converter.toml) | ≤ 0 | 0 | extracted OTA and comparator, synthesized controller and other blocks schematic |
+| cdac_input_ron (ss_cold) | ≤ 390 ohm | 272 ohm | schematic |
+| fir_switch_settling (ss_cold) | ≤ 0.1 of the window | 0.026 | schematic |
+| fir_az_pm | ≥ 45 deg | 53.8 deg | extracted OTA and comparator, FIR schematic |
+| cmp_decision | ≤ 8 ns | 3.78 ns | extracted comparator |
+| cmp_wrong | ≤ 0 | 0 | extracted comparator |
+| cdac_open_delay | ≥ 1 ns | 2.41 ns | CDAC schematic, extracted comparator |
+| cdac_reference_tau | ≤ 2 ns | 1.08 ns | CDAC schematic, extracted comparator |
+| ota_dc_gain (signoff/ota.toml) | ≥ 55 dB | 63.6 dB | extracted OTA |
+| cmp_decision (signoff/comparator.toml, dec loaded with the route estimate) | ≤ 8 ns | 3.78 ns | extracted comparator |
+| cmp_wrong (signoff/comparator.toml) | ≤ 0 | 0 | extracted comparator |
+| cmp_area (signoff/comparator.toml) | ≤ 600 um2 | 407.8 um2 | drawn comparator |
+| cmp_inp_wiring, cmp_inn_wiring (signoff/comparator.toml) | ≤ 5 fF each | 4.32 fF, 4.30 fF | extracted comparator |
+| cmp_input_imbalance (signoff/comparator.toml) | ≤ 0.2 fF | 0.018 fF | extracted comparator |
 
 The drawn OTA is 9266 um2 with 781 fF of extracted wiring capacitance (kowsar_ota.area_um2 and kowsar_ota.wiring_fF of signoff/ota.toml in the same run). It is clean in the kit's KLayout deck and in Magic's rules and matches its schematic in netgen.
 
@@ -92,7 +92,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 ## Commands
 
-`make run` builds the controller and the layouts, simulates the converter at the typical corner with the three levels side by side on three cores, and prints one line a level with its codes, mean-code error and power. Every level prints its analog power, and level 0, where the power row is judged, also adds the controller's own power from a run of its synthesized netlist. The target fails if a level's error or power is missing.
+`make run` builds the controller and the layouts, then simulates the converter at the typical corner at the three levels side by side, one level a core. It says at the start that the runs take about 7 to 20 minutes, and each level prints its line as soon as its run ends, with its 16 codes, the mean-code error, the worst code's distance from ideal and the power. Every code printed carries done and is valid from the first after rst_n release, because the controller holds for 24 cycles after the release with the FIR cleared and the CMFB refreshed. Every level prints its analog power, and level 0, where the power row is judged, also adds the controller's own power from a run of its synthesized netlist. The target fails if a level's figures are missing.
 
 `make converter-speed` runs mean_code at tt and mid-scale, the one level where mean_code adds the controller's own power, once with each controller, side by side, and prints each run's processor time, their ratio, and both runs' 16 codes and power. On commit d314de9, when it ran at level +0.45, the co-simulated run took 232.5 s and the gate-level run 1161.9 s, a ratio of 5.0, at 0.7118 and 0.7110 mW. The codes differ in where three or four codes of 244 fall, explained in doc/notes.rst (Codes of the two controllers).
 
