@@ -63,6 +63,17 @@ Controller race in the whole-converter run
 
 The first mean_code run at ff_hot read 4.19 LSB at level 0, with codes creeping from 122 to 125. The FIR output in transfer carried a 40 mV offset that had nothing to do with the residue, because az was high in k0 together with xfer, and the interlock then kept the top-plate switches open. Probing the controller inside the converter showed the phase counter going from 11 to 8 once and az capturing a glitch on its D input at every k0 edge. ngspice had stepped 0.27 ns across the clock edge, longer than the flops' own clock-to-output time, so it resolved the hold race between the phase flops wrongly. The controller alone at ff_hot, and the converter at tt and ss_cold, sequenced correctly. The converter deck now sets trtol=1, which keeps the timestep short across every edge. The same 1.6 us run then sequences correctly, and the whole sign-off run of `make test` on a clean clone of commit ed66b3d read 0.000 LSB at ff_hot level 0. The flow's own timing of the routed controller has 0.094 ns of hold slack at the fast corner with a clock tree, which the SPICE netlist does not have.
 
+First codes after reset
+-----------------------
+
+``make run`` at tt printed 31 and 216 as the first two codes at mid-scale, 0 and 12 at -0.45 and 255 at +0.45, each with done. The SC-CMFB is refreshed only in k2 to k9, never in reset, so at the end of the first tracking phase the top plates sat far from 0.9 V (0.11 V of common mode at tt, 1.77 V at ff_hot) and the first residue entered the loop with that error. A refresh during reset would not do, because the clock may be stopped in reset and the benches' 12-cycle reset would still leave about 60 mV. The controller now holds for HOLD_CYCLES (24) after every release of rst_n or pd, with track and clear high, so the OTA in unity gain drives the top plates, refresh in the high half of every cycle but the first, and done low. The first conversion after the hold is the first with done.
+
+At tt on commit f14a2be (``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.0`` and ``signoff sim signoff/converter.toml overrange --corner tt``) the first code after rst_n read 127 and every other 128, 1.0 LSB worst against the first_codes row's 1.5. After 1 us of power-down the six codes read 128 128 128 127 128 128, the first done came 36.5 cycles (1.52 us) after the release, and pd_recovery counted 3 conversions from the release, the hold's two among them. The mean-code error at mid-scale moved from 0.000 to 0.0625 LSB, that one code of 127. The supply current in power-down read 9.63 uA against 7.33 uA before, all of it the synthesized controller held in reset (9.61 uA), which now has the hold counter's six flops.
+
+tests/cases/ctrl_early_done.patch makes a copy whose controller raises done in the last cycle of its hold, one conversion early, while the code still reads 0. On that copy at tt, mean_code at level 0 printed codes 0 127 128 ..., code_distance_lsb = 128 and a mean-code error of 8.06 LSB, and then stopped because the controller's power run found done off its clock, so first_codes was not measured there and failed. At level +0.45, where no power run is made, the same copy printed codes 0 243 243 ..., its first done 24.5 cycles after the release, and signoff reported ``row first_codes, missed on the schematic: 243.2 LSB (at most 1.5)`` together with mean_code_tt and mean_code at 15.2 LSB (``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.45`` on a copy of f14a2be with the patch applied).
+
+The wake-up bench now drives refresh with the hold's timing, 23 refreshes from 2.5 cycles after the release and then k2 to k9 of each conversion, and prints first_common_mv, the common mode at the first sampling edge after the hold against settled. At ff_hot and 0 C it read +3.57 mV (common mode 930.6 mV against 927.0 mV settled), and time_us read 1.5425 us, the first sample the bench takes after the hold, against 1.48 us with the old refresh timing (``signoff sim signoff/kowsar.toml wakeup --corner ff_hot --at temp=0`` on commit 018383d). The window grew to 8.05 us, so twelve conversions still follow the hold and the figure can reach 7.04 us. ``make wakeup-unsettled`` at tt and 0 C still printed no time, its last two samples 11.3 mV apart.
+
 Autozero margin with low passives
 ---------------------------------
 
