@@ -114,7 +114,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R21 a shortened wake-up window can no longer fail
      - With ten conversions after release the largest figure the bench can print is 4.98 us, under the 5 us limit, so a common mode that never settles would pass
      - costs wakeup, silently
-     - The bench keeps twelve conversions (5.98 us at most) and prints no time unless its last two samples agree within 2 mV
+     - The bench keeps twelve conversions after the start-up hold (7.04 us at most) and prints no time unless its last two samples agree within 2 mV
      - ``make wakeup-unsettled`` (the bench on a copy whose references climb by 0.2 V over the window printed no time, its last two samples 12.8 mV apart, at tt and 0 C on commit 2512a64)
    * - R22 refresh during reset does not make the first code valid
      - With rst_n held and the clock stopped, as at many power-ups, no refresh runs at all, and with the clock running the benches' 12-cycle reset leaves about 60 mV of a 0.87 V common-mode error (0.8 to the 12th), so the first codes with done stay wrong
