@@ -84,9 +84,8 @@ set ngbehavior=hsa
 # 1.4 mV at most (timestep_study in benches/design.toml). The gate-level
 # netlist keeps trtol=1, because with the default its flops resolved a hold
 # race wrongly at ff_hot.
-# The largest step stays at 0.5 ns. 2 ns and 4 ns cut the Newton iterations by
-# 27% and 30%, but at ff_hot and +0.45 the first conversion after reset then
-# samples 0.19 and 0.26 LSB away from this deck (timestep_study).
+# The largest step stays at 0.5 ns. Against a 0.25 ns reference no step up to
+# 4 ns kept the common mode of conversion 0 within 1 mV at tt (timestep_study).
 CONTROLLERS = {
     "rtl": ("build/kowsar_ctrl_cosim.spice", ".options klu trtol=7 xtrtol=7", 0.5e-9),
     "gates": ("build/kowsar_ctrl.spice", ".options klu trtol=1", 0.5e-9),

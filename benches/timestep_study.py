@@ -83,7 +83,7 @@ def compare(reference_path, trial_path):
     else:
         print(f"worst residue difference = {result['residue_lsb']:.4f} LSB "
               f"(conversion {result['residue_conversion']})")
-    print(f"worst settled common-mode difference = {result['common_mode_mv']:.2f} mV "
+    print(f"worst common-mode difference = {result['common_mode_mv']:.2f} mV "
           f"(conversion {result['common_mode_conversion']})")
     print(f"first conversion common-mode difference = {result['first_common_mode_mv']:.2f} mV")
     for name, run in (("reference", reference), ("trial", trial)):

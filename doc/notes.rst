@@ -353,6 +353,189 @@ The value falls into three groups that do not follow the step, and the 0.5 ns de
 
 The Newton iterations are the steadier measure of cost: 2 ns and 4 ns take 27% and 30% fewer than 0.5 ns. The largest step stays at 0.5 ns, because against the sign-off's deck neither 2 ns nor 4 ns keeps the first conversion after reset at ff_hot within 0.05 LSB. The cause is in the design rather than the step: the first conversion after reset starts with the top plates far from their common mode and its residue enters the loop. Holding the FIR in clear until the common mode has settled after reset or pd release would make that conversion's residue irrelevant, and the step could then be judged again. It was not tried here, since it changes the controller, and pd_recovery would have to be measured again.
 
+After the reset hold
+~~~~~~~~~~~~~~~~~~~~
+
+The controller now holds 24 cycles after reset with the FIR cleared and the common mode refreshed every cycle, which removes the cause of the ff_hot miss above, so the step was judged again. timestep_study now runs 16 conversions with no warm-up, as mean_code does, and compares the common mode from conversion 0 on. We ran it with the co-simulated controller and trtol=7 at largest steps of 0.25 ns (the reference), 0.5 ns (the sign-off's deck), 2 ns and 4 ns, at tt with +0.45 and -0.3311, ff_hot with +0.45 and -0.3311, and ss_cold with -0.45. Each run was ``signoff sim benches/design.toml timestep_study --corner CORNER --at level=LEVEL --at trtol=7 --at max_step_ns=STEP -j 1 --out build/study/CORNER_LEVEL_STEP`` on commit 559941d, with the extracted comparator and OTA and the schematic CDAC and bias. Every trial was compared with ``python3 benches/timestep_study.py compare`` against the reference's command.log. A step holds a case when every residue up to the first differing code lies within 0.05 LSB of the reference and every common mode within 1 mV.
+
+.. list-table:: Against the 0.25 ns reference
+   :header-rows: 1
+
+   * - Corner, level
+     - Step
+     - First differing code
+     - Worst residue difference before it
+     - Worst common-mode difference
+     - Signed mean-code error
+     - Transient timepoints
+     - Processor time
+   * - tt, +0.45
+     - 0.25 ns (reference)
+     -
+     -
+     -
+     - -0.0125 LSB
+     - 49,521
+     - 347 s
+   * -
+     - 0.5 ns
+     - conversion 8
+     - 0.037 LSB (conversion 7)
+     - 1.49 mV (conversion 0)
+     - -0.0125 LSB
+     - 30,330
+     - 240 s
+   * -
+     - 2 ns
+     - none
+     - 0.027 LSB (conversion 14)
+     - 1.19 mV (conversion 0)
+     - -0.0125 LSB
+     - 18,599
+     - 151 s
+   * -
+     - 4 ns
+     - none
+     - 0.034 LSB (conversion 15)
+     - 1.21 mV (conversion 0)
+     - -0.0125 LSB
+     - 17,152
+     - 156 s
+   * - tt, -0.3311
+     - 0.25 ns (reference)
+     -
+     -
+     -
+     - -0.1134 LSB
+     - 49,667
+     - 331 s
+   * -
+     - 0.5 ns
+     - conversion 11
+     - 0.055 LSB (conversion 10)
+     - 1.26 mV (conversion 0)
+     - -0.1134 LSB
+     - 30,529
+     - 217 s
+   * -
+     - 2 ns
+     - none
+     - 0.019 LSB (conversion 14)
+     - 1.07 mV (conversion 0)
+     - -0.1134 LSB
+     - 18,747
+     - 145 s
+   * -
+     - 4 ns
+     - none
+     - 0.019 LSB (conversion 14)
+     - 1.16 mV (conversion 0)
+     - -0.1134 LSB
+     - 17,321
+     - 169 s
+   * - ff_hot, +0.45
+     - 0.25 ns (reference)
+     -
+     -
+     -
+     - -0.0125 LSB
+     - 49,542
+     - 393 s
+   * -
+     - 0.5 ns
+     - none
+     - 0.009 LSB (conversion 15)
+     - 0.58 mV (conversion 0)
+     - -0.0125 LSB
+     - 30,751
+     - 218 s
+   * -
+     - 2 ns
+     - none
+     - 0.019 LSB (conversion 14)
+     - 0.73 mV (conversion 0)
+     - -0.0125 LSB
+     - 19,628
+     - 166 s
+   * -
+     - 4 ns
+     - none
+     - 0.015 LSB (conversion 14)
+     - 0.65 mV (conversion 0)
+     - -0.0125 LSB
+     - 18,004
+     - 169 s
+   * - ff_hot, -0.3311
+     - 0.25 ns (reference)
+     -
+     -
+     -
+     - -0.1134 LSB
+     - 49,672
+     - 356 s
+   * -
+     - 0.5 ns
+     - none
+     - 0.006 LSB (conversion 1)
+     - 0.37 mV (conversion 0)
+     - -0.1134 LSB
+     - 31,123
+     - 228 s
+   * -
+     - 2 ns
+     - none
+     - 0.015 LSB (conversion 14)
+     - 0.55 mV (conversion 0)
+     - -0.1134 LSB
+     - 19,711
+     - 189 s
+   * -
+     - 4 ns
+     - none
+     - 0.016 LSB (conversion 14)
+     - 0.49 mV (conversion 0)
+     - -0.1134 LSB
+     - 18,170
+     - 178 s
+   * - ss_cold, -0.45
+     - 0.25 ns (reference)
+     -
+     -
+     -
+     - -0.0500 LSB
+     - 48,170
+     - 307 s
+   * -
+     - 0.5 ns
+     - conversion 8
+     - 0.012 LSB (conversion 7)
+     - 0.51 mV (conversion 0)
+     - -0.0500 LSB
+     - 29,565
+     - 193 s
+   * -
+     - 2 ns
+     - conversion 8
+     - 0.007 LSB (conversion 0)
+     - 1.67 mV (conversion 0)
+     - -0.0500 LSB
+     - 17,583
+     - 161 s
+   * -
+     - 4 ns
+     - none
+     - 0.012 LSB (conversion 15)
+     - 0.34 mV (conversion 0)
+     - -0.0500 LSB
+     - 16,376
+     - 164 s
+
+No step held every case. At tt the common mode of conversion 0 differed from the reference by 1.07 to 1.49 mV at every step, 0.5 ns included, and at ss_cold by 1.67 mV at 2 ns. The hold does not settle the OTA's output common mode that far. In the reference runs conversion 0 sat 23.3 mV above conversion 15 at tt, 7.3 mV at ff_hot and 12.0 mV at ss_cold, and it takes about four conversions to come within 1 mV, so any difference in integration shows there first. From conversion 1 on every run stayed within 0.59 mV of its reference.
+
+The residues of 2 ns and 4 ns stayed within 0.034 LSB in every case. At 0.5 ns they drifted from the reference by about 0.005 LSB a conversion at tt and reached 0.055 LSB in conversion 10 at -0.3311. The codes that differ are neighbours trading places (243 and 244, 43 and 44 at tt, 13 and 12 at ss_cold), and every run of a case gave the same signed mean-code error. 2 ns and 4 ns took 36 to 40% and 42 to 45% fewer timepoints than 0.5 ns. The processor times come from four runs side by side with other simulations on the machine, so the timepoints are the steadier measure of cost.
+
+The largest step stays at 0.5 ns. 4 ns missed only in conversion 0's common mode at tt, by 0.16 and 0.21 mV over the bar, and judged from conversion 1 on both 2 ns and 4 ns would hold every case while 0.5 ns would not. Raising the step needs either a hold that brings the common mode within 1 mV of its settled value by conversion 0, or a comparison that starts at conversion 1. The gate-level netlist was not run in this study and keeps 0.5 ns.
+
 The model's own characterization decks
 --------------------------------------
 
