@@ -73,8 +73,8 @@ The same hold follows a release of pd, where it also covers the OTA's wake-up.
    :header: "From", "To", "Cycles", "Time", "Run"
    :widths: 20, 20, 15, 15, 10
 
-   "rst_n release", "first done", "36.5", "1.52 us", "E"
-   "pd release", "first done", "36.5", "1.52 us", "E"
+   "rst_n release", "first done", "36.5", "1.52 us", "E, D"
+   "pd release", "first done", "36.5", "1.52 us", "E, D"
 
 The release of rst_n or pd falls on a falling clock edge in the benches, so the count includes the half cycle to the first rising edge. In run E at tt the first codes with done were 127 at mid-scale after rst_n (mean_code), and 128 after 1 us of power-down (overrange bench), within the project rows' 1.5 LSB. The project row pd_latency holds the pd latency within 5 us.
 
@@ -90,6 +90,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    "A", "``make test`` on a clean clone with the lock beside it, 2026-12-23, which ran every sign-off row. Its model bench characterized the blocks at each corner with the extracted OTA and the other blocks as schematics.", "2606f91"
    "B", "``signoff sim benches/design.toml cdac_weights --corner C`` at tt, ss_cold and ff_hot", "20717e4"
    "C", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA and the comparator extracted in every bench that holds them", "cc39f4a"
+   "D", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the start-up hold and the OTA and the comparator extracted in every bench that holds them", "53b7e28"
    "E", "``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.0`` and ``signoff sim signoff/converter.toml overrange --corner tt``, 2026-12-24, with the start-up hold", "f14a2be"
 
 Conversion
@@ -135,8 +136,8 @@ Power is what vdd, vrefp and vrefn deliver at 2 MS/s, averaged over the measured
    "Power at tt, 2 MS/s", "0.716", "mW", "≤ 1.5", "extracted OTA, others schematic", "A"
    "of which analog blocks", "0.692", "mW", "", "extracted OTA, others schematic", "A"
    "of which controller", "0.024", "mW", "", "synthesized netlist alone", "A"
-   "Supply current in power-down, tt, clock running", "7.33", "uA", "", "extracted OTA, others schematic", "A"
-   "of which controller held in reset", "7.31", "uA", "", "synthesized netlist alone", "A"
+   "Supply current in power-down, tt, clock running", "9.63", "uA", "", "extracted OTA and comparator, others schematic", "D"
+   "of which controller held in reset", "9.61", "uA", "", "synthesized netlist alone", "D"
    "of which analog blocks", "about 0.02", "uA", "", "extracted OTA, others schematic", "A"
 
 FIR and OTA
@@ -156,7 +157,7 @@ The OTA, FIR zero and wake-up rows were run at each corner at 0 C and 100 C, and
    "Offset after autozero, 3 sigma", "1.11", "mV", "± 2", "ss_cold", "extracted OTA, FIR schematic", "A"
    "Offset before autozero, 3 sigma", "-5.58", "mV", "reported", "ss_cold", "extracted OTA", "A"
    "FIR zero against its capacitor ratio", "0.54", "%", "≤ 1", "ss_cold, 0 C", "extracted OTA, FIR schematic", "A"
-   "Wake-up after pd release", "1.48", "us", "≤ 5", "", "extracted OTA", "A"
+   "Wake-up after pd release, counted after the start-up hold", "1.54", "us", "≤ 5", "", "extracted OTA", "D"
 
 .. image:: ota_loop.png
    :alt: OTA differential loop gain and phase

@@ -802,3 +802,12 @@ The run of commit cc39f4a, with the coarse offset sweep at 0.5 ns, took 79 min 2
 
 
 The nine mean_code runs are about 40% of it, and three quarters of each is the converter transient at a 0.5 ns largest step. A larger step was not admitted (Largest step of the converter deck), so the next saving lies in the first conversion after reset, whose residue enters the loop while the common mode is still far off. Then come the two circuit faults, which rerun the impulse bench at six corner-temperatures and the model bench at three, and the two converter rows of converter.toml that run alone (overrange and gate_codes).
+
+Sign-off on two cores with the start-up hold
+--------------------------------------------
+
+``make test`` through .ci/run (CI=true) on a clean clone of commit 53b7e28, with a read-only copy of the lock beside it, an empty HOME and nothing else running, under ``taskset -c 0,1`` on 2026-12-24, exited 0 in 86 min 53 s. It ended SIGNOFF PASS in all four configurations with signoff/pending empty and every planted fault caught (logic 49 checks, FIR C2 unit 6.69 %, CDAC unit slip 54.47 dB, OTA and comparator layouts by LVS). The aim of 60 minutes is missed, and so is the 79 min 21 s of cc39f4a on the same machine, although the co-simulated converter deck now runs at a 4 ns largest step. The four ``signoff run``\ s used 10,141 s of processor time (kowsar.toml 8,306 s, converter.toml 1,595 s, comparator.toml 225 s, ota.toml 16 s, user time), against 9,261 s for cc39f4a. kowsar.toml ran for 5,203 s of wall time, so it alone sets the run's length, and its processor time over two cores is already 69 minutes.
+
+The mean_code runs took 255 to 669 s of processor time each, about as before, so the larger step did not show in them. Only part of each run is the converter transient, and the hold adds a microsecond of gate-level simulation to the controller power run at tt and mid-scale (669 s there). The largest run times, summed over runs from the run folders (``python3 doc/signoff_cost.py``, wall time of runs sharing two cores): kowsar mean_code 5,171 s (9 runs, 33.5 %), the FIR C2 fault 1,446 s (7 runs), overrange 1,084 s, the CDAC unit fault 1,018 s (4 runs), converter.toml's mean_code 945 s, gate_codes 934 s, cmp_offset 804 s (30 samples) and fir_offset 790 s (30 samples).
+
+Not tried, and the next candidates: splitting each mean_code run's model characterization from its converter transient so that the two share a core less, timing the converter transient alone at 4 ns against 0.5 ns in one deck to confirm where the saving went, shortening the controller power run's hold by starting it from the hold's end state, and aiming the FIR C2 fault at fewer corner-temperatures where signoff allows.

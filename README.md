@@ -21,13 +21,13 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 Every block is on transistors with junction areas. The OTA and the comparator are drawn (layout/kowsar_ota.py, layout/kowsar_comparator.py), and every bench that holds one of them simulates its Magic extraction, while the CDAC, bias, FIR switches and controller are schematics with estimated wire loads. The routes between blocks are not drawn and stay as estimates in cells/kowsar_adc.spice. Magic extracts capacitance only, so no wire resistance inside the drawn blocks is simulated. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
 
-Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` on a clean clone of commit cc39f4a with the lock beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, which took 79 min 21 s on two cores. That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml, signoff/ota.toml and signoff/comparator.toml, with signoff/pending empty. All five planted faults were caught (logic, FIR C2 unit, CDAC unit slip, OTA layout and comparator layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
+Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` (through .ci/run, CI=true) on a clean clone of commit 53b7e28 with the lock beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, which took 86 min 53 s on two cores. The controller holds for 24 cycles after every release of rst_n or pd, so every code with done is valid from the first (first_codes and pd_first_codes below), and the co-simulated converter deck runs at a 4 ns largest step (doc/notes.rst, After the reset hold). That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml, signoff/ota.toml and signoff/comparator.toml, with signoff/pending empty. All five planted faults were caught (logic 49 checks, FIR C2 unit 6.69 %, CDAC unit slip 54.47 dB, OTA layout and comparator layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
-| mean_code_tt | ≤ 0.25 LSB | 0.050 LSB | tt, levels -0.45, 0, +0.45 | extracted OTA and comparator, other blocks schematic |
-| mean_code | ≤ 0.6 LSB | 0.113 LSB | every corner, three levels (ss_cold, -0.45) | extracted OTA and comparator, other blocks schematic |
-| power | ≤ 1.5 mW | 0.717 mW (analog 0.693, logic 0.024) | tt, level 0 | extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist alone |
+| mean_code_tt | ≤ 0.25 LSB | 0.113 LSB (-0.45) | tt, levels -0.45, 0, +0.45 | extracted OTA and comparator, other blocks schematic |
+| mean_code | ≤ 0.6 LSB | 0.113 LSB | every corner, three levels (tt and ff_hot, -0.45) | extracted OTA and comparator, other blocks schematic |
+| power | ≤ 1.5 mW | 0.719 mW | tt, level 0 | extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist alone |
 | ota_gain | ≥ 55 dB | 60.5 dB | every corner at 0 C and 100 C (ss_cold, 100 C) | extracted OTA |
 | ota_pm | ≥ 60 deg | 97.7 deg | every corner, CDAC as load (ff_hot, 100 C) | extracted OTA |
 | ota_cm_pm | ≥ 45 deg | 101.4 deg | every corner, CMFB hold phase (ff_hot, 100 C) | extracted OTA |
@@ -35,15 +35,15 @@ Each figure below is the worst over the row's corners, levels and temperatures i
 | offset_az | ± 2 mV at 3 sigma | 1.10 mV | ss_cold, 30 samples | extracted OTA and comparator, FIR schematic |
 | offset_raw | reported | -5.58 mV (3 sigma about the mean) | ss_cold, 30 samples | extracted OTA |
 | fir_zero | ≤ 1 % | 0.56 % | every corner at 0 C and 100 C (ss_cold, 0 C) | extracted OTA and comparator, FIR schematic |
-| wakeup | ≤ 5 us | 1.48 us | every corner at 0 C and 100 C, counted in conversions | extracted OTA |
+| wakeup | ≤ 5 us | 1.54 us | every corner at 0 C and 100 C, counted in conversions after the start-up hold (the first sample) | extracted OTA |
 | logic_bench, logic_reset | ≤ 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, ≤ 0 | 0.238 ns, 0.094 ns, 0 | routed controller, slow and fast Liberty | routed layout |
-| agreement | ≤ 0.3 LSB | 0.125 LSB | every corner, three levels (ss_cold, -0.45, and others) | model against extracted OTA and comparator, other blocks schematic |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, ≤ 0 | 0.25 ns, 0.105 ns, 0 | routed controller, slow and fast Liberty | routed layout |
+| agreement | ≤ 0.3 LSB | 0.0625 LSB | every corner, three levels (tt, -0.45, and others) | model against extracted OTA and comparator, other blocks schematic |
 | sndr | ≥ 60 dB | 67.63 dB (tt 68.60, ss_cold 69.31) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
 | sndr_stretch | ≥ 66 dB (stretch) | 67.63 dB | every corner (ff_hot) | model, noise estimated |
 | missing_codes | ≤ 0 | 0 | every corner, noise-free ramp with the FIR in clear | model |
 
-The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.90 dB at tt, 55.92 dB at ss_cold and 55.75 dB at ff_hot, so the noise shaping gains 11.9 to 13.4 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 7.33 uA at tt, 7.31 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
+The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.90 dB at tt, 55.92 dB at ss_cold and 55.75 dB at ff_hot, so the noise shaping gains 11.9 to 13.4 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 9.63 uA at tt, 9.61 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
 
 ![Model spectrum at ff_hot](doc/spectrum.png)
 
@@ -53,7 +53,11 @@ The project adds rows of its own for the design review's cases and the block bud
 |---|---|---|---|
 | mid_rail_mean_code (level +0.15, ss_cold, signoff/converter.toml) | ≤ 0.6 LSB | 0.025 LSB | extracted OTA and comparator, other blocks schematic |
 | overrange_recovery (tt, signoff/converter.toml) | ≤ 0 | 0 | extracted OTA and comparator, other blocks schematic |
-| pd_recovery (tt, signoff/converter.toml), conversions after 1 us of power-down until a code within 3 of 128 | ≤ 6 | 1 | extracted OTA and comparator, other blocks schematic |
+| pd_recovery (tt, signoff/converter.toml), conversions from the release of 1 us of power-down until a code within 3 of 128, the hold's two among them | ≤ 6 | 3 | extracted OTA and comparator, other blocks schematic |
+| first_codes, worst distance of any code with done from ideal, from the first after rst_n release (every corner, three levels) | ≤ 1.5 LSB | 1.2 LSB (ss_cold, +0.45) | extracted OTA and comparator, other blocks schematic |
+| pd_first_codes, worst distance from 128 of any code with done after pd release (tt, signoff/converter.toml) | ≤ 1.5 LSB | 1.0 LSB | extracted OTA and comparator, other blocks schematic |
+| pd_latency, pd release to the first done (tt, signoff/converter.toml) | ≤ 5 us | 1.52 us (36.5 cycles) | extracted OTA and comparator, other blocks schematic |
+| first_common, OTA output common mode at the first sampling edge after pd release against settled (every corner at 0 C and 100 C) | ± 10 mV | +6.04 mV (ss_cold, 100 C) | extracted OTA |
 | cmp_offset (ss_cold, 30 samples) | ± 10 mV at 3 sigma | 4.50 mV | extracted comparator |
 | gate_level_codes (tt, level +0.45, signoff/converter.toml) | ≤ 0 | 0 | extracted OTA and comparator, synthesized controller and other blocks schematic |
 | cdac_input_ron (ss_cold) | ≤ 390 ohm | 272 ohm | schematic |
@@ -84,7 +88,7 @@ The blocks are in cells/ (one block a file) with their benches in benches/. The 
 
 ## Simulation time
 
-The clean-clone run above took 79 min 21 s of wall time under `taskset -c 0,1`, with nothing else running on the machine. Its four sign-off runs used 9,261 s of processor time, about 154 core-minutes (kowsar.toml 7,700 s, converter.toml 1,374 s, comparator.toml 173 s, ota.toml 14 s, user time), and its mean_code runs took 284 to 585 s each. The processor time of a run depends on the machine and its load, and doc/notes.rst (Sign-off on two cores with the drawn comparator) tables the run time of every bench.
+The clean-clone run above took 86 min 53 s of wall time under `taskset -c 0,1`, with nothing else running on the machine, which misses the aim of 60 minutes. Its four sign-off runs used 10,141 s of processor time, about 169 core-minutes (kowsar.toml 8,306 s, converter.toml 1,595 s, comparator.toml 225 s, ota.toml 16 s, user time), and its mean_code runs took 255 to 669 s each. kowsar.toml alone took 5,203 s of wall time, so the locked configuration sets the length of a two-core run. The processor time of a run depends on the machine and its load, and doc/notes.rst (Sign-off on two cores with the start-up hold) says where the time goes.
 
 ## Tools
 
