@@ -24,6 +24,8 @@ POWER_LEVEL = 0.0  # the power row's level
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--controller", choices=sorted(CONTROLLERS), default="rtl")
+    parser.add_argument("--without-model", action="store_true",
+                        help="skip the model's characterization and run, and the agreement")
     args = parser.parse_args()
 
     folder = bench_folder()
@@ -57,6 +59,9 @@ def main():
             print(f"power_mw = {(power + logic) * 1e3:.4f}")
 
     # the model at the same corner and level, characterized again here
+    if args.without_model:
+        print("model not run, so no agreement figure")
+        return report_usage(args.controller)
     parameters = characterize(folder / "characterization")
     program = compile_model(folder / "model")
     model_codes = run_model(program, folder / "model", "level", parameters, MEASURED,
@@ -66,8 +71,12 @@ def main():
     print(f"model mean code {model_mean:.4f}, signed error {model_error:+.4f} LSB")
     print(f"agreement_lsb = {abs(model_error - error):.4f}")
 
+    return report_usage(args.controller)
+
+
+def report_usage(controller):
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"controller {args.controller}, processor time {usage.ru_utime + usage.ru_stime:.1f} s")
+    print(f"controller {controller}, processor time {usage.ru_utime + usage.ru_stime:.1f} s")
     return 0
 
 

@@ -39,6 +39,8 @@ def simulate():
         options = f".options klu trtol={float(trtol):g} xtrtol={float(trtol):g}"
     else:
         options = rtl_options
+    if os.environ.get("SIGNOFF_BYPASS") and "bypass" not in options:
+        options += f" bypass={int(float(os.environ['SIGNOFF_BYPASS']))}"
     step_ns = os.environ.get("SIGNOFF_MAX_STEP_NS")
     max_step = float(step_ns) * 1e-9 if step_ns else rtl_step
 
