@@ -52,10 +52,16 @@ cdec_route dec 0 10f
 xkick vddk 0 kinp kinn kick_clk kdec kowsar_comparator
 xkreg sysclk kdec 0 0 vdig vdig kq sky130_fd_sc_hd__dfxtp_1
 
+* step control
+* Tight tolerances let the step follow the latch, so the cap is 1 ns. At
+* 4f34422 every decision time stayed within 0.007 ns of a 5 ps step at default
+* tolerances at tt, ss_cold and ff_hot, where a 0.05 ns cap alone was 0.015 ns off.
+.options reltol=1e-4 trtol=1
+
 .control
 set num_threads=1
 save vdd cmp_clk sysclk dec q inp inn kinp kinn kick_clk i(vdd)
-tran 10p 620n
+tran 10p 620n 0 1n
 let vh = v(vdd)[0]/2
 let tk = 41.667e-9
 let vd = v(kinp) - v(kinn)
