@@ -99,7 +99,10 @@ set num_threads=1
 save vdd track hold topp topn xdut.tgn xdut.tgp xdut.en_hi
 + xdut.botp_b7 xdut.botn_b7 xdut.gnp7 xdut.gnn7 xdut.gpp7 xdut.gpn7
 + xdut.botp_b6 xdut.gpp6 xdut.botp_b3 xdut.gpp3 xdut.botp_b0 xdut.gpp0 i(vmp) i(vmn) i(vdd)
-tran 20p 540n
+* The step is capped at 50 ps rather than the 20 ps print step. Against a
+* 10 ps run it moved open_delay_ns by 0.005 ns and ref_tau_ns by 0.011 ns at
+* most over the three corners, at under half the processor time (commit 4dfae45).
+tran 20p 540n 0 50p
 let vh = v(vdd)[0]/2
 let tk = 41.667e-9
 let k2 = 2*tk
