@@ -6,16 +6,22 @@
 .param vcm=0.9
 
 * ramp timing
-* Each sweep holds two decisions at the bottom, ramps up over nramp decisions,
-* holds two at the top and ramps back down. Sixty decisions a ramp give 0.5 mV
-* steps on the coarse sweep and 0.05 mV steps on the fine one.
-.param nramp=60
+* Each sweep holds two decisions at the bottom, ramps up, holds two at the top
+* and ramps back down. The coarse sweep ramps over 60 decisions in 0.5 mV steps
+* and the fine one over 30 in 0.05 mV steps.
+.param ncoarse=60
+.param nfine=30
 .param t0={2*tk}
-.param t1={t0 + nramp*tk}
-.param t2={t1 + 2*tk}
-.param t3={t2 + nramp*tk}
-.param tend={t3 + 2*tk}
-.csparam tk={tk} t0={t0} t2={t2} tend={tend}
+.param coarse_up={t0 + ncoarse*tk}
+.param coarse_top={coarse_up + 2*tk}
+.param coarse_down={coarse_top + ncoarse*tk}
+.param coarse_end={coarse_down + 2*tk}
+.param fine_up={t0 + nfine*tk}
+.param fine_top={fine_up + 2*tk}
+.param fine_down={fine_top + nfine*tk}
+.param fine_end={fine_down + 2*tk}
+.csparam tk={tk} t0={t0} coarse_top={coarse_top} coarse_end={coarse_end}
+.csparam fine_top={fine_top} fine_end={fine_end}
 
 * sweeps made, 2 for coarse and fine, which a later .param line may set to 1
 .param sweeps=2
@@ -26,15 +32,18 @@ vdd vdd 0 {vdd}
 vdig vdig 0 {vdd}
 
 * inputs
-* The sweep shape runs from -1 to 1 V. vcenter and vspan scale it into the
-* differential input so that the fine sweep needs only an alter, not a reset.
-vshape shape 0 pwl(0 -1 {t0} -1 {t1} 1 {t2} 1 {t3} -1 {tend} -1)
+* Each sweep shape runs from -1 to 1 V. vcenter and the two spans scale them
+* into the differential input so that the fine sweep needs only an alter, not
+* a reset.
+vcoarse coarse 0 pwl(0 -1 {t0} -1 {coarse_up} 1 {coarse_top} 1 {coarse_down} -1 {coarse_end} -1)
+vfine fine 0 pwl(0 -1 {t0} -1 {fine_up} 1 {fine_top} 1 {fine_down} -1 {fine_end} -1)
 vcenter center 0 0
-vspan span 0 15m
+vcoarse_span coarse_span 0 15m
+vfine_span fine_span 0 0
 
 * 2.5 pF top-plate stand-ins through 1 kohm, as in the decision bench
-bip ip_src 0 v = {vcm} + (v(center) + v(span)*v(shape))/2
-bin in_src 0 v = {vcm} - (v(center) + v(span)*v(shape))/2
+bip ip_src 0 v = {vcm} + (v(center) + v(coarse_span)*v(coarse) + v(fine_span)*v(fine))/2
+bin in_src 0 v = {vcm} - (v(center) + v(coarse_span)*v(coarse) + v(fine_span)*v(fine))/2
 rip ip_src inp 1k
 rin in_src inn 1k
 cip inp 0 2.5p
@@ -55,22 +64,29 @@ save vdd inp inn dec
 
 * sweeps
 * The coarse sweep takes 0.5 mV a decision over +/-15 mV. The fine sweep takes
-* 0.05 mV a decision over +/-1.5 mV around the coarse threshold. Results pass
-* between sweeps in variables, because each tran opens its own plot.
+* 0.05 mV a decision over +/-0.75 mV around the coarse threshold, which lies
+* within 0.25 mV of the true one. Results pass between sweeps in variables,
+* because each tran opens its own plot.
 * The fine sweep limits the step to 0.1 ns. At 0.5 ns its threshold moved by
 * one 0.05 mV step against 0.1 and 0.05 ns, which agreed.
 * The coarse sweep runs at 0.5 ns. At 1 ns the extracted comparator's
 * decisions near its threshold toggled, and a fine sweep centred off the
 * threshold read it up to 1.3 mV away (doc/notes.rst).
-set spans = ( 15e-3 1.5e-3 )
+set coarse_spans = ( 15e-3 0 )
+set fine_spans = ( 0 0.75e-3 )
+set tops = ( "$&coarse_top" "$&fine_top" )
+set ends = ( "$&coarse_end" "$&fine_end" )
 set steps = ( 0.5n 0.1n )
 set center = 0
 set passed = 0
 foreach sweep 1 2
   if $sweep le sweeps
     alter vcenter dc = $center
-    alter vspan dc = $spans[$sweep]
-    tran $steps[$sweep] $&tend
+    alter vcoarse_span dc = $coarse_spans[$sweep]
+    alter vfine_span dc = $fine_spans[$sweep]
+    set ramp_top = $tops[$sweep]
+    set stop_time = $ends[$sweep]
+    tran $steps[$sweep] $stop_time
     let vh = v(vdd)[0]/2
     let vdiff = v(inp) - v(inn)
 
@@ -82,15 +98,14 @@ foreach sweep 1 2
     let before = last - 1
     let change = abs(level[1,$&last] - level[0,$&before])
     let t = time[1,$&last]
-    let up_changes = mean(change*(t gt t0)*(t lt t2))*last
-    let down_changes = mean(change*(t gt t2))*last
+    let up_changes = mean(change*(t gt t0)*(t lt $ramp_top))*last
+    let down_changes = mean(change*(t gt $ramp_top))*last
     let dec_t0 = 99
-    let dec_t2 = -99
-    let dec_end = 99
+    let dec_top = -99
     meas tran dec_t0 find v(dec) at=$&t0
-    meas tran dec_t2 find v(dec) at=$&t2
-    meas tran dec_end find v(dec) at=$&tend
-    let levels_ok = (dec_t0 lt vh) and (dec_t2 gt vh) and (dec_end lt vh)
+    meas tran dec_top find v(dec) at=$ramp_top
+    let dec_end = v(dec)[$&last]
+    let levels_ok = (dec_t0 lt vh) and (dec_top gt vh) and (dec_end lt vh)
     let changes_ok = (abs(up_changes - 1) lt 0.5) and (abs(down_changes - 1) lt 0.5)
 
     * thresholds
@@ -100,11 +115,11 @@ foreach sweep 1 2
     let t_up = -1
     let t_down = -1
     meas tran t_up when v(dec)=$&vh rise=1 td=$&t0
-    meas tran t_down when v(dec)=$&vh fall=1 td=$&t2
-    let found = (t_up gt t0) and (t_down gt t2)
+    meas tran t_down when v(dec)=$&vh fall=1 td=$ramp_top
+    let found = (t_up gt t0) and (t_down gt $ramp_top)
     * Reads stay inside the run when dec never moved, and found fails the sweep.
     let t_up = max(t_up, t0 + tk)
-    let t_down = max(t_down, t2 + tk)
+    let t_down = max(t_down, $ramp_top + tk)
     let t_hit = tk/2 + floor((t_up - tk/2)/tk)*tk
     let t_miss = t_hit - tk
     meas tran vd_hit find vdiff at=$&t_hit
