@@ -97,9 +97,11 @@ xc1n16 topn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 .control
 set num_threads=1
 save vdd topp topn vinp vinn vrefp vrefn i(vsigp) i(vsign) i(vtopp) i(vtopn) dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
-* A 200 ps step limit keeps the weights within 0.005 of a 50 ps run at a
-* third of its time.
-tran 200p 650n
+* The step is capped at 0.5 ns with the 200 ps print step. Against a 50 ps
+* run every weight stayed within 0.0025 unit and the sampling capacitance
+* within 0.25% at tt, ss_cold and ff_hot, in 6 to 10 s against 13 to 17 s
+* with a 200 ps cap (commit 4dfae45).
+tran 200p 650n 0 0.5n
 let tk = 41.6667e-9
 let vh = v(vdd)[0]/2
 let vd = v(topp) - v(topn)
