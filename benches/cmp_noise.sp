@@ -30,6 +30,12 @@ xisk sck_n 0 0 vdig vdig sysclk sky130_fd_sc_hd__inv_1
 xdut vdd 0 inp inn cmp_clk dec kowsar_comparator
 xreg sysclk dec 0 0 vdig vdig q sky130_fd_sc_hd__dfxtp_1
 
+* step control
+* Tight tolerances let the step follow the latch, so the cap is 1 ns. At
+* 4f34422 the estimate stayed within 0.6% of a 1 ps step at tt, ss_cold and
+* ff_hot, where the decision bench's reltol=1e-4 was 1.6% off at tt.
+.options reltol=1e-5 trtol=1
+
 .control
 set num_threads=1
 * The pair's gm is summed over the [gm] vectors in gm_probes, one for each
@@ -37,7 +43,7 @@ set num_threads=1
 * the pair into fingers, so the model bench finds them in the netlist and sets
 * gm_probes at the top of this block. Left unset, no estimate is printed.
 save vdd cmp_clk xdut.outp xdut.outn $gm_probes
-tran 10p 175n
+tran 10p 175n 0 1n
 let vh = v(vdd)[0]/2
 
 * noise estimate
