@@ -5,9 +5,9 @@
 .control
 set num_threads=1
 save topp topn xfir.outp xfir.outn
-* A largest step of 1 ns moved no sample's offset by more than 0.01 mV
-* against the default 0.2 ns cap (doc/notes.rst).
-tran 0.2n 1.6u 0 1n
+* The largest step is 8 ns, since the clock edges set most timepoints. Against
+* a 0.1 ns cap it moved no offset by more than 0.002 mV (4f34422, tt).
+tran 0.2n 1.6u 0 8n
 let vtop = v(topp) - v(topn)
 let vout = v(xfir.outp) - v(xfir.outn)
 

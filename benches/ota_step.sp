@@ -2,12 +2,19 @@
 .param vx=-223m
 .include $ROOT/benches/fir_bench.inc
 
+* A 1 GHz sine on a spare capacitor from 2.99 us holds the timestep near
+* 0.2 ns over the readings, since ngspice takes one largest step for the
+* whole run.
+Vpace pace 0 sin(0 1 1G 2.99u)
+Cpace pace 0 1p
+
 .control
 set num_threads=1
 save xfir.outp xfir.outn track
-* The largest step is 0.5 ns. The default cap of 0.1 ns cost four times the
-* processor time and moved settle_ns by 0.65 ns at most (doc/notes.rst).
-tran 0.1n 3.1u 0 0.5n
+* The six conversions ahead of the step need no fine step, so the largest
+* step is 4 ns. settle_ns read 39.962 ns against 39.944 ns with a 0.05 ns cap
+* (4f34422, tt, 0 C).
+tran 0.1n 3.1u 0 4n
 * OTA outputs, crossed onto the top plates
 let vout = v(xfir.outn) - v(xfir.outp)
 

@@ -75,10 +75,10 @@ xota vdd 0 outn outp outp outn vbn vbp vcn vcp vrefp vrefn refresh kowsar_ota
 .control
 set num_threads=1
 save outp outn vbias_meter#branch
-* A 1 ns largest step moved the settled common mode by 0.5 mV at most against
-* 0.5 ns and left every figure as it was (doc/notes.rst).
-* The window ends just after the last sample, at 8.0425 us.
-tran 0.2n 8.05u 0 1n
+* The refresh edges set most timepoints, so the largest step is 4 ns.
+* first_common_mv read 2.481 mV against 2.488 mV with a 0.05 ns cap
+* (4f34422, tt, 0 C). The window ends just after the last sample, at 8.0425 us.
+tran 0.2n 8.05u 0 4n
 
 * bias supply current in power-down
 meas tran pd_current avg vbias_meter#branch from=0.5u to=0.95u
