@@ -54,9 +54,10 @@ xkreg sysclk kdec 0 0 vdig vdig kq sky130_fd_sc_hd__dfxtp_1
 
 * step control
 * Tight tolerances let the step follow the latch, so the cap is 1 ns. At
-* 4f34422 every decision time stayed within 0.007 ns of a 5 ps step at default
-* tolerances at tt, ss_cold and ff_hot, where a 0.05 ns cap alone was 0.015 ns off.
-.options reltol=1e-4 trtol=1
+* 4f34422 every decision time stayed within 0.002 ns of a 5 ps step at default
+* tolerances at tt, ss_cold and ff_hot, and within 0.004 ns at ss_cold with the
+* comparator on 1.45 V (7.32 ns). A 0.05 ns cap alone was 0.015 ns off.
+.options reltol=1e-5 trtol=1
 
 .control
 set num_threads=1
