@@ -3,7 +3,6 @@
 * This deck goes on from the node voltages that model_settle.sp left at the
 * start of conversion 2, so its time 0 is that instant. Every source of the
 * FIR bench repeats each conversion except the clear, which is held low here.
-* The readings run at a 0.2 ns step.
 *
 * The bench's input stays at 0.9 V (vx = 0). The impulse is a current of
 * vpulse/2 over 1 kohm into each input node, which behind the bench's own
@@ -22,18 +21,34 @@ Ipulsep 0 vinp pwl(0 0 {tconv+6*tk} 0 {tconv+6*tk+tr} {ipulse}
 Ipulsen 0 vinn pwl(0 0 {tconv+6*tk} 0 {tconv+6*tk+tr} {-ipulse}
 + {2*tconv+6*tk} {-ipulse} {2*tconv+6*tk+tr} 0)
 
+* Step pacing. The run takes a 4 ns largest step, and these two sources hold
+* it near 25 ps from k2 to 0.3 tk after it in conversions 3 and 5, where the
+* top-plate switches open under the bottom plates' swing and set the charge
+* that top_zero and top_pulse read. Their truncation error sets the step, and
+* they connect to nothing else.
+.param tpace={2*tk-1n} wpace={0.3*tk+1n} fpace=5g
+Vwindow window 0 pwl(0 0 {tconv+tpace-0.5n} 0 {tconv+tpace} 1 {tconv+tpace+wpace} 1
++ {tconv+tpace+wpace+0.5n} 0 {3*tconv+tpace-0.5n} 0 {3*tconv+tpace} 1
++ {3*tconv+tpace+wpace} 1 {3*tconv+tpace+wpace+0.5n} 0)
+Bpaces pace_sin 0 v = v(window)*sin({6.283185307*fpace}*time)
+Bpacec pace_cos 0 v = v(window)*cos({6.283185307*fpace}*time)
+Cpaces pace_sin 0 1n
+Cpacec pace_cos 0 1n
+
 .control
 set num_threads=1
 save topp topn
 alter @vclear[pulse] = [ 0 0 0 1n 1n 1n 1 ]
-tran 0.2n 1.61u uic
+tran 0.2n 1.624u 0 4n uic
 let vtop = v(topp) - v(topn)
 
-* residues at k11, before c1_track opens, and top plates after C1 rejoins
+* Residues at k11, before c1_track opens, and top plates just before k3. The
+* top plates ring from k2 to about 2.8 tk, and a reading at 2.95 tk falls
+* where they are flat between the coarse steps.
 meas tran res_zero find vtop at=0.46875u
-meas tran top_zero find vtop at=0.60208u
+meas tran top_zero find vtop at=0.62292u
 meas tran res_pulse find vtop at=1.46875u
-meas tran top_pulse find vtop at=1.60208u
+meas tran top_pulse find vtop at=1.62292u
 let residue_mv = (res_pulse - res_zero)*1000
 print residue_mv
 .endc

@@ -1,6 +1,6 @@
 * kowsar_fir impulse bench: the two conversions after the clear, at a coarse step
 
-* Nothing is read before conversion 2, so conversions 0 and 1 run at a 1 ns
+* Nothing is read before conversion 2, so conversions 0 and 1 run at a 4 ns
 * largest step, and model_impulse.sp goes on from the node voltages at the
 * start of conversion 2. They are written with write to an ASCII raw file,
 * not with wrnodev, because wrnodev keeps six digits and drops every node
@@ -9,7 +9,7 @@
 .param vx=0
 .include $ROOT/benches/fir_bench.inc
 .csparam tconv={tconv}
-.tran 0.2n {2*tconv} {2*tconv-2n} 1n
+.tran 0.2n {2*tconv} {2*tconv-2n} 4n
 
 * The run is a .tran line rather than a tran command, which would take its
 * times through $& at six digits and stop 0.8 ps short of conversion 2.
