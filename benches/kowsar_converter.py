@@ -84,12 +84,14 @@ set ngbehavior=hsa
 # 1.4 mV at most (timestep_study in benches/design.toml). The gate-level
 # netlist keeps trtol=1, because with the default its flops resolved a hold
 # race wrongly at ff_hot.
-# The co-simulated deck's largest step is 4 ns. Against a 0.25 ns reference it
-# kept every residue within 0.034 LSB and the settled common mode within 0.59 mV
-# at tt, ff_hot and ss_cold (timestep_study, doc/notes.rst).
+# Both decks take a largest step of 4 ns. Against a 0.25 ns reference the
+# co-simulated deck kept every residue within 0.034 LSB and the settled common
+# mode within 0.59 mV at tt, ff_hot and ss_cold, and the gate-level deck every
+# residue within 0.0034 LSB and the common mode within 0.18 mV at tt and ff_hot
+# (timestep_study, doc/notes.rst).
 CONTROLLERS = {
     "rtl": ("build/kowsar_ctrl_cosim.spice", ".options klu trtol=7 xtrtol=7", 4e-9),
-    "gates": ("build/kowsar_ctrl.spice", ".options klu trtol=1", 0.5e-9),
+    "gates": ("build/kowsar_ctrl.spice", ".options klu trtol=1", 4e-9),
 }
 
 NAMES = [f"v(code{bit})" for bit in range(8)] + ["v(done)", "energy"]

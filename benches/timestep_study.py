@@ -33,35 +33,37 @@ def simulate():
     folder = bench_folder()
     level = float(os.environ["SIGNOFF_LEVEL"])
     vdd = float(os.environ["SIGNOFF_VDD"])
-    _, rtl_options, rtl_step = CONTROLLERS["rtl"]
+    controller = "gates" if float(os.environ.get("SIGNOFF_GATES", "0")) else "rtl"
+    conversions = int(float(os.environ.get("SIGNOFF_CONVERSIONS", MEASURED)))
+    _, default_options, default_step = CONTROLLERS[controller]
     trtol = os.environ.get("SIGNOFF_TRTOL")
     if trtol:
         options = f".options klu trtol={float(trtol):g} xtrtol={float(trtol):g}"
     else:
-        options = rtl_options
+        options = default_options
     if os.environ.get("SIGNOFF_BYPASS") and "bypass" not in options:
         options += f" bypass={int(float(os.environ['SIGNOFF_BYPASS']))}"
     step_ns = os.environ.get("SIGNOFF_MAX_STEP_NS")
-    max_step = float(step_ns) * 1e-9 if step_ns else rtl_step
+    max_step = float(step_ns) * 1e-9 if step_ns else default_step
 
-    codes, time, table = run_converter(folder, vdd, [level], MEASURED,
+    codes, time, table = run_converter(folder, vdd, [level], conversions, controller,
                                        probes=OUTPUTS + TOP_PLATES, options=options,
                                        max_step=max_step)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     timepoints, analysis = read_usage(folder / "converter.log")
-    _, error = mean_code_error(codes, level, 1, MEASURED)
+    _, error = mean_code_error(codes, level, 1, conversions)
 
     # residue after the last trial
     difference = [p - n for p, n in zip(table[TOP_PLATES[0]], table[TOP_PLATES[1]])]
     residues = [interpolate(time, difference, conversion_start(index) + RESIDUE_AT) / TOP_LSB
-                for index in range(MEASURED)]
+                for index in range(conversions)]
 
     # OTA output common mode late in k11, after the last refresh edge
     common = [(a + b) / 2 for a, b in zip(table[OUTPUTS[0]], table[OUTPUTS[1]])]
     samples = [interpolate(time, common, conversion_start(index) + 11.5 * PERIOD)
-               for index in range(MEASURED)]
+               for index in range(conversions)]
 
-    print(f"options: {options.strip()}, largest step {max_step * 1e9:g} ns")
+    print(f"controller {controller}, options: {options.strip()}, largest step {max_step * 1e9:g} ns")
     print("codes: " + " ".join(str(code) for code in codes))
     print("residue_lsb: " + " ".join(f"{residue:+.4f}" for residue in residues))
     print("common_mode_mv: " + " ".join(f"{sample * 1e3:.2f}" for sample in samples))
