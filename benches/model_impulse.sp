@@ -21,11 +21,12 @@ Ipulsep 0 vinp pwl(0 0 {tconv+6*tk} 0 {tconv+6*tk+tr} {ipulse}
 Ipulsen 0 vinn pwl(0 0 {tconv+6*tk} 0 {tconv+6*tk+tr} {-ipulse}
 + {2*tconv+6*tk} {-ipulse} {2*tconv+6*tk+tr} 0)
 
-* Step pacing. The run takes a 4 ns largest step, and these two sources hold
+* Step pacing. The run takes a 1 ns largest step, and these two sources hold
 * it near 25 ps from k2 to 0.3 tk after it in conversions 3 and 5, where the
 * top-plate switches open under the bottom plates' swing and set the charge
 * that top_zero and top_pulse read. Their truncation error sets the step, and
-* they connect to nothing else.
+* they connect to nothing else. At 4 ns the transfer into conversion 5 moved
+* the zero by 0.0011 (d4358b1, ss_cold at 0 C).
 .param tpace={2*tk-1n} wpace={0.3*tk+1n} fpace=5g
 Vwindow window 0 pwl(0 0 {tconv+tpace-0.5n} 0 {tconv+tpace} 1 {tconv+tpace+wpace} 1
 + {tconv+tpace+wpace+0.5n} 0 {3*tconv+tpace-0.5n} 0 {3*tconv+tpace} 1
@@ -39,7 +40,7 @@ Cpacec pace_cos 0 1n
 set num_threads=1
 save topp topn
 alter @vclear[pulse] = [ 0 0 0 1n 1n 1n 1 ]
-tran 0.2n 1.624u 0 4n uic
+tran 0.2n 1.624u 0 1n uic
 let vtop = v(topp) - v(topn)
 
 * Residues at k11, before c1_track opens, and top plates just before k3. The
