@@ -38,11 +38,9 @@ MODEL_SOURCES = ["model/kowsar_model_tb.sv", "model/kowsar_model.sv", "rtl/kowsa
 # follows the deck's own. The offset deck's fine sweep resolves a mismatched
 # comparator's offset to 0.05 mV; with nominal devices the coarse sweep alone
 # read within 0.0001 mV of both sweeps at every corner (the model bench's logs
-# of the clean-clone sign-off of bdb210c). The impulse readings keep the FIR
-# bench's 0.2 ns step: with the whole deck at 1 ns the model's zero at ff_hot
-# fell from 0.9418 to 0.9203 and the agreement row read 0.25 LSB at +0.45
-# against 0.125 LSB at 0.2 ns (and 0.1875 LSB at 0.5 ns), with the transistor
-# codes of that sign-off.
+# of the clean-clone sign-off of bdb210c). The impulse deck's own comments
+# give its steps: a uniform 1 ns step without the paced windows moved the zero
+# at ff_hot from 0.9418 to 0.9203.
 DECK_PARAMETERS = {"cmp_offset": {"sweeps": "1"}}
 
 # Decks that read the comparator pair's gm, with the instance, its subcircuit
