@@ -13,8 +13,8 @@ Cpace pace 0 1p
 set num_threads=1
 save topp topn xfir.outp xfir.outn
 * The largest step is 8 ns elsewhere, since the clock edges set most timepoints.
-* Without the pacer, ss_cold sample 4 read 0.490 mV at an 8 ns and at a 2 ns
-* cap against 0.426 mV with a 0.1 ns cap, and 0.428 mV with it (4f34422).
+* Without the pacer, one ss_cold mismatch draw read 0.490 mV at an 8 ns and at
+* a 2 ns cap against 0.426 mV with a 0.1 ns cap, and 0.428 mV with it (4f34422).
 tran 0.2n 1.6u 0 8n
 let vtop = v(topp) - v(topn)
 let vout = v(xfir.outp) - v(xfir.outn)
