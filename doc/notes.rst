@@ -811,3 +811,476 @@ Sign-off on two cores with the start-up hold
 The mean_code runs took 255 to 669 s of processor time each, about as before, so the larger step did not show in them. Only part of each run is the converter transient, and the hold adds a microsecond of gate-level simulation to the controller power run at tt and mid-scale (669 s there). The largest run times, summed over runs from the run folders (``python3 doc/signoff_cost.py``, wall time of runs sharing two cores): kowsar mean_code 5,171 s (9 runs, 33.5 %), the FIR C2 fault 1,446 s (7 runs), overrange 1,084 s, the CDAC unit fault 1,018 s (4 runs), converter.toml's mean_code 945 s, gate_codes 934 s, cmp_offset 804 s (30 samples) and fir_offset 790 s (30 samples).
 
 Not tried, and the next candidates: splitting each mean_code run's model characterization from its converter transient so that the two share a core less, timing the converter transient alone at 4 ns against 0.5 ns in one deck to confirm where the saving went, shortening the controller power run's hold by starting it from the hold's end state, and aiming the FIR C2 fault at fewer corner-temperatures where signoff allows.
+
+Cutting the sign-off's processor time
+-------------------------------------
+
+The two-core sign-off of 53b7e28 took 86 min 53 s and 10,141 s of processor time, so the 60-minute bar needs about a third less processor time. Every bench that the sign-off runs many times was profiled, and each cut below was judged against a converged reference (a finer step or tighter tolerances), on the figures the rows read and on the model's parameters, never only against the deck it replaces. Several of the old decks turned out to be further from their references than the new ones. No row, corner, level, temperature, sample count or seed was removed. The runs were made alone on one core each with ``signoff sim`` or with plain ngspice on copies of its run decks, on a machine shared with other such runs, so processor times compare only within a table unless they say otherwise.
+
+The impulse decks
+~~~~~~~~~~~~~~~~~
+
+The pair model_settle.sp and model_impulse.sp now runs at a coarse step with
+fine steps only where the zero is set (aaa75b8, on top of 4f34422).
+model_settle.sp takes a 4 ns largest step (was 1 ns). model_impulse.sp takes
+a 1 ns largest step (was 0.2 ns), and two sources that connect to nothing
+else (a sine and a cosine of 5 GHz on 1 nF, switched on by a PWL window) hold
+the step near 25 ps from 1 ns before k2 to 0.3 tk after it in conversions 3
+and 5. There the top-plate switches open while the bottom plates swing by up
+to 0.4 V, and that sets the charge the top plates keep. The top plates are
+read at 2.95 tk instead of 2.45 tk, because at 2.45 tk they still ring from
+k2 (at ss_cold they are still settling), while from 2.8 tk on they are flat
+to 0.1 uV. The zero pair stays in conversions 2 and 3 and the pulse in
+conversion 4, so the figures keep their meaning.
+
+The reference is the pair of 4f34422 with its impulse deck at a 25 ps
+largest step throughout, from the same 1 ns settle run, read at 2.95 tk. At
+the reference step the 2.45 and 2.95 tk readings agree within 0.00001 in the
+zero and 0.0002 mV in the offset at tt 0 C and ff_hot 100 C. The step
+convergence at ff_hot and 100 C was not monotonic: 0.94169, 0.94189, 0.94078
+and 0.94113 at 0.2, 0.1, 0.05 and 0.025 ns, so 0.1 ns is no reference. A 1 ns
+settle with a 0.1 ns impulse deck matched one uninterrupted 0.1 ns run from
+the clear within 0.00002 in the zero, so the settle step does not enter the
+reference. Figures are zero and fir_offset in mV, with the difference from
+the reference in parentheses.
+
+=============  =================  ===========================  ===========================
+Case           Reference          4f34422 (0.2 ns)             aaa75b8
+=============  =================  ===========================  ===========================
+tt 0 C         0.93780, -0.1439   0.94099 (+0.00319), +0.016   0.93781 (+0.00001), -0.003
+tt 100 C       0.94025, -0.2311   0.93931 (-0.00094), +0.009   0.93987 (-0.00038), -0.007
+ss_cold 0 C    0.93815, -0.1018   0.93588 (-0.00227), -0.037   0.93860 (+0.00045), +0.001
+ss_cold 100 C  0.93835, -0.1948   0.93720 (-0.00115), +0.008   0.93817 (-0.00018), -0.001
+ff_hot 0 C     0.93740, -0.1857   0.93833 (+0.00094), +0.056   0.93781 (+0.00041), +0.006
+ff_hot 100 C   0.94112, -0.2726   0.94172 (+0.00060), +0.028   0.94112 (-0.00001), +0.008
+=============  =================  ===========================  ===========================
+
+zero_error_pct follows the zero (0.0133 % per 0.0001 of zero), so the new
+deck's row figures sit within 0.06 % of the reference's (tt 0 C: 0.361 %
+against 0.359 %; largest, ss_cold 0 C: 0.277 % against 0.322 %), against up
+to 0.34 % for the 0.2 ns deck. The old deck was itself outside the model's
+tolerance at four of the six cases.
+
+Trials that did not hold: a whole impulse deck at 0.5 or 1 ns (zero 0.93265
+and 0.92225 at ff_hot 100 C); 1 ns with chgtol=1e-16 or 1e-17 (0.0011 and
+0.0008 off); Gear at 1, 0.5 and 0.2 ns (0.0005 to 0.0009 below the trap
+result); pacing with a sine alone, whose uneven steps left 20 uV on the top
+plates; a 4 ns largest step in the impulse deck (0.0011 off at ss_cold 0 C,
+from the coarse transfer into conversion 5); and a residue put on the top
+plates by a current in conversion 3, which ends the run a conversion sooner
+but moved the zero by 0.0007 at ff_hot 100 C, because the two pairs then sit
+at a different point of the loop's settling from the clear.
+
+Processor time of fir_impulse (both temperatures, signoff sim -j 1, not the
+same machine load): tt 185 s before and 99 s after, ss_cold 210 s and 93 s,
+ff_hot 191 s and 112 s. Run side by side at tt and 0 C under the same load,
+the old pair took 16.8 s (settle) and 49.1 s (impulse), 65.9 s in all, and
+the new pair 12.7 s and 26.5 s, 39.2 s in all: a cut of 40 %, short of
+half. Of the new impulse deck's 3,044 accepted points, 1,192 fall in the
+two 25 ps windows, and the rest are the 1 ns step over 3.25 conversions.
+Further cuts not yet judged against the reference: a 3 GHz pacing rate, a
+2 ns largest step with the transfer phase (k11 to k2) of conversions 2 to 3
+and 4 to 5 paced at about 0.2 ns, and a narrower window at the fast
+corners.
+
+The planted C2 fault (one unit of C2 missing), applied to a copy, read
+6.26 % and 6.53 % at tt 0 and 100 C with the decks of d4358b1 (4 ns impulse
+step), against the row's 1 %. The model at tt (signoff sim ... model) with
+aaa75b8 printed zero 0.938039 and fir_offset -0.160 mV, against 0.936416 and
+-0.111 mV at 4f34422; the reference at tt and 27 C is 0.93810 and -0.159 mV.
+sndr_db read 68.88 against 68.60 dB, sndr_plain_db 55.94 against 55.90, and
+missing_codes 0 in both. The CDAC weights and the noise figures also moved
+between the two runs, which comes from other decks changed since 4f34422.
+The model bench took 82 s of processor time against 117 s.
+
+FIR offset, OTA step and wake-up benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We profiled the three benches with ``rusage all`` on copies of their ``signoff sim`` decks (commit 4f34422, one ngspice thread). The clock and refresh edges set most of the Newton iterations, so a larger cap saves fewer processor seconds than timepoints: an iteration takes more work when the steps are long. Each fir_offset run also spends about 8 s reading and expanding the netlist, whatever its step. ngspice takes one largest step for a whole run, so where the readings need a fine step we pace it with a spare capacitor driven by a 1 GHz sine, which holds the step near 0.2 ns while it runs and costs nothing before it starts. In fir_offset a second sine, 40 periods later, cancels the first, so the pacing stops after the readings window.
+
+The reference for every figure is the same deck at a finer cap: 0.1 ns for fir_offset and 0.05 ns for ota_step and wakeup (at 0.1 ns ota_step read 40.161 ns and wakeup 2.726 mV at tt and 0 C, so neither had converged there). The decks after the cut are those of commits 951b5ec and 043d325, run on the same cells. The ss_cold samples are the sign-off's first five (``signoff sim signoff/kowsar.toml fir_offset --corner ss_cold --samples 5``, and the same run folders at a 0.1 ns cap). The other copies ran without signoff's start-up file (``ngbehavior=hsa``), which changes the mismatch draws but moved no nominal figure by more than 0.003 mV, so their comparisons stand. Five draws of that kind at ss_cold stayed within 0.003 mV of their own 0.1 ns runs after the cut.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Reference
+     - Before
+     - After
+   * - fir_offset offset_mv, tt / ss_cold / ff_hot
+     - 0.0746 / 0.0794 / 0.0168 mV
+     - 0.0724 mV at tt
+     - 0.0708 / 0.0813 / 0.0184 mV
+   * - fir_offset offset_mv, ss_cold samples 1 to 5
+     - -0.0167, 0.1446, 0.3143, 0.0691, -0.0261 mV
+     -
+     - -0.0116, 0.1461, 0.3163, 0.0733, -0.0255 mV
+   * - fir_offset raw_offset_mv, ss_cold samples 1 to 5
+     - -3.1531, -0.4397, 3.0752, -0.2798, -0.4909 mV
+     -
+     - -3.1558, -0.4406, 3.0734, -0.2794, -0.4914 mV
+   * - ota_step settle_ns, tt, 0 / 100 C
+     - 39.944 / 46.558 ns
+     - 40.685 ns at 0 C (+1.9 %)
+     - 39.962 / 46.784 ns (+0.05 / +0.49 %)
+   * - ota_step settle_ns, ss_cold, 0 / 100 C
+     - 43.336 / 50.039 ns
+     - 50.258 ns at 100 C
+     - 43.689 / 50.096 ns (+0.81 / +0.11 %)
+   * - ota_step settle_ns, ff_hot, 0 / 100 C
+     - 36.554 / 42.623 ns
+     -
+     - 36.492 / 42.913 ns (-0.17 / +0.68 %)
+   * - wakeup first_common_mv, tt, 0 C
+     - 2.488 mV
+     - 1.930 mV
+     - 2.481 mV
+   * - wakeup first_common_mv, ss_cold, 0 / 100 C
+     - 2.852 / 6.227 mV
+     - 6.147 mV at 100 C
+     - 2.855 / 6.000 mV
+   * - wakeup first_common_mv, ff_hot, 0 / 100 C
+     - 3.407 / 1.292 mV
+     - 3.529 mV at 0 C
+     - 3.454 / 1.271 mV
+
+wakeup's time_us read 1.5425 us in every run, before and after. Its settled common mode is about 1.5 mV below the reference at ff_hot and 0 C with every cap from 1 to 4 ns (927.61 mV at 1 ns, 927.37 mV at 4 ns, 929.01 mV at 0.05 ns), so the 4 ns cap loses nothing there against today's deck.
+
+Processor time, old and new deck side by side on the same base folder (user seconds, Newton iterations in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - fir_offset, tt
+     - 24.6 s (11,710)
+     - 20.1 s (9,865)
+   * - fir_offset, ss_cold sample 1
+     - 24.5 s (11,739)
+     - 24.8 s (9,955)
+   * - ota_step, tt, 0 C
+     - 61.9 s (30,468)
+     - 45.5 s (20,356)
+   * - ota_step, ss_cold, 100 C
+     - 52.8 s (27,987)
+     - 38.6 s (19,016)
+   * - wakeup, tt, 0 C
+     - 65.1 s (49,101)
+     - 44.6 s (38,662)
+   * - wakeup, ss_cold, 100 C
+     - 68.4 s (44,940)
+     - 51.5 s (35,663)
+
+The decks now read as follows. fir_offset caps its step at 8 ns and paces it from 1.45 to 1.49 us, where the autozero and C1 switches open: without the pacer, one ss_cold mismatch draw read 0.490 mV at 8 ns and 0.489 mV at 2 ns and 4 ns against 0.426 mV, while the nominal decks stayed within 0.007 mV, and pacing the transfer into conversion 3 did not help. Its analysis time fell by 7 to 24 %, but the netlist setup is unchanged, so the whole run gains 0 to 18 %. ota_step runs the six conversions ahead of the step at a 4 ns cap and paces the readings from 2.99 us. A 2 GHz pacer read 43.434 ns at ss_cold and 0 C (+0.23 %) at 14 % more iterations, which we did not take. wakeup keeps ``trtol=1`` and takes a 4 ns cap. With ``trtol=2`` it ran 12 % fewer iterations, and in four runs first_common_mv stayed within 0.11 mV and time_us at 1.5425 us, but the settled common mode moved by up to 2.7 mV against the reference (ff_hot, 0 C), so we kept ``trtol=1``. ``make wakeup-unsettled`` still printed no time (last two samples 11.2 mV apart) with the 4 ns cap.
+
+Two shorter windows were tried and dropped. Reading fir_offset from conversion 1 into 2 gave 0.1555 mV against 0.0746 mV at tt (0.1 ns), because the loop has not settled from the clear. Moving ota_step's step into conversion 2 (a current into each input node, which reproduced the deck's 40.685 ns at conversion 5) read 41.301 ns at 0.1 ns against 40.161 ns, and 46.16 ns in conversion 1.
+
+Comparator benches
+~~~~~~~~~~~~~~~~~~
+
+We cut the processor time of cmp_decide, cmp_offset and cmp_noise on 4f34422.
+Each deck was run alone on a core with ``rusage all``. The decks at 10 ps and
+0.1 ns spent almost every timepoint at the step cap, in the quiet parts of each
+clock cycle as much as in the decisions. cmp_decide ran 62,196 timepoints over
+620 ns. The references were the same decks at a finer step with default
+tolerances: 5 ps for cmp_decide, 1 ps for cmp_noise, and for cmp_offset
+0.1 ns on the coarse sweep and 0.05 ns on the 60-decision fine sweep.
+Processor times are those of ngspice alone (``signoff sim`` adds about 1 s),
+and they moved by up to 30% with the load of the machine.
+
+A larger step cap with default tolerances did not converge on the latch. At
+tt, decide_ns read 1.9518, 1.9862, 1.9085 and 1.7749 ns with caps of 0.05,
+0.1, 0.2 and 1 ns, against 1.9411 ns. With ``reltol=1e-5 trtol=1`` and a 1 ns
+cap, the step follows the regeneration and the decks stay close to the
+reference. At ``reltol=1e-4`` the decision bench was within 0.007 ns at the
+three corners, but it read 0.025 ns late at ss_cold with the comparator on
+1.45 V (7.32 ns decisions, near the 8 ns limit). It was also 1.6% low on the
+noise estimate at tt. So both decks use 1e-5.
+
+.. list-table:: cmp_decide.decide_ns (ns), kowsar.toml and comparator.toml alike
+   :header-rows: 1
+
+   * - Corner
+     - 5 ps reference
+     - 10 ps (before)
+     - 1 ns cap, reltol=1e-5, trtol=1
+     - Processor time before / after
+   * - tt
+     - 1.9411
+     - 1.9413
+     - 1.9402
+     - 59 s / 12 to 15 s
+   * - ss_cold
+     - 3.7748
+     - 3.7751
+     - 3.7757
+     - 55 s / 12 to 15 s
+   * - ff_hot
+     - 1.3911
+     - 1.3914
+     - 1.3901
+     - 50 s / 12 s
+   * - ss_cold, comparator on 1.45 V
+     - 7.3241
+     - (not run)
+     - 7.3279
+     - 129 s at 5 ps / 15 s
+
+Every decision time lies within 0.002 ns of the reference at the three
+corners, and wrong_decisions and dec_glitches stay 0. kickback_mv,
+kick_cm_mv and idle_ua are within 0.1%. kick_residual_uv stays below 1.6 uV
+in every run, and it scatters by about 1 uV between the 5 ps and 10 ps decks
+themselves. The bench still fails its rows. With the comparator on 1.3 V at
+ss_cold, decide_ns reads 16.46 ns, as at 10 ps. On 1.2 V, both decks count
+seven wrong decisions.
+
+In cmp_offset the fine sweep was the cost, with 52,000 timepoints against
+14,000 for the coarse sweep. Its step could not grow. At 0.2 ns the second
+sample moved by 0.050 mV, and at 0.5 and 1 ns decisions near the threshold
+toggled and the sweep printed no offset. Tight tolerances on both sweeps saved
+nothing, because the coarse sweep grew from 14,000 to 33,700 timepoints. The
+coarse centre lies within 0.25 mV of the threshold, and in these runs it was
+within 0.15 mV. So the fine sweep now ramps over 30 decisions across
++/-0.75 mV, in the same 0.05 mV steps, which is half its length. The coarse
+sweep, and with it the model's ``sweeps=1`` reading, is unchanged.
+
+.. list-table:: cmp_offset.offset_mv (mV), nominal and the first five ss_cold samples
+   :header-rows: 1
+
+   * - Run
+     - Reference
+     - Before
+     - After
+     - sweeps=1, reference
+     - sweeps=1, after
+   * - tt
+     - 0.04932
+     - 0.04933
+     - 0.04933
+     - -0.00034
+     - -0.00033
+   * - ss_cold
+     - 0.04937
+     - 0.04938
+     - 0.04938
+     - -0.00031
+     - -0.00031
+   * - ff_hot
+     - 0.04917
+     - 0.04918
+     - 0.04918
+     - -0.00041
+     - -0.00040
+   * - sample 1
+     - 1.07447
+     - 1.09948
+     - 1.09949
+     - 0.99971
+     - 0.99972
+   * - sample 2
+     - -3.40096
+     - -3.40096
+     - -3.40096
+     - -3.50049
+     - -3.50049
+   * - sample 3
+     - 0.24939
+     - 0.24941
+     - 0.24940
+     - 0.24970
+     - 0.24972
+   * - sample 4
+     - -1.60050
+     - -1.60052
+     - -1.60051
+     - -1.50023
+     - -1.50025
+   * - sample 5
+     - -0.40055
+     - -0.40054
+     - -0.40054
+     - -0.50030
+     - -0.50029
+
+The shorter fine sweep makes exactly the decisions of the old one in every run.
+Sample 1 has one point of its fine ramp (1.071 mV) on the threshold, so its
+reading moves by half a ramp step with the step size. It reads 1.0995, 1.0745
+and 1.0495 mV at 0.1, 0.05 and 0.025 ns, and the same 1.0995 mV before and
+after the change. The five samples give a 3 sigma of -6.06579 mV before and
+after. With an offset of 8.13 mV built into the comparator, the reference,
+the old deck and the new deck all read 8.1493 mV, and with 20 mV there is no
+offset, so the row fails. Five samples take 79 s against 128 s (``signoff
+sim``), and the nominal tt run takes 13 s against 23 s.
+
+cmp_noise reads noise_estimate_uv of 199.10, 181.97 and 222.92 uV at tt,
+ss_cold and ff_hot. The 1 ps reference reads 198.92, 182.42 and 221.68 uV, so
+the change is within 0.6%. The 10 ps deck read 198.65, 182.40 and 219.73 uV,
+up to 0.9% off. A run takes 2.5 to 2.8 s against 7 to 9 s.
+
+Over a sign-off, that saves about 300 s on the six decision runs, 290 s on the
+30 offset samples and 100 to 140 s on the 17 noise runs, or about 700 s of
+10,141 s. The 17 ``sweeps=1`` offset runs still take 6 to 8 s each, because a
+coarse step of 1 ns makes the decisions toggle.
+
+Device bypass in the converter deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice skips a device's evaluation when its terminal voltages have moved by less than the relative tolerance since the last iteration, if ``.options bypass=1`` is set. On a copy of the tt +0.45 mean_code converter deck of the last two-core sign-off, cut to 3.5 us, it ran the same 5,627 timepoints in 57 s against 102 s without it, the two side by side. We judged it with ``signoff sim benches/design.toml timestep_study --at trtol=7 --at max_step_ns=4 --at bypass=1`` against the 0.25 ns reference runs of the largest-step study (commit 4dfae45's benches). It fails in all five cases: the residue after the last trial moved by 0.248 LSB at tt +0.45, 0.082 LSB at tt -0.3311, 0.141 LSB at ff_hot +0.45, 0.230 LSB at ff_hot -0.3311 and 0.171 LSB at ss_cold -0.45, against 0.05 LSB, and a code flipped in conversion 4 in three of them. The bypass test compares each terminal voltage with 1e-3 of its value, about 0.9 mV on the top plates, which is a tenth of the 8.5 mV top-plate LSB, so a bypassed device can hold a step that size unseen. The deck keeps evaluating every device. Gear integration on the same 3.5 us copy took 7,277 timepoints against 5,630 and 95 s against 72 s, so the deck keeps the trapezoidal rule.
+
+cdac_settle's largest step
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cdac_settle ran 540 ns at its 20 ps print step. Copies of its run decks from ``signoff sim signoff/kowsar.toml cdac_settle`` (commit 4dfae45) were run alone with plain ngspice at a 10 ps step as the reference and with the 20 ps print step kept and the largest step raised.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - open_delay_ns
+     - ref_tau_ns
+     - Processor time
+   * - tt
+     - 10 ps (reference)
+     - 2.8294
+     - 0.7371
+     - 130 s
+   * -
+     - 20 ps (before)
+     - 2.8300
+     - 0.7383
+     - 57 s
+   * -
+     - 50 ps
+     - 2.8325
+     - 0.7458
+     - 33 s
+   * -
+     - 100 ps
+     - 2.8365
+     - 0.7436
+     - 18 s
+   * - ss_cold
+     - 10 ps (reference)
+     - 3.9684
+     - 1.0864
+     - 124 s
+   * -
+     - 50 ps
+     - 3.9735
+     - 1.0842
+     - 26 s
+   * -
+     - 100 ps
+     - 3.9760
+     - 1.0870
+     - 23 s
+   * - ff_hot
+     - 10 ps (reference)
+     - 2.4053
+     - 0.4971
+     - 119 s
+   * -
+     - 20 ps (before)
+     - 2.4058
+     - 0.4876
+     -
+   * -
+     - 50 ps
+     - 2.4101
+     - 0.5077
+     - 21 s
+   * -
+     - 100 ps
+     - 2.4390
+     - 0.5014
+     - 20 s
+
+We held both row figures to 0.02 ns of the reference, about 1.5% of the smaller margin (open_delay_ns, 1.4 ns above its 1 ns floor at ff_hot). A 100 ps cap moved open_delay_ns by 0.034 ns at ff_hot, and 50 ps by 0.005 ns at most, with ref_tau_ns within 0.011 ns, no further from the reference than the 20 ps deck itself at ff_hot (0.0095 ns). The bench now caps its step at 50 ps.
+
+The mid-rail run without the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+converter.toml's mean_code run at ss_cold and +0.15 characterized the model and ran it, although no row of that configuration reads the agreement. Its bench now runs ``benches/mean_code.py --without-model``, which prints the transistor figures alone, and kowsar.toml keeps the bench with the model. ``signoff sim signoff/converter.toml mean_code --corner ss_cold --at level=0.15`` on commit 4dfae45 read an error of 0.025 LSB, as in the last sign-off, in 225 s of processor time alone on a core.
+
+The CDAC weights deck
+~~~~~~~~~~~~~~~~~~~~~
+
+cdac_weights runs in every characterization of the model, 17 times a sign-off. Copies of its run decks from the model bench's runs (commit 4dfae45's benches) were run alone with plain ngspice, the 200 ps print step kept and the largest step changed, against a 50 ps reference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Largest step
+     - Worst weight difference (tt, ss_cold, ff_hot)
+     - csample_top_pf difference
+     - Processor time (tt, ss_cold, ff_hot)
+   * - 200 ps (before)
+     - 0.0022, 0.0009, 0.0028 unit
+     - -0.03, +0.04, -0.05%
+     - 17, 15, 14 s
+   * - 0.5 ns
+     - 0.0013, 0.0025, 0.0022 unit
+     - -0.15, -0.05, -0.23%
+     - 6, 10, 9 s
+   * - 1 ns
+     - 0.0036, 0.0052, 0.0081 unit
+     - -0.45, -0.16, -0.77%
+     - 6, 7, 5 s
+
+The top-plate gain moved by 0.0013% at most in every run. A 1 ns cap stays inside the 0.01 unit that a weight is held to, but with little to spare at ff_hot, and saves nothing over 0.5 ns at tt, so the deck now caps its step at 0.5 ns. The sampling capacitance sets only the kT/C noise terms, which move by half its relative change, well inside the 2% held for noise.
+
+Largest step of the gate-level converter deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gate-level converter deck, which gate_codes runs once a sign-off, still capped its step at 0.5 ns. timestep_study now takes ``--at gates=1`` and ``--at conversions=N``, and we ran it with the synthesized controller for gate_codes' three conversions at +0.45, trtol=1 as the deck has it, at largest steps of 0.25 ns (the reference), 2 ns and 4 ns (commit 565ee46's benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest step
+     - Worst residue difference
+     - Worst common-mode difference
+     - Timepoints
+     - Processor time
+   * - tt
+     - 0.25 ns (reference)
+     -
+     -
+     - 19,476
+     - 742 s
+   * -
+     - 2 ns
+     - 0.0003 LSB
+     - 0.17 mV
+     - 10,774
+     - 499 s
+   * -
+     - 4 ns
+     - 0.0006 LSB
+     - 0.17 mV
+     - 10,298
+     - 537 s
+   * - ff_hot
+     - 0.25 ns (reference)
+     -
+     -
+     - 19,712
+     - 809 s
+   * -
+     - 2 ns
+     - 0.0032 LSB
+     - 0.11 mV
+     - 10,536
+     - 541 s
+   * -
+     - 4 ns
+     - 0.0034 LSB
+     - 0.18 mV
+     - 10,041
+     - 512 s
+
+The codes were the same in every run (243 243 243). The gate-level deck now takes the co-simulated deck's 4 ns. The runs shared the machine with others, so their processor times compare only roughly, while the timepoints do not depend on the load. The CI's gate_codes run at 0.5 ns took 14,439 timepoints.
