@@ -9,7 +9,7 @@ Kowsar is an 8-bit differential SAR converter with first-order error-feedback no
 
    "Resolution", "8 bits", ""
    "Conversion rate", "2 MS/s from a 24 MHz clock, 12 cycles a conversion", ""
-   "SNDR in 125 kHz, -1 dBFS", "67.63 dB worst corner, 68.60 dB at tt (estimate)", "model, run C"
+   "SNDR in 125 kHz, -1 dBFS", "68.16 dB worst corner, 68.88 dB at tt (estimate)", "model, run F"
    "Power at 2 MS/s", "0.717 mW at tt", "extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist, run C"
    "Supply", "1.62 to 1.98 V", ""
    "Temperature", "0 to 100 C", ""
@@ -92,6 +92,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    "C", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA and the comparator extracted in every bench that holds them", "cc39f4a"
    "D", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the start-up hold and the OTA and the comparator extracted in every bench that holds them", "53b7e28"
    "E", "``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.0`` and ``signoff sim signoff/converter.toml overrange --corner tt``, 2026-12-24, with the start-up hold", "f14a2be"
+   "F", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the block benches and the model's characterization decks at the steps judged in doc/notes.rst (Cutting the sign-off's processor time)", "e8a06fd"
 
 Conversion
 ^^^^^^^^^^

@@ -1284,3 +1284,12 @@ The gate-level converter deck, which gate_codes runs once a sign-off, still capp
      - 512 s
 
 The codes were the same in every run (243 243 243). The gate-level deck now takes the co-simulated deck's 4 ns. The runs shared the machine with others, so their processor times compare only roughly, while the timepoints do not depend on the load. The CI's gate_codes run at 0.5 ns took 14,439 timepoints.
+
+The two-core sign-off after the cuts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make test`` through .ci/run (CI=true) on a clean clone of commit e8a06fd, with a read-only copy of the lock beside it, an empty HOME and nothing else running, under ``taskset -c 0,1`` on 2026-12-24, exited 0 in 54 min 10 s (3,250 s), against 86 min 53 s for 53b7e28 on the same machine. It ended SIGNOFF PASS in all four configurations with signoff/pending empty, and every planted fault was caught (logic 49 checks, FIR C2 unit 6.62 %, CDAC unit slip 54.37 dB, OTA and comparator layouts by LVS). The four ``signoff run``\ s used 6,306 s of processor time (kowsar.toml 5,231 s, converter.toml 1,012 s, comparator.toml 49 s, ota.toml 14 s, user time) against 10,141 s, 38% less. kowsar.toml ran for 3,242 s of wall time. The mean_code runs took 228 to 454 s each (the 454 s run is tt at mid-scale, with the controller's power run), against 255 to 669 s.
+
+Every row that was met before is still met. The figures that moved are those of the decks whose steps changed: fir_zero reads 0.36% worst (tt, 0 C) against 0.56% (ss_cold, 0 C), since the impulse deck now sits within 0.0005 of its reference zero where the 0.2 ns deck was up to 0.0032 off; the model's SNDR reads 68.16 dB worst (ff_hot) against 67.63 dB and agreement 0.125 LSB worst (ff_hot, -0.45) against 0.0625 LSB, both with the model's new zero and offsets; offset_az reads 1.12 against 1.10 mV, ota_settling 50.07 against 50.10 ns and first_common +6.09 against +6.04 mV.
+
+Wall time of the runs summed by bench (``python3 doc/signoff_cost.py``, runs sharing two cores): kowsar mean_code 3,553 s (9 runs, 38%), the converter's overrange 812 s, the FIR C2 fault 732 s (7 runs), gate_codes 685 s, fir_offset 612 s (30 samples), the CDAC unit fault 510 s (4 runs), the converter's mean_code 451 s, cmp_offset 422 s (30 samples), wakeup 341 s, fir_impulse 277 s and ota_step 238 s. The converter transients are now most of the time. Not tried yet: a shorter window for the power-down current in the overrange bench's logic run (a reported figure whose cycles are all alike, 137 s of processor time), the paced impulse deck at a 2 ns step, and sharing one characterization among the three levels of a corner.

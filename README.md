@@ -21,7 +21,7 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 Every block is on transistors with junction areas. The OTA and the comparator are drawn (layout/kowsar_ota.py, layout/kowsar_comparator.py), and every bench that holds one of them simulates its Magic extraction, while the CDAC, bias, FIR switches and controller are schematics with estimated wire loads. The routes between blocks are not drawn and stay as estimates in cells/kowsar_adc.spice. Magic extracts capacitance only, so no wire resistance inside the drawn blocks is simulated. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
 
-Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` (through .ci/run, CI=true) on a clean clone of commit 53b7e28 with the lock beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, which took 86 min 53 s on two cores. The controller holds for 24 cycles after every release of rst_n or pd, so every code with done is valid from the first (first_codes and pd_first_codes below), and the co-simulated converter deck runs at a 4 ns largest step (doc/notes.rst, After the reset hold). That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml, signoff/ota.toml and signoff/comparator.toml, with signoff/pending empty. All five planted faults were caught (logic 49 checks, FIR C2 unit 6.69 %, CDAC unit slip 54.47 dB, OTA layout and comparator layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
+Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` (through .ci/run, CI=true) on a clean clone of commit e8a06fd with the lock beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, which took 54 min 10 s on two cores. The controller holds for 24 cycles after every release of rst_n or pd, so every code with done is valid from the first (first_codes and pd_first_codes below), both converter decks run at a 4 ns largest step, and the block benches and the model's characterization decks take the steps judged in doc/notes.rst (Cutting the sign-off's processor time). That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml, signoff/ota.toml and signoff/comparator.toml, with signoff/pending empty. All five planted faults were caught (logic 49 checks, FIR C2 unit 6.62 %, CDAC unit slip 54.37 dB, OTA layout and comparator layout). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -32,18 +32,18 @@ Each figure below is the worst over the row's corners, levels and temperatures i
 | ota_pm | ≥ 60 deg | 97.7 deg | every corner, CDAC as load (ff_hot, 100 C) | extracted OTA |
 | ota_cm_pm | ≥ 45 deg | 101.4 deg | every corner, CMFB hold phase (ff_hot, 100 C) | extracted OTA |
 | ota_settling | ≤ 80 ns | 50.1 ns | every corner, 200 mV step in transfer (ss_cold, 100 C) | extracted OTA and comparator, FIR schematic |
-| offset_az | ± 2 mV at 3 sigma | 1.10 mV | ss_cold, 30 samples | extracted OTA and comparator, FIR schematic |
+| offset_az | ± 2 mV at 3 sigma | 1.12 mV | ss_cold, 30 samples | extracted OTA and comparator, FIR schematic |
 | offset_raw | reported | -5.58 mV (3 sigma about the mean) | ss_cold, 30 samples | extracted OTA |
-| fir_zero | ≤ 1 % | 0.56 % | every corner at 0 C and 100 C (ss_cold, 0 C) | extracted OTA and comparator, FIR schematic |
+| fir_zero | ≤ 1 % | 0.36 % | every corner at 0 C and 100 C (tt, 0 C) | extracted OTA and comparator, FIR schematic |
 | wakeup | ≤ 5 us | 1.54 us | every corner at 0 C and 100 C, counted in conversions after the start-up hold (the first sample) | extracted OTA |
 | logic_bench, logic_reset | ≤ 0 | 0, 0 | Icarus, RTL and gates | RTL and gate netlist |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, ≥ 0 ns, ≤ 0 | 0.25 ns, 0.105 ns, 0 | routed controller, slow and fast Liberty | routed layout |
-| agreement | ≤ 0.3 LSB | 0.0625 LSB | every corner, three levels (tt, -0.45, and others) | model against extracted OTA and comparator, other blocks schematic |
-| sndr | ≥ 60 dB | 67.63 dB (tt 68.60, ss_cold 69.31) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
-| sndr_stretch | ≥ 66 dB (stretch) | 67.63 dB | every corner (ff_hot) | model, noise estimated |
+| agreement | ≤ 0.3 LSB | 0.125 LSB | every corner, three levels (ff_hot, -0.45) | model against extracted OTA and comparator, other blocks schematic |
+| sndr | ≥ 60 dB | 68.16 dB (tt 68.88, ss_cold 69.46) | every corner, -1 dBFS at 31.0 kHz, 125 kHz band (ff_hot) | model, noise estimated |
+| sndr_stretch | ≥ 66 dB (stretch) | 68.16 dB | every corner (ff_hot) | model, noise estimated |
 | missing_codes | ≤ 0 | 0 | every corner, noise-free ramp with the FIR in clear | model |
 
-The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.90 dB at tt, 55.92 dB at ss_cold and 55.75 dB at ff_hot, so the noise shaping gains 11.9 to 13.4 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 9.63 uA at tt, 9.61 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
+The model bench also reports the SNDR of the plain SAR, with the FIR held in clear: 55.94 dB at tt, 55.91 dB at ss_cold and 55.81 dB at ff_hot, so the noise shaping gains 12.4 to 13.6 dB in the band. The overrange bench reports the supply current in power-down with the clock running: 9.63 uA at tt, 9.61 uA of it the controller held in reset (its synthesized netlist alone) and about 0.02 uA the analog blocks.
 
 ![Model spectrum at ff_hot](doc/spectrum.png)
 
@@ -57,7 +57,7 @@ The project adds rows of its own for the design review's cases and the block bud
 | first_codes, worst distance of any code with done from ideal, from the first after rst_n release (every corner, three levels) | ≤ 1.5 LSB | 1.2 LSB (ss_cold, +0.45) | extracted OTA and comparator, other blocks schematic |
 | pd_first_codes, worst distance from 128 of any code with done after pd release (tt, signoff/converter.toml) | ≤ 1.5 LSB | 1.0 LSB | extracted OTA and comparator, other blocks schematic |
 | pd_latency, pd release to the first done (tt, signoff/converter.toml) | ≤ 5 us | 1.52 us (36.5 cycles) | extracted OTA and comparator, other blocks schematic |
-| first_common, OTA output common mode at the first sampling edge after pd release against settled (every corner at 0 C and 100 C) | ± 10 mV | +6.04 mV (ss_cold, 100 C) | extracted OTA |
+| first_common, OTA output common mode at the first sampling edge after pd release against settled (every corner at 0 C and 100 C) | ± 10 mV | +6.09 mV (ss_cold, 100 C) | extracted OTA |
 | cmp_offset (ss_cold, 30 samples) | ± 10 mV at 3 sigma | 4.50 mV | extracted comparator |
 | gate_level_codes (tt, level +0.45, signoff/converter.toml) | ≤ 0 | 0 | extracted OTA and comparator, synthesized controller and other blocks schematic |
 | cdac_input_ron (ss_cold) | ≤ 390 ohm | 272 ohm | schematic |
@@ -88,7 +88,7 @@ The blocks are in cells/ (one block a file) with their benches in benches/. The 
 
 ## Simulation time
 
-The clean-clone run above took 86 min 53 s of wall time under `taskset -c 0,1`, with nothing else running on the machine, which misses the aim of 60 minutes. Its four sign-off runs used 10,141 s of processor time, about 169 core-minutes (kowsar.toml 8,306 s, converter.toml 1,595 s, comparator.toml 225 s, ota.toml 16 s, user time), and its mean_code runs took 255 to 669 s each. kowsar.toml alone took 5,203 s of wall time, so the locked configuration sets the length of a two-core run. The processor time of a run depends on the machine and its load, and doc/notes.rst (Sign-off on two cores with the start-up hold) says where the time goes.
+The clean-clone run above took 54 min 10 s of wall time under `taskset -c 0,1`, with nothing else running on the machine, inside the bar of 60 minutes but not the aim of 45. Its four sign-off runs used 6,306 s of processor time, about 105 core-minutes (kowsar.toml 5,231 s, converter.toml 1,012 s, comparator.toml 49 s, ota.toml 14 s, user time), against 10,141 s for commit 53b7e28 in 86 min 53 s on the same machine. Its mean_code runs took 228 to 454 s each. kowsar.toml alone took 3,242 s of wall time, so the locked configuration sets the length of a two-core run. The processor time of a run depends on the machine and its load, and doc/notes.rst (Cutting the sign-off's processor time) says what was cut, how each cut was judged, and where the time goes now.
 
 ## Tools
 
