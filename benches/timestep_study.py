@@ -41,7 +41,7 @@ def simulate():
         options = f".options klu trtol={float(trtol):g} xtrtol={float(trtol):g}"
     else:
         options = default_options
-    if os.environ.get("SIGNOFF_BYPASS") and "bypass" not in options:
+    if os.environ.get("SIGNOFF_BYPASS"):
         options += f" bypass={int(float(os.environ['SIGNOFF_BYPASS']))}"
     step_ns = os.environ.get("SIGNOFF_MAX_STEP_NS")
     max_step = float(step_ns) * 1e-9 if step_ns else default_step
