@@ -1,0 +1,445 @@
+# Layout of kowsar_cdac_switches in SKY130, drawn as rectangles with klayout.db
+import os
+import sys
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+PORTS = ["vinp", "vinn", "vrefp", "vrefn", "track"] + [f"dac{k}" for k in range(7, -1, -1)]
+BITS = [7, 6, 5, 4, 3, 2, 1, 0, "d"]
+
+# dimensions in um
+STRIP = 0.36           # source/drain strip between gates
+ENDCAP = 0.13
+TAP_H = 0.5
+HEAD_REACH = 0.6       # diff edge to the centre of the gate heads
+HEAD_STEP = 0.5        # end strip to its gate head
+GAP = 0.8              # end column to end column between islands
+LVT_GAP = 1.2
+GROUP_GAP = 1.6
+TRACK_PITCH = 0.6
+RISER_PITCH = 0.8      # met3 risers
+N_ROW = 3.2            # widest nfet finger
+P_ROW = 6.4            # widest pfet finger
+CUT = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2}
+CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via": 0.17, "via2": 0.2}
+
+# finger width and count per group: input TG nfet and pfet, reference pfet and nfet
+TG_N = {7: (3.2, 4), 6: (3.2, 2), 5: (3.2, 1), 4: (1.6, 1), 3: (0.8, 1), 2: (0.42, 1), 1: (0.42, 1),
+        0: (0.42, 1), "d": (0.42, 1)}
+TG_P = {7: (6.4, 6), 6: (6.4, 3), 5: (4.8, 2), 4: (4.8, 1), 3: (2.4, 1), 2: (1.26, 1), 1: (1.26, 1),
+        0: (1.26, 1), "d": (1.26, 1)}
+REF_P = {7: (4.0, 4), 6: (4.0, 2), 5: (4.0, 1), 4: (2.0, 1), 3: (1.0, 1), 2: (0.84, 1), 1: (0.84, 1),
+         0: (0.84, 1), "d": (0.42, 1)}
+REF_N = {7: (3.2, 1), 6: (1.6, 1), 5: (0.8, 1), 4: (0.42, 1), 3: (0.42, 1), 2: (0.42, 1), 1: (0.42, 1),
+         0: (0.42, 1), "d": (0.42, 1)}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("kowsar_cdac_switches")
+index = {name: layout.layer(*spec) for name, spec in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 200)) * 5
+
+
+def box(layer, x1, y1, x2, y2):
+    x1, x2 = sorted((nm(x1), nm(x2)))
+    y1, y2 = sorted((nm(y1), nm(y2)))
+    top.shapes(index[layer]).insert(db.Box(x1, y1, x2, y2))
+
+
+def label(layer, text, x, y):
+    top.shapes(layout.layer(*TEXT[layer])).insert(db.Text(text, db.Trans(nm(x), nm(y))))
+
+
+def cut(layer, x, y):
+    half = nm(CUT[layer]) // 2
+    xc, yc = nm(x), nm(y)
+    top.shapes(index[layer]).insert(db.Box(xc - half, yc - half, xc + half, yc + half))
+
+
+def cuts(layer, x1, y1, x2, y2):
+    """Fill a rectangle with contact cuts, centred."""
+    size, space = nm(CUT[layer]), nm(CUT_SPACE[layer])
+    x1, y1, x2, y2 = nm(x1), nm(y1), nm(x2), nm(y2)
+    columns = max(1, (x2 - x1 - size) // (size + space) + 1)
+    rows = max(1, (y2 - y1 - size) // (size + space) + 1)
+    left = x1 + (x2 - x1 - columns * size - (columns - 1) * space) // 10 * 5
+    bottom = y1 + (y2 - y1 - rows * size - (rows - 1) * space) // 10 * 5
+    for i in range(columns):
+        for j in range(rows):
+            x = left + i * (size + space)
+            y = bottom + j * (size + space)
+            top.shapes(index[layer]).insert(db.Box(x, y, x + size, y + size))
+
+
+def via1(x, y):
+    cut("via", x, y)
+    box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+    box("met2", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def via2(x, y):
+    cut("via2", x, y)
+    box("met2", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+
+
+def head(x, y):
+    """Poly contact pad with npc, li and a met1 pad."""
+    box("poly", x - 0.165, y - 0.185, x + 0.165, y + 0.185)
+    box("npc", x - 0.185, y - 0.205, x + 0.185, y + 0.205)
+    cut("licon", x, y)
+    box("li", x - 0.085, y - 0.185, x + 0.085, y + 0.185)
+    cut("mcon", x, y)
+    box("met1", x - 0.145, y - 0.16, x + 0.145, y + 0.16)
+
+
+def strip(x, y1, y2):
+    """Licon, li, mcon and met1 column on one source/drain strip."""
+    box("li", x - 0.085, y1 + 0.04, x + 0.085, y2 - 0.04)
+    cuts("licon", x - 0.085, y1 + 0.12, x + 0.085, y2 - 0.12)
+    cuts("mcon", x - 0.085, y1 + 0.04, x + 0.085, y2 - 0.04)
+    box("met1", x - 0.15, y1, x + 0.15, y2)
+
+
+def tap_rail(kind, x1, x2, y):
+    """Substrate or well tie with its met1 rail."""
+    box("tap", x1, y, x2, y + TAP_H)
+    box("psdm" if kind == "p" else "nsdm", x1 - 0.13, y - 0.13, x2 + 0.13, y + TAP_H + 0.13)
+    box("li", x1, y + 0.04, x2, y + TAP_H - 0.04)
+    cuts("licon", x1 + 0.12, y + 0.12, x2 - 0.12, y + TAP_H - 0.12)
+    cuts("mcon", x1 + 0.04, y + 0.08, x2 - 0.04, y + TAP_H - 0.08)
+    box("met1", x1, y + 0.05, x2, y + TAP_H - 0.05)
+
+
+# devices
+
+class Island:
+    """Fingers on one shared diffusion; gate heads sit at the island's ends.
+
+    A first gate net takes the left head and a second one the right head, so an
+    island holds at most two gate nets, each on adjacent fingers.
+    """
+
+    def __init__(self, kind, strips, fingers, w, length=0.15, lvt=False):
+        self.kind, self.strips, self.fingers = kind, list(strips), list(fingers)
+        self.w, self.length, self.lvt = w, length, lvt
+
+    def mirrored(self):
+        return Island(self.kind, self.strips[::-1], self.fingers[::-1], self.w, self.length, self.lvt)
+
+    def heads(self):
+        nets = list(dict.fromkeys(self.fingers))
+        if len(nets) == 2:
+            return {"left": nets[0], "right": nets[1]}
+        return {"right": nets[0]}
+
+    def place(self, x):
+        """Put the first column at x and return the last column."""
+        heads = self.heads()
+        pitch = STRIP + self.length
+        first = x + (HEAD_STEP if "left" in heads else 0)
+        self.xs = [first + i * pitch for i in range(len(self.strips))]
+        self.head_x = {"left": self.xs[0] - HEAD_STEP, "right": self.xs[-1] + HEAD_STEP}
+        self.head_x = {side: self.head_x[side] for side in heads}
+        return max([self.xs[-1]] + list(self.head_x.values()))
+
+    def pins(self):
+        rail = "vss" if self.kind == "n" else "vdd"
+        for x, net in zip(self.xs, self.strips):
+            if net != rail and not net.startswith("i_"):
+                yield net, x
+        for side, net in self.heads().items():
+            yield net, self.head_x[side]
+
+
+def tg(kind, source, drain, gate, size, length=0.15, lvt=False):
+    w, count = size
+    strips = [source if i % 2 == 0 else drain for i in range(count + 1)]
+    return Island(kind, strips, [gate] * count, w, length, lvt)
+
+
+def inverter(out, inp, wn, wp, length=0.15):
+    return Island("n", [out, "vss"], [inp], wn, length), Island("p", [out, "vdd"], [inp], wp, length)
+
+
+def bit_group(side, bit):
+    """Input TG, reference switches and gate drives of one group, p side order."""
+    vin, bot = ("vinp", f"botp_{'b' if bit != 'd' else ''}{bit}") if side == "p" else \
+        ("vinn", f"botn_{'b' if bit != 'd' else ''}{bit}")
+    n_row = [tg("n", vin, bot, "tgn", TG_N[bit], lvt=True)]
+    p_row = [tg("p", vin, bot, "tgp", TG_P[bit], 0.35, lvt=True)]
+    if bit == "d":
+        if side == "p":
+            n_row.append(tg("n", bot, "vrefn", "en_hi", REF_N[bit]))
+        else:
+            p_row.append(tg("p", bot, "vrefp", "en_lo", REF_P[bit]))
+        return n_row, p_row
+
+    if side == "p":
+        data, high, low = f"dac{bit}", f"gpp{bit}", f"gnp{bit}"
+    else:
+        data, high, low = f"dacb{bit}", f"gpn{bit}", f"gnn{bit}"
+    p_row.append(tg("p", bot, "vrefp", high, REF_P[bit]))
+    n_row.append(tg("n", bot, "vrefn", low, REF_N[bit]))
+
+    # pfet gate: NAND of data and en_hi; nfet gate: NOR of data and en_lo
+    n_row.append(Island("n", [high, f"i_{high}_m", "vss"], [data, "en_hi"], 1.0))
+    n_row.append(Island("n", ["vss", low, "vss"], [data, "en_lo"], 0.5))
+    p_row.append(Island("p", ["vdd", high, "vdd"], [data, "en_hi"], 1.0))
+    p_row.append(Island("p", [low, f"i_{low}_m", "vdd"], [data, "en_lo"], 2.0))
+    if side == "n":
+        nfet, pfet = inverter(f"dacb{bit}", f"dac{bit}", 0.42, 0.84)
+        n_row.append(nfet)
+        p_row.append(pfet)
+    return n_row, p_row
+
+
+def drivers():
+    """Track delay chain, TG drives, enable NOR and its buffers."""
+    stages = [
+        ("trk_b", "track", 0.42, 0.84, 0.15),
+        ("dl1", "trk_b", 0.42, 0.84, 1.5),
+        ("dl2", "dl1", 0.42, 0.84, 1.5),
+        ("dl3", "dl2", 0.42, 0.84, 1.5),
+        ("dl4", "dl3", 1.0, 2.0, 0.15),
+        ("dl5", "dl4", 1.0, 2.0, 0.15),
+        ("tgn", "dl4", 3.0, 6.0, 0.15),
+    ]
+    n_row, p_row = [], []
+    for out, inp, wn, wp, length in stages:
+        nfet, pfet = inverter(out, inp, wn, wp, length)
+        n_row.append(nfet)
+        p_row.append(pfet)
+
+    # tgp drive, 6 and 12 um as two fingers each
+    n_row.append(Island("n", ["tgp", "vss", "tgp"], ["dl5", "dl5"], 3.0))
+    p_row.append(Island("p", ["tgp", "vdd", "tgp"], ["dl5", "dl5"], 6.0))
+
+    for out, inp, wn, wp in (("tgp_s1", "tgp", 0.42, 3.0), ("tgp_s2", "tgp_s1", 0.42, 0.84),
+                             ("tgp_b", "tgp_s2", 0.42, 0.84)):
+        nfet, pfet = inverter(out, inp, wn, wp)
+        n_row.append(nfet)
+        p_row.append(pfet)
+
+    # enable NOR of track and tgp_b, then en_lo and en_hi
+    n_row.append(Island("n", ["vss", "en", "vss"], ["track", "tgp_b"], 0.5))
+    p_row.append(Island("p", ["en", "i_en_m", "vdd"], ["track", "tgp_b"], 2.0))
+    for out, inp in (("en_lo", "en"), ("en_hi", "en_lo")):
+        nfet, pfet = inverter(out, inp, 1.0, 2.0)
+        n_row.append(nfet)
+        p_row.append(pfet)
+    return n_row, p_row
+
+
+def floorplan():
+    """Groups b7 to the dummy on the p side, the drivers, then the n side mirrored."""
+    groups = [bit_group("p", bit) for bit in BITS]
+    groups.append(drivers())
+    for bit in reversed(BITS):
+        n_row, p_row = bit_group("n", bit)
+        groups.append(([i.mirrored() for i in reversed(n_row)], [i.mirrored() for i in reversed(p_row)]))
+
+    x = 1.0
+    islands = []
+    for n_row, p_row in groups:
+        end = x
+        for row in (n_row, p_row):
+            cursor, last_lvt = x, None
+            for island in row:
+                if last_lvt is not None:
+                    cursor += LVT_GAP if (island.lvt or last_lvt) else GAP
+                cursor = island.place(cursor)
+                last_lvt = island.lvt
+                islands.append(island)
+            end = max(end, cursor)
+        x = end + GROUP_GAP
+    return islands, x - GROUP_GAP + 1.0
+
+
+# routing
+
+def snap_riser(x):
+    return round(x / RISER_PITCH) * RISER_PITCH
+
+
+def route(islands):
+    """Pick a met3 riser for every net that needs one, then pack the met2 tracks."""
+    pins = {}
+    for island in islands:
+        for net, x in island.pins():
+            pins.setdefault(net, {"n": [], "p": []})[island.kind].append(x)
+
+    used = set()
+    risers = {}
+    for net in sorted(pins, key=lambda n: (n not in PORTS, n)):
+        halves = pins[net]
+        if not (net in PORTS or (halves["n"] and halves["p"])):
+            continue
+        xs = sorted(halves["n"] + halves["p"])
+        want = snap_riser(xs[len(xs) // 2])
+        step = 0
+        while True:
+            for x in (want + step * RISER_PITCH, want - step * RISER_PITCH):
+                key = round(x / RISER_PITCH)
+                if key not in used and x > 1.0:
+                    used.add(key)
+                    risers[net] = round(x, 3)
+                    break
+            else:
+                step += 1
+                continue
+            break
+
+    segments = {"n": [], "p": []}
+    for net, halves in pins.items():
+        for half in ("n", "p"):
+            xs = halves[half]
+            if not xs:
+                continue
+            if net in risers:
+                xs = xs + [risers[net]]
+            segments[half].append((min(xs) - 0.3, max(xs) + 0.3, net))
+
+    tracks = {"n": {}, "p": {}}
+    counts = {}
+    for half in ("n", "p"):
+        rows = []
+        bottom_plates = [s for s in segments[half] if s[2].startswith("bot")]
+        others = [s for s in segments[half] if not s[2].startswith("bot")]
+        if half == "p":
+            for left, right, net in bottom_plates:
+                tracks[half][net] = -1
+            others.sort()
+        else:
+            others = sorted(others + bottom_plates)
+        for left, right, net in others:
+            for row, end in enumerate(rows):
+                if end + 0.3 <= left:
+                    rows[row] = right
+                    tracks[half][net] = row
+                    break
+            else:
+                rows.append(right)
+                tracks[half][net] = len(rows) - 1
+        counts[half] = len(rows)
+    return pins, risers, tracks, counts
+
+
+# drawing
+
+def draw_island(island, diff_y1, diff_y2, head_y, rail_y, track_y):
+    """Diffusion, strips with their columns, gate fingers, bars and heads."""
+    n = island.kind == "n"
+    rail = "vss" if n else "vdd"
+    xs = island.xs
+    box("diff", xs[0] - STRIP / 2, diff_y1, xs[-1] + STRIP / 2, diff_y2)
+    if island.lvt:
+        box("lvtn", xs[0] - STRIP / 2 - 0.18, diff_y1 - 0.18, xs[-1] + STRIP / 2 + 0.18, diff_y2 + 0.18)
+    channel_edge = diff_y2 if n else diff_y1
+    for x, net in zip(xs, island.strips):
+        strip(x, diff_y1, diff_y2)
+        if net.startswith("i_"):
+            continue
+        if net == rail:
+            box("met1", x - 0.15, rail_y, x + 0.15, diff_y1 if n else diff_y2)
+        else:
+            box("met1", x - 0.15, channel_edge, x + 0.15, track_y[net])
+            via1(x, track_y[net])
+
+    # fingers run out to the head row, one bar a gate net
+    far = head_y + 0.185 if n else head_y - 0.185
+    near = diff_y1 - ENDCAP if n else diff_y2 + ENDCAP
+    spans = {}
+    for left, right, net in zip(xs, xs[1:], island.fingers):
+        gx1, gx2 = left + STRIP / 2, right - STRIP / 2
+        box("poly", gx1, near, gx2, far)
+        spans.setdefault(net, []).append((gx1, gx2))
+    for side, net in island.heads().items():
+        hx = island.head_x[side]
+        x1 = min(hx - 0.165, min(a for a, b in spans[net]))
+        x2 = max(hx + 0.165, max(b for a, b in spans[net]))
+        box("poly", x1, head_y - 0.185, x2, head_y + 0.185)
+        head(hx, head_y)
+        box("met1", hx - 0.15, head_y, hx + 0.15, track_y[net])
+        via1(hx, track_y[net])
+
+
+def draw():
+    islands, width = floorplan()
+    pins, risers, tracks, counts = route(islands)
+
+    # rows, bottom to top
+    y_vss = 0.2
+    n_top = y_vss + TAP_H + 0.6 + N_ROW
+    n_head = n_top + HEAD_REACH
+    n_track0 = n_top + 1.3
+    p_track0 = n_track0 + counts["n"] * TRACK_PITCH + 0.3
+    bottom_plate_y = p_track0 + counts["p"] * TRACK_PITCH
+    p_bottom = bottom_plate_y + 1.3
+    p_head = p_bottom - HEAD_REACH
+    y_vdd = p_bottom + P_ROW + 0.6
+    edge = y_vdd + TAP_H + 0.3
+
+    def track_y(half):
+        y = {}
+        for net, row in tracks[half].items():
+            y[net] = bottom_plate_y if row < 0 else (n_track0 if half == "n" else p_track0) + row * TRACK_PITCH
+        return y
+
+    ys = {"n": track_y("n"), "p": track_y("p")}
+
+    for island in islands:
+        if island.kind == "n":
+            draw_island(island, n_top - island.w, n_top, n_head, y_vss + 0.25, ys["n"])
+        else:
+            draw_island(island, p_bottom, p_bottom + island.w, p_head, y_vdd + 0.25, ys["p"])
+
+    # met2 tracks
+    for half in ("n", "p"):
+        for net, halves_xs in ((net, pins[net][half]) for net in tracks[half]):
+            xs = halves_xs + ([risers[net]] if net in risers else [])
+            y = ys[half][net]
+            box("met2", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+
+    # met3 risers: ports down to the bottom edge, others across the channel
+    for net, x in risers.items():
+        levels = [ys[half][net] for half in ("n", "p") if pins[net][half]]
+        for y in levels:
+            via2(x, y)
+        low = 0 if net in PORTS else min(levels)
+        box("met3", x - 0.25, low, x + 0.25, max(levels) + 0.25)
+        if net in PORTS:
+            label("met3", net, x, 0.3)
+
+    # bottom plates leave the top edge on met2
+    for net, x in risers.items():
+        if net.startswith("bot"):
+            box("met2", x - 0.15, bottom_plate_y, x + 0.15, edge)
+            label("met2", net, x, edge - 0.2)
+
+    # implants and the well, a box each row
+    box("nsdm", 0.5, n_top - N_ROW - 0.13, width - 0.5, n_top + 0.13)
+    box("psdm", 0.5, p_bottom - 0.13, width - 0.5, p_bottom + P_ROW + 0.13)
+    box("nwell", 0, p_bottom - 0.5, width, edge)
+
+    tap_rail("p", 0.3, width - 0.3, y_vss)
+    tap_rail("n", 0.3, width - 0.3, y_vdd)
+    label("met1", "vss", 0.6, y_vss + 0.25)
+    label("met1", "vdd", 0.6, y_vdd + 0.25)
+
+
+draw()
+out = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "kowsar_cdac_switches.gds")
+os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+layout.write(out)
