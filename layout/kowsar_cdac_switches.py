@@ -14,18 +14,21 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 PORTS = ["vinp", "vinn", "vrefp", "vrefn", "track"] + [f"dac{k}" for k in range(7, -1, -1)]
 BITS = [7, 6, 5, 4, 3, 2, 1, 0, "d"]
+TWINS = {f"botn_{'b' if bit != 'd' else ''}{bit}": f"botp_{'b' if bit != 'd' else ''}{bit}" for bit in BITS}
+TWINS["vinn"] = "vinp"
 
 # dimensions in um
 STRIP = 0.36           # source/drain strip between gates
 ENDCAP = 0.13
 TAP_H = 0.5
 HEAD_REACH = 0.6       # diff edge to the centre of the gate heads
-HEAD_STEP = 0.5        # end strip to its gate head
-GAP = 0.8              # end column to end column between islands
+HEAD_STEP = 0.46       # end strip to its gate head
+GAP = 0.7              # end column to end column between islands
 LVT_GAP = 1.2
-GROUP_GAP = 1.6
+GROUP_GAP = 1.2
 TRACK_PITCH = 0.6
 RISER_PITCH = 0.8      # met3 risers
+CLUSTER_GAP = 4.0      # pins further apart get risers of their own
 N_ROW = 3.2            # widest nfet finger
 P_ROW = 6.4            # widest pfet finger
 CUT = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2}
@@ -131,18 +134,19 @@ class Island:
     island holds at most two gate nets, each on adjacent fingers.
     """
 
-    def __init__(self, kind, strips, fingers, w, length=0.15, lvt=False):
+    def __init__(self, kind, strips, fingers, w, length=0.15, lvt=False, side="right"):
         self.kind, self.strips, self.fingers = kind, list(strips), list(fingers)
-        self.w, self.length, self.lvt = w, length, lvt
+        self.w, self.length, self.lvt, self.side = w, length, lvt, side
 
     def mirrored(self):
-        return Island(self.kind, self.strips[::-1], self.fingers[::-1], self.w, self.length, self.lvt)
+        side = "left" if self.side == "right" else "right"
+        return Island(self.kind, self.strips[::-1], self.fingers[::-1], self.w, self.length, self.lvt, side)
 
     def heads(self):
         nets = list(dict.fromkeys(self.fingers))
         if len(nets) == 2:
             return {"left": nets[0], "right": nets[1]}
-        return {"right": nets[0]}
+        return {self.side: nets[0]}
 
     def place(self, x):
         """Put the first column at x and return the last column."""
@@ -242,103 +246,155 @@ def drivers():
     return n_row, p_row
 
 
+def place_row(row, x):
+    """Islands left to right from x; returns the last column."""
+    cursor, last_lvt = x, None
+    for island in row:
+        if last_lvt is not None:
+            cursor += LVT_GAP if (island.lvt or last_lvt) else GAP
+        cursor = island.place(cursor)
+        last_lvt = island.lvt
+    return cursor
+
+
 def floorplan():
-    """Groups b7 to the dummy on the p side, the drivers, then the n side mirrored."""
-    groups = [bit_group("p", bit) for bit in BITS]
-    groups.append(drivers())
-    for bit in reversed(BITS):
-        n_row, p_row = bit_group("n", bit)
-        groups.append(([i.mirrored() for i in reversed(n_row)], [i.mirrored() for i in reversed(p_row)]))
+    """Groups b7 to the dummy on the p side, the drivers, then the n side mirrored.
+
+    Each n side group is placed as if on the p side and then reflected, and a
+    group's slot takes the wider of its two sides, so the bit lines of the two
+    sides sit at mirrored places.
+    """
+    p_groups = [bit_group("p", bit) for bit in BITS]
+    n_groups = [bit_group("n", bit) for bit in BITS]
+    driver_rows = drivers()
 
     x = 1.0
+    slots = []
+    for p_rows, n_rows in zip(p_groups, n_groups):
+        slots.append(x)
+        x = max(place_row(row, x) for row in p_rows + n_rows) + GROUP_GAP
+    driver_width = max(place_row(row, 0) for row in driver_rows)
+    width = RISER_PITCH * -(-(2 * x + driver_width) // RISER_PITCH)
+
     islands = []
-    for n_row, p_row in groups:
-        end = x
-        for row in (n_row, p_row):
-            cursor, last_lvt = x, None
+    for row in driver_rows:
+        place_row(row, (width - driver_width) / 2)
+        islands += row
+    for slot, p_rows, n_rows in zip(slots, p_groups, n_groups):
+        for row in p_rows:
+            place_row(row, slot)
+            islands += row
+        for row in n_rows:
+            place_row(row, slot)
             for island in row:
-                if last_lvt is not None:
-                    cursor += LVT_GAP if (island.lvt or last_lvt) else GAP
-                cursor = island.place(cursor)
-                last_lvt = island.lvt
-                islands.append(island)
-            end = max(end, cursor)
-        x = end + GROUP_GAP
-    return islands, x - GROUP_GAP + 1.0
+                right = max([island.xs[-1]] + list(island.head_x.values()))
+                twin = island.mirrored()
+                twin.place(width - right)
+                islands.append(twin)
+    return islands, width
 
 
 # routing
 
-def snap_riser(x):
-    return round(x / RISER_PITCH) * RISER_PITCH
+def clusters(xs):
+    xs = sorted(xs)
+    parts = [[xs[0]]]
+    for x in xs[1:]:
+        if x - parts[-1][-1] > CLUSTER_GAP:
+            parts.append([])
+        parts[-1].append(x)
+    return parts
 
 
-def route(islands):
-    """Pick a met3 riser for every net that needs one, then pack the met2 tracks."""
+def route(islands, width):
+    """Runs of met2 in the two halves of the channel, joined by met3 risers.
+
+    A net that reaches both rows keeps its long run in one half and gets a short
+    run and a riser for each cluster of pins in the other half, so the global
+    nets fill one half only.
+    """
     pins = {}
     for island in islands:
         for net, x in island.pins():
             pins.setdefault(net, {"n": [], "p": []})[island.kind].append(x)
 
-    used = set()
-    risers = {}
-    for net in sorted(pins, key=lambda n: (n not in PORTS, n)):
-        halves = pins[net]
-        if not (net in PORTS or (halves["n"] and halves["p"])):
-            continue
-        xs = sorted(halves["n"] + halves["p"])
-        want = snap_riser(xs[len(xs) // 2])
+    runs = []
+    risers = []
+    taken, keys = set(), {}
+    grid = round(width / RISER_PITCH)
+
+    def riser_x(net, xs):
+        twin = TWINS.get(net)
+        want = round(sorted(xs)[len(xs) // 2] / RISER_PITCH)
+        if twin and twin in keys and grid - keys[twin] not in taken:
+            want = grid - keys[twin]
         step = 0
         while True:
-            for x in (want + step * RISER_PITCH, want - step * RISER_PITCH):
-                key = round(x / RISER_PITCH)
-                if key not in used and x > 1.0:
-                    used.add(key)
-                    risers[net] = round(x, 3)
-                    break
-            else:
-                step += 1
-                continue
-            break
+            for key in (want + step, want - step):
+                if key not in taken and 1 < key < grid - 1:
+                    taken.add(key)
+                    keys[net] = key
+                    return round(key * RISER_PITCH, 3)
+            step += 1
 
-    segments = {"n": [], "p": []}
-    for net, halves in pins.items():
-        for half in ("n", "p"):
-            xs = halves[half]
-            if not xs:
-                continue
-            if net in risers:
-                xs = xs + [risers[net]]
-            segments[half].append((min(xs) - 0.3, max(xs) + 0.3, net))
+    order = ["botp", "botn", "vinp", "vinn"]
 
-    tracks = {"n": {}, "p": {}}
+    def rank(net):
+        for i, start in enumerate(order):
+            if net.startswith(start):
+                return i
+        return 4 if net in PORTS else 5
+
+    for net in sorted(pins, key=lambda n: (rank(n), n)):
+        halves = pins[net]
+        present = [h for h in ("n", "p") if halves[h]]
+        if len(present) == 1:
+            run = {"half": present[0], "net": net, "xs": list(halves[present[0]])}
+            runs.append(run)
+            if net in PORTS:
+                x = riser_x(net, run["xs"])
+                run["xs"].append(x)
+                risers.append({"net": net, "x": x, "runs": [run], "port": True})
+            continue
+        spans = {h: max(halves[h]) - min(halves[h]) for h in present}
+        main = "n" if spans["n"] >= spans["p"] else "p"
+        minor = "p" if main == "n" else "n"
+        main_run = {"half": main, "net": net, "xs": list(halves[main])}
+        runs.append(main_run)
+        parts = [halves[minor]] if net.startswith("bot") else clusters(halves[minor])
+        for i, part in enumerate(parts):
+            run = {"half": minor, "net": net, "xs": list(part)}
+            runs.append(run)
+            x = riser_x(net if i == 0 else None, part)
+            run["xs"].append(x)
+            main_run["xs"].append(x)
+            risers.append({"net": net, "x": x, "runs": [main_run, run], "port": net in PORTS and i == 0})
+
+    # left-edge packing; the bottom plates take the p half's top row
     counts = {}
     for half in ("n", "p"):
         rows = []
-        bottom_plates = [s for s in segments[half] if s[2].startswith("bot")]
-        others = [s for s in segments[half] if not s[2].startswith("bot")]
-        if half == "p":
-            for left, right, net in bottom_plates:
-                tracks[half][net] = -1
-            others.sort()
-        else:
-            others = sorted(others + bottom_plates)
-        for left, right, net in others:
+        ordered = sorted((r for r in runs if r["half"] == half), key=lambda r: min(r["xs"]))
+        for run in ordered:
+            left, right = min(run["xs"]) - 0.3, max(run["xs"]) + 0.3
+            if half == "p" and run["net"].startswith("bot"):
+                run["row"] = -1
+                continue
             for row, end in enumerate(rows):
                 if end + 0.3 <= left:
                     rows[row] = right
-                    tracks[half][net] = row
+                    run["row"] = row
                     break
             else:
                 rows.append(right)
-                tracks[half][net] = len(rows) - 1
+                run["row"] = len(rows) - 1
         counts[half] = len(rows)
-    return pins, risers, tracks, counts
+    return runs, risers, counts
 
 
 # drawing
 
-def draw_island(island, diff_y1, diff_y2, head_y, rail_y, track_y):
+def draw_island(island, diff_y1, diff_y2, head_y, rail_y, level):
     """Diffusion, strips with their columns, gate fingers, bars and heads."""
     n = island.kind == "n"
     rail = "vss" if n else "vdd"
@@ -354,8 +410,8 @@ def draw_island(island, diff_y1, diff_y2, head_y, rail_y, track_y):
         if net == rail:
             box("met1", x - 0.15, rail_y, x + 0.15, diff_y1 if n else diff_y2)
         else:
-            box("met1", x - 0.15, channel_edge, x + 0.15, track_y[net])
-            via1(x, track_y[net])
+            box("met1", x - 0.15, channel_edge, x + 0.15, level(net, x))
+            via1(x, level(net, x))
 
     # fingers run out to the head row, one bar a gate net
     far = head_y + 0.185 if n else head_y - 0.185
@@ -371,13 +427,13 @@ def draw_island(island, diff_y1, diff_y2, head_y, rail_y, track_y):
         x2 = max(hx + 0.165, max(b for a, b in spans[net]))
         box("poly", x1, head_y - 0.185, x2, head_y + 0.185)
         head(hx, head_y)
-        box("met1", hx - 0.15, head_y, hx + 0.15, track_y[net])
-        via1(hx, track_y[net])
+        box("met1", hx - 0.15, head_y, hx + 0.15, level(net, hx))
+        via1(hx, level(net, hx))
 
 
 def draw():
     islands, width = floorplan()
-    pins, risers, tracks, counts = route(islands)
+    runs, risers, counts = route(islands, width)
 
     # rows, bottom to top
     y_vss = 0.2
@@ -391,42 +447,45 @@ def draw():
     y_vdd = p_bottom + P_ROW + 0.6
     edge = y_vdd + TAP_H + 0.3
 
-    def track_y(half):
-        y = {}
-        for net, row in tracks[half].items():
-            y[net] = bottom_plate_y if row < 0 else (n_track0 if half == "n" else p_track0) + row * TRACK_PITCH
-        return y
-
-    ys = {"n": track_y("n"), "p": track_y("p")}
+    levels = {}
+    for run in runs:
+        if run["row"] < 0:
+            run["y"] = bottom_plate_y
+        else:
+            run["y"] = (n_track0 if run["half"] == "n" else p_track0) + run["row"] * TRACK_PITCH
+        for x in run["xs"]:
+            levels[run["half"], run["net"], round(x, 3)] = run["y"]
 
     for island in islands:
+        def level(net, x, half=island.kind):
+            return levels[half, net, round(x, 3)]
         if island.kind == "n":
-            draw_island(island, n_top - island.w, n_top, n_head, y_vss + 0.25, ys["n"])
+            draw_island(island, n_top - island.w, n_top, n_head, y_vss + 0.25, level)
         else:
-            draw_island(island, p_bottom, p_bottom + island.w, p_head, y_vdd + 0.25, ys["p"])
+            draw_island(island, p_bottom, p_bottom + island.w, p_head, y_vdd + 0.25, level)
 
-    # met2 tracks
-    for half in ("n", "p"):
-        for net, halves_xs in ((net, pins[net][half]) for net in tracks[half]):
-            xs = halves_xs + ([risers[net]] if net in risers else [])
-            y = ys[half][net]
-            box("met2", min(xs) - 0.185, y - 0.185, max(xs) + 0.185, y + 0.185)
+    # met2 runs
+    for run in runs:
+        y = run["y"]
+        box("met2", min(run["xs"]) - 0.185, y - 0.185, max(run["xs"]) + 0.185, y + 0.185)
 
     # met3 risers: ports down to the bottom edge, others across the channel
-    for net, x in risers.items():
-        levels = [ys[half][net] for half in ("n", "p") if pins[net][half]]
-        for y in levels:
+    for riser in risers:
+        x = riser["x"]
+        ys = [run["y"] for run in riser["runs"]]
+        for y in ys:
             via2(x, y)
-        low = 0 if net in PORTS else min(levels)
-        box("met3", x - 0.25, low, x + 0.25, max(levels) + 0.25)
-        if net in PORTS:
-            label("met3", net, x, 0.3)
+        low = 0 if riser["port"] else min(ys)
+        box("met3", x - 0.25, low, x + 0.25, max(ys) + 0.25)
+        if riser["port"]:
+            label("met3", riser["net"], x, 0.3)
 
     # bottom plates leave the top edge on met2
-    for net, x in risers.items():
-        if net.startswith("bot"):
+    for riser in risers:
+        if riser["net"].startswith("bot"):
+            x = riser["x"]
             box("met2", x - 0.15, bottom_plate_y, x + 0.15, edge)
-            label("met2", net, x, edge - 0.2)
+            label("met2", riser["net"], x, edge - 0.2)
 
     # implants and the well, a box each row
     box("nsdm", 0.5, n_top - N_ROW - 0.13, width - 0.5, n_top + 0.13)
