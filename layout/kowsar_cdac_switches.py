@@ -14,7 +14,14 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 
 PORTS = ["vinp", "vinn", "vrefp", "vrefn", "track"] + [f"dac{k}" for k in range(7, -1, -1)]
 BITS = [7, 6, 5, 4, 3, 2, 1, 0, "d"]
-TWINS = {f"botn_{'b' if bit != 'd' else ''}{bit}": f"botp_{'b' if bit != 'd' else ''}{bit}" for bit in BITS}
+
+
+def plate(side, bit):
+    return f"bot{side}_{'d' if bit == 'd' else f'b{bit}'}"
+
+
+# n side nets whose risers mirror their p side twins
+TWINS = {plate("n", bit): plate("p", bit) for bit in BITS}
 TWINS["vinn"] = "vinp"
 
 # dimensions in um
@@ -30,14 +37,14 @@ TRACK_PITCH = 0.6
 RISER_PITCH = 0.8      # met3 risers
 CLUSTER_GAP = 4.0      # pins further apart get risers of their own
 N_ROW = 3.2            # widest nfet finger
-P_ROW = 6.4            # widest pfet finger
+P_ROW = 4.8            # widest pfet finger
 CUT = {"licon": 0.17, "mcon": 0.17, "via": 0.15, "via2": 0.2}
 CUT_SPACE = {"licon": 0.17, "mcon": 0.19, "via": 0.17, "via2": 0.2}
 
 # finger width and count per group: input TG nfet and pfet, reference pfet and nfet
 TG_N = {7: (3.2, 4), 6: (3.2, 2), 5: (3.2, 1), 4: (1.6, 1), 3: (0.8, 1), 2: (0.42, 1), 1: (0.42, 1),
         0: (0.42, 1), "d": (0.42, 1)}
-TG_P = {7: (6.4, 6), 6: (6.4, 3), 5: (4.8, 2), 4: (4.8, 1), 3: (2.4, 1), 2: (1.26, 1), 1: (1.26, 1),
+TG_P = {7: (4.8, 8), 6: (4.8, 4), 5: (4.8, 2), 4: (4.8, 1), 3: (2.4, 1), 2: (1.26, 1), 1: (1.26, 1),
         0: (1.26, 1), "d": (1.26, 1)}
 REF_P = {7: (4.0, 4), 6: (4.0, 2), 5: (4.0, 1), 4: (2.0, 1), 3: (1.0, 1), 2: (0.84, 1), 1: (0.84, 1),
          0: (0.84, 1), "d": (0.42, 1)}
@@ -167,7 +174,7 @@ class Island:
             yield net, self.head_x[side]
 
 
-def tg(kind, source, drain, gate, size, length=0.15, lvt=False):
+def switch(kind, source, drain, gate, size, length=0.15, lvt=False):
     w, count = size
     strips = [source if i % 2 == 0 else drain for i in range(count + 1)]
     return Island(kind, strips, [gate] * count, w, length, lvt)
@@ -179,23 +186,22 @@ def inverter(out, inp, wn, wp, length=0.15):
 
 def bit_group(side, bit):
     """Input TG, reference switches and gate drives of one group, p side order."""
-    vin, bot = ("vinp", f"botp_{'b' if bit != 'd' else ''}{bit}") if side == "p" else \
-        ("vinn", f"botn_{'b' if bit != 'd' else ''}{bit}")
-    n_row = [tg("n", vin, bot, "tgn", TG_N[bit], lvt=True)]
-    p_row = [tg("p", vin, bot, "tgp", TG_P[bit], 0.35, lvt=True)]
+    vin, bot = f"vin{side}", plate(side, bit)
+    n_row = [switch("n", vin, bot, "tgn", TG_N[bit], lvt=True)]
+    p_row = [switch("p", vin, bot, "tgp", TG_P[bit], 0.35, lvt=True)]
     if bit == "d":
         if side == "p":
-            n_row.append(tg("n", bot, "vrefn", "en_hi", REF_N[bit]))
+            n_row.append(switch("n", bot, "vrefn", "en_hi", REF_N[bit]))
         else:
-            p_row.append(tg("p", bot, "vrefp", "en_lo", REF_P[bit]))
+            p_row.append(switch("p", bot, "vrefp", "en_lo", REF_P[bit]))
         return n_row, p_row
 
     if side == "p":
         data, high, low = f"dac{bit}", f"gpp{bit}", f"gnp{bit}"
     else:
         data, high, low = f"dacb{bit}", f"gpn{bit}", f"gnn{bit}"
-    p_row.append(tg("p", bot, "vrefp", high, REF_P[bit]))
-    n_row.append(tg("n", bot, "vrefn", low, REF_N[bit]))
+    p_row.append(switch("p", bot, "vrefp", high, REF_P[bit]))
+    n_row.append(switch("n", bot, "vrefn", low, REF_N[bit]))
 
     # pfet gate: NAND of data and en_hi; nfet gate: NOR of data and en_lo
     n_row.append(Island("n", [high, f"i_{high}_m", "vss"], [data, "en_hi"], 1.0))
@@ -218,7 +224,6 @@ def drivers():
         ("dl3", "dl2", 0.42, 0.84, 1.5),
         ("dl4", "dl3", 1.0, 2.0, 0.15),
         ("dl5", "dl4", 1.0, 2.0, 0.15),
-        ("tgn", "dl4", 3.0, 6.0, 0.15),
     ]
     n_row, p_row = [], []
     for out, inp, wn, wp, length in stages:
@@ -226,9 +231,11 @@ def drivers():
         n_row.append(nfet)
         p_row.append(pfet)
 
-    # tgp drive, 6 and 12 um as two fingers each
+    # TG drives in fingers of 3 and 4 um
+    n_row.append(Island("n", ["tgn", "vss"], ["dl4"], 3.0))
+    p_row.append(Island("p", ["tgn", "vdd", "tgn"], ["dl4", "dl4"], 3.0))
     n_row.append(Island("n", ["tgp", "vss", "tgp"], ["dl5", "dl5"], 3.0))
-    p_row.append(Island("p", ["tgp", "vdd", "tgp"], ["dl5", "dl5"], 6.0))
+    p_row.append(Island("p", ["tgp", "vdd", "tgp", "vdd"], ["dl5", "dl5", "dl5"], 4.0))
 
     for out, inp, wn, wp in (("tgp_s1", "tgp", 0.42, 3.0), ("tgp_s2", "tgp_s1", 0.42, 0.84),
                              ("tgp_b", "tgp_s2", 0.42, 0.84)):
@@ -337,6 +344,7 @@ def route(islands, width):
                     return round(key * RISER_PITCH, 3)
             step += 1
 
+    # The p side picks first, and each n side twin then takes the mirrored place.
     order = ["botp", "botn", "vinp", "vinn"]
 
     def rank(net):
@@ -396,26 +404,26 @@ def route(islands, width):
 
 def draw_island(island, diff_y1, diff_y2, head_y, rail_y, level):
     """Diffusion, strips with their columns, gate fingers, bars and heads."""
-    n = island.kind == "n"
-    rail = "vss" if n else "vdd"
+    nfet = island.kind == "n"
+    rail = "vss" if nfet else "vdd"
     xs = island.xs
     box("diff", xs[0] - STRIP / 2, diff_y1, xs[-1] + STRIP / 2, diff_y2)
     if island.lvt:
         box("lvtn", xs[0] - STRIP / 2 - 0.18, diff_y1 - 0.18, xs[-1] + STRIP / 2 + 0.18, diff_y2 + 0.18)
-    channel_edge = diff_y2 if n else diff_y1
+    channel_edge = diff_y2 if nfet else diff_y1
     for x, net in zip(xs, island.strips):
         strip(x, diff_y1, diff_y2)
         if net.startswith("i_"):
             continue
         if net == rail:
-            box("met1", x - 0.15, rail_y, x + 0.15, diff_y1 if n else diff_y2)
+            box("met1", x - 0.15, rail_y, x + 0.15, diff_y1 if nfet else diff_y2)
         else:
             box("met1", x - 0.15, channel_edge, x + 0.15, level(net, x))
             via1(x, level(net, x))
 
     # fingers run out to the head row, one bar a gate net
-    far = head_y + 0.185 if n else head_y - 0.185
-    near = diff_y1 - ENDCAP if n else diff_y2 + ENDCAP
+    far = head_y + 0.185 if nfet else head_y - 0.185
+    near = diff_y1 - ENDCAP if nfet else diff_y2 + ENDCAP
     spans = {}
     for left, right, net in zip(xs, xs[1:], island.fingers):
         gx1, gx2 = left + STRIP / 2, right - STRIP / 2
