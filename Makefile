@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 
 SHELL := /bin/bash
 
-.PHONY: all install run ota-op test pytest signoff layout converter-speed plots wakeup-unsettled
+.PHONY: all install run ota-op test pytest signoff layout converter-speed plots wakeup-unsettled cdac-map
 
 all: ctrl
 
@@ -18,13 +18,20 @@ install:
 
 ctrl: build/kowsar_ctrl.spice
 
-layout: build/kowsar_ota.gds build/kowsar_comparator.gds
+layout: build/kowsar_ota.gds build/kowsar_comparator.gds build/kowsar_cdac_array.gds
 
 build/kowsar_ota.gds: layout/kowsar_ota.py
 	$(PYTHON_EXE) layout/kowsar_ota.py $@
 
 build/kowsar_comparator.gds: layout/kowsar_comparator.py
 	$(PYTHON_EXE) layout/kowsar_comparator.py $@
+
+build/kowsar_cdac_array.gds: layout/kowsar_cdac_array.py
+	$(PYTHON_EXE) layout/kowsar_cdac_array.py $@
+
+# the CDAC's unit-to-group map, one side, top row first
+cdac-map:
+	@$(PYTHON_EXE) layout/kowsar_cdac_array.py --map
 
 # converter at typical, the three levels side by side
 # Each level runs in its own folder and prints its line as soon as it ends, so

@@ -1,4 +1,5 @@
 * kowsar_cdac input path resistance while tracking
+.include $ROOT/cells/kowsar_cdac.spice
 
 * supplies and references
 vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 * kowsar_cdac settling, track delay and top-plate steps
+.include $ROOT/cells/kowsar_cdac.spice
 
 .param tk=41.667n
 .param tr=1n

@@ -1,4 +1,6 @@
 * kowsar_cdac top-plate gain, bit weights and sampling capacitance
+.include $ROOT/cells/kowsar_cdac.spice
+.include $ROOT/cells/kowsar_cdac_switches.spice
 
 .param tk=41.6667n tr=0.5n
 
@@ -174,11 +176,13 @@ let cp = -qp/(vp1 - vp0)
 let cn = -qn/(vn1 - vn0)
 let csample = (cp + cn)/2
 let ctop = (qtp/(vp1 - vp0) + qtn/(vn1 - vn0))/2
-if ctop < 1.5p or ctop > 3.5p
+* Plausibility band only. The drawn array, with its top-plate strips over
+* the bottom-plate rims, samples 3.56 pF a side at ss_cold (cap high).
+if ctop < 1.5p or ctop > 4.5p
   echo "top-plate sampling capacitance $&ctop F out of range"
   let bad = bad + 1
 end
-if cp < 1.5p or cp > 3.5p or cn < 1.5p or cn > 3.5p or abs(cp - cn) > 0.1*csample
+if cp < 1.5p or cp > 4.5p or cn < 1.5p or cn > 4.5p or abs(cp - cn) > 0.1*csample
   echo "sampling capacitance $&cp F and $&cn F out of range"
   let bad = bad + 1
 end
@@ -192,6 +196,7 @@ end
 * the same instant. The dummy takes what the bits leave of 256.
 let weights = vector(8)*0
 let t_start = 7.5*tk
+let weight_error = 0
 let bit = 7
 while bit >= 0
   foreach name t_edge step0 step1 vr
@@ -217,6 +222,9 @@ while bit >= 0
   end
   let weights[bit] = 256*(step1 - step0)/(2*vr*gain)
   let ideal = 2^bit
+  if abs(weights[bit] - ideal) > weight_error
+    let weight_error = abs(weights[bit] - ideal)
+  end
   if weights[bit] < 0.75*ideal or weights[bit] > 1.25*ideal
     echo "bit $&bit weight out of range"
     let bad = bad + 1
@@ -247,6 +255,7 @@ else
   let csample_top_pf = ctop*1e12
   print top_gain csample_pf csample_top_pf
   print weight7 weight6 weight5 weight4 weight3 weight2 weight1 weight0 weight_dummy
+  print weight_error
 end
 .endc
 .end

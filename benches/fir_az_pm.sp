@@ -1,4 +1,5 @@
 FIR autozero loop differential phase margin, CDAC top plates floating as load
+.include $ROOT/cells/kowsar_cdac.spice
 .include $ROOT/cells/kowsar_fir.spice
 
 * supplies, the bench cells have their own

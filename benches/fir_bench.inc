@@ -2,6 +2,7 @@
 * Conversion n starts at n*12*tk. The input steps by vx for conversion 5 alone,
 * so conversion 5 leaves a residue of about -g*vx and every other one about zero.
 
+.include $ROOT/cells/kowsar_cdac.spice
 .include $ROOT/cells/kowsar_fir.spice
 
 .options klu

@@ -20,6 +20,7 @@ DECK = """* kowsar_adc whole-converter bench
 .include {netlist}
 .include {std_cells}
 .include {controller}
+.include {root}/cells/kowsar_cdac.spice
 .include {root}/cells/kowsar_fir.spice
 .include {root}/cells/kowsar_adc.spice
 

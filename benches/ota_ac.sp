@@ -1,4 +1,5 @@
 OTA open-loop gain and differential phase margin in transfer, CDAC as load
+.include $ROOT/cells/kowsar_cdac.spice
 
 * supplies, the bench cells have their own
 Vdd vdd 0 {vdd}

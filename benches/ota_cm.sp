@@ -1,4 +1,5 @@
 OTA common-mode loop phase margin, CMFB capacitors in their hold phase, CDAC as load
+.include $ROOT/cells/kowsar_cdac.spice
 
 * supplies, the bench cells have their own
 Vdd vdd 0 {vdd}

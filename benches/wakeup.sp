@@ -1,4 +1,5 @@
 OTA wake-up from power-down, common-mode settling in autozero with the refresh running
+.include $ROOT/cells/kowsar_cdac.spice
 .param release=1u
 
 * trtol=1 keeps the timestep short at the refresh edges. With the default, the

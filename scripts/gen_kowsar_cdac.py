@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write cells/kowsar_cdac.spice: switch drivers, switches and the 2x256 MIM units."""
+"""Write the CDAC netlists: kowsar_cdac_switches, kowsar_cdac_array and the kowsar_cdac that joins them."""
 
 import pathlib
 
@@ -61,11 +61,9 @@ def ref_widths(units):
 
 
 def cdac_side(side, vin, plus_ref, minus_ref):
-    """One side: input TG, reference switches and units of each group."""
-    top = f"top{side}"
+    """One side: input TG and reference switches of each group."""
     lines = []
-    groups = [(f"b{bit}", group_units(bit), bit) for bit in BITS] + [("d", 1, None)]
-    for tag, units, bit in groups:
+    for tag, units, bit in GROUPS:
         bottom = f"bot{side}_{tag}"
         wn = tg_width(units)
         wp = round(3 * wn, 2)
@@ -87,16 +85,30 @@ def cdac_side(side, vin, plus_ref, minus_ref):
                              "16/0.15: keeps the 1.2 V step out of slewing at ss_cold" if bit == 7 else ""))
             lines.append(mos(f"rn{side}_{tag}", bottom, f"gn{side}{bit}", minus_ref, "vss", "nfet_01v8", wnr, 0.15,
                              "3.2/0.15: 0.5 kohm at 0.3 V ss_cold" if bit == 7 else ""))
-        for k in range(units):
-            lines.append(f"XC{side}_{tag}_{k} {top} {bottom} {UNIT}")
         lines.append("")
     return lines
 
 
-def build():
-    out = ["* kowsar_cdac, unit list written by scripts/gen_kowsar_cdac.py",
-           ".subckt kowsar_cdac vdd vss vinp vinn vrefp vrefn topp topn track "
-           "dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0",
+def array_side(side):
+    """Units of one side, in group order."""
+    lines = []
+    for tag, units, bit in GROUPS:
+        label = f"bit {bit}, {units} units" if bit is not None else "dummy unit"
+        lines.append(f"* {side} side {label}")
+        for k in range(units):
+            lines.append(f"XC{side}_{tag}_{k} top{side} bot{side}_{tag} {UNIT}")
+        lines.append("")
+    return lines
+
+
+def bottoms(side):
+    return " ".join(f"bot{side}_{tag}" for tag, _, _ in GROUPS)
+
+
+def build_switches():
+    out = ["* kowsar_cdac_switches, written by scripts/gen_kowsar_cdac.py",
+           ".subckt kowsar_cdac_switches vdd vss vinp vinn vrefp vrefn track "
+           f"dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 {bottoms('p')} {bottoms('n')}",
            ""]
 
     out.append("* track delay")
@@ -139,20 +151,50 @@ def build():
         out.append("")
 
     out.append("* wire loads")
-    out.append("Cwire_topp topp vss 60f")
-    out.append("Cwire_topn topn vss 60f")
     out.append("Cwire_vrefp vrefp vss 100f")
     out.append("Cwire_vrefn vrefn vss 100f")
     out.append("")
 
     out += cdac_side("p", "vinp", "vrefp", "vrefn")
     out += cdac_side("n", "vinn", "vrefp", "vrefn")
-    out.append(".ends kowsar_cdac")
+    out.append(".ends kowsar_cdac_switches")
     return "\n".join(out) + "\n"
 
 
+def build_array():
+    out = ["* kowsar_cdac_array, unit list written by scripts/gen_kowsar_cdac.py",
+           f".subckt kowsar_cdac_array topp topn {bottoms('p')} {bottoms('n')} vss",
+           ""]
+    out += array_side("p")
+    out += array_side("n")
+    out.append(".ends kowsar_cdac_array")
+    return "\n".join(out) + "\n"
+
+
+def build():
+    ports = "vdd vss vinp vinn vrefp vrefn topp topn track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0"
+    return "\n".join([
+        "* kowsar_cdac: switch row and unit array, written by scripts/gen_kowsar_cdac.py",
+        f".subckt kowsar_cdac {ports}",
+        "",
+        f"xswitches vdd vss vinp vinn vrefp vrefn track dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0",
+        f"+ {bottoms('p')} {bottoms('n')} kowsar_cdac_switches",
+        f"xarray topp topn {bottoms('p')} {bottoms('n')} vss kowsar_cdac_array",
+        "",
+        "* top-plate routes to the comparator and the FIR, not drawn",
+        "* about 300 um a side at 0.1 fF/um",
+        f"Croute_topp topp vss {ROUTE_TOP}",
+        f"Croute_topn topn vss {ROUTE_TOP}",
+        ".ends kowsar_cdac",
+    ]) + "\n"
+
+
 DELAY_L = 1.5
+ROUTE_TOP = "30f"
+GROUPS = [(f"b{bit}", group_units(bit), bit) for bit in BITS] + [("d", 1, None)]
 
 if __name__ == "__main__":
     root = pathlib.Path(__file__).resolve().parent.parent
     (root / "cells" / "kowsar_cdac.spice").write_text(build())
+    (root / "cells" / "kowsar_cdac_switches.spice").write_text(build_switches())
+    (root / "cells" / "kowsar_cdac_array.spice").write_text(build_array())
