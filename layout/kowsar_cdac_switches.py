@@ -24,6 +24,12 @@ def plate(side, bit):
 TWINS = {plate("n", bit): plate("p", bit) for bit in BITS}
 TWINS["vinn"] = "vinp"
 
+# channel rows of the long runs, from the rows outward
+FIXED_ROWS = {
+    "n": [["vinp", "vinn"], ["vrefn"], ["tgn"], ["en_lo"], ["en_hi"]] + [[f"dac{k}"] for k in range(7, -1, -1)],
+    "p": [["vrefp"], ["tgp"]],
+}
+
 # dimensions in um
 STRIP = 0.36           # source/drain strip between gates
 ENDCAP = 0.13
@@ -357,7 +363,7 @@ def route(islands, width):
         halves = pins[net]
         present = [h for h in ("n", "p") if halves[h]]
         if len(present) == 1:
-            run = {"half": present[0], "net": net, "xs": list(halves[present[0]])}
+            run = {"half": present[0], "net": net, "xs": list(halves[present[0]]), "main": True}
             runs.append(run)
             if net in PORTS:
                 x = riser_x(net, run["xs"])
@@ -365,11 +371,13 @@ def route(islands, width):
                 risers.append({"net": net, "x": x, "runs": [run], "port": True})
             continue
         spans = {h: max(halves[h]) - min(halves[h]) for h in present}
-        main = "n" if spans["n"] >= spans["p"] else "p"
+        main = "n" if spans["n"] > spans["p"] - 1 else "p"
         minor = "p" if main == "n" else "n"
-        main_run = {"half": main, "net": net, "xs": list(halves[main])}
+        main_run = {"half": main, "net": net, "xs": list(halves[main]), "main": True}
         runs.append(main_run)
         parts = [halves[minor]] if net.startswith("bot") else clusters(halves[minor])
+        if net in TWINS:
+            parts.reverse()
         for i, part in enumerate(parts):
             run = {"half": minor, "net": net, "xs": list(part)}
             runs.append(run)
@@ -378,24 +386,32 @@ def route(islands, width):
             main_run["xs"].append(x)
             risers.append({"net": net, "x": x, "runs": [main_run, run], "port": net in PORTS and i == 0})
 
-    # left-edge packing; the bottom plates take the p half's top row
+    # The long runs take fixed rows, one net a row and vinp beside vinn, so that
+    # the two sides see the same neighbours. The rest fill in first fit, and the
+    # bottom plates take the p half's top row.
     counts = {}
     for half in ("n", "p"):
         rows = []
-        ordered = sorted((r for r in runs if r["half"] == half), key=lambda r: min(r["xs"]))
-        for run in ordered:
+        for nets in FIXED_ROWS[half]:
+            rows.append([])
+            for run in runs:
+                if run["half"] == half and run["net"] in nets and run.get("main"):
+                    run["row"] = len(rows) - 1
+                    rows[-1].append((min(run["xs"]) - 0.3, max(run["xs"]) + 0.3))
+        rest = [r for r in runs if r["half"] == half and "row" not in r]
+        for run in sorted(rest, key=lambda r: min(r["xs"])):
             left, right = min(run["xs"]) - 0.3, max(run["xs"]) + 0.3
             if half == "p" and run["net"].startswith("bot"):
                 run["row"] = -1
                 continue
-            for row, end in enumerate(rows):
-                if end + 0.3 <= left:
-                    rows[row] = right
-                    run["row"] = row
+            for row, spans in enumerate(rows):
+                if all(right + 0.3 <= a or b + 0.3 <= left for a, b in spans):
                     break
             else:
-                rows.append(right)
-                run["row"] = len(rows) - 1
+                rows.append([])
+                row = len(rows) - 1
+            rows[row].append((left, right))
+            run["row"] = row
         counts[half] = len(rows)
     return runs, risers, counts
 
