@@ -18,13 +18,16 @@ install:
 
 ctrl: build/kowsar_ctrl.spice
 
-layout: build/kowsar_ota.gds build/kowsar_comparator.gds build/kowsar_cdac_array.gds
+layout: build/kowsar_ota.gds build/kowsar_comparator.gds build/kowsar_cdac_switches.gds build/kowsar_cdac_array.gds
 
 build/kowsar_ota.gds: layout/kowsar_ota.py
 	$(PYTHON_EXE) layout/kowsar_ota.py $@
 
 build/kowsar_comparator.gds: layout/kowsar_comparator.py
 	$(PYTHON_EXE) layout/kowsar_comparator.py $@
+
+build/kowsar_cdac_switches.gds: layout/kowsar_cdac_switches.py
+	$(PYTHON_EXE) layout/kowsar_cdac_switches.py $@
 
 build/kowsar_cdac_array.gds: layout/kowsar_cdac_array.py
 	$(PYTHON_EXE) layout/kowsar_cdac_array.py $@
@@ -103,6 +106,8 @@ plots: ctrl layout
 	  --trace $(PLOT_RUNS)/conversion_trace/spec/conversion_trace/tt_level_0.1
 	$(PYTHON_EXE) layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py build/kowsar_comparator.gds doc/kowsar_comparator_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/kowsar_cdac_array.gds doc/kowsar_cdac_array_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/kowsar_cdac_switches.gds doc/kowsar_cdac_switches_layout.png
 
 pytest: ctrl
 	python3 -m pytest -q tests

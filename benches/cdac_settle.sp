@@ -97,9 +97,9 @@ xc1n16 topn 0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 .control
 set num_threads=1
-save vdd track hold topp topn xdut.tgn xdut.tgp xdut.en_hi
-+ xdut.botp_b7 xdut.botn_b7 xdut.gnp7 xdut.gnn7 xdut.gpp7 xdut.gpn7
-+ xdut.botp_b6 xdut.gpp6 xdut.botp_b3 xdut.gpp3 xdut.botp_b0 xdut.gpp0 i(vmp) i(vmn) i(vdd)
+save vdd track hold topp topn xdut.xswitches.tgn xdut.xswitches.tgp xdut.xswitches.en_hi
++ xdut.botp_b7 xdut.botn_b7 xdut.xswitches.gnp7 xdut.xswitches.gnn7 xdut.xswitches.gpp7 xdut.xswitches.gpn7
++ xdut.botp_b6 xdut.xswitches.gpp6 xdut.botp_b3 xdut.xswitches.gpp3 xdut.botp_b0 xdut.xswitches.gpp0 i(vmp) i(vmn) i(vdd)
 * The step is capped at 50 ps rather than the 20 ps print step. Against a
 * 10 ps run it moved open_delay_ns by 0.005 ns and ref_tau_ns by 0.011 ns at
 * most over the three corners, at under half the processor time (commit 4dfae45).
@@ -114,26 +114,26 @@ let k10 = 10*tk
 let vlo = v(vdd)[0]*0.1
 let vhi = v(vdd)[0]*0.9
 meas tran t_trk when v(track)=$&vh fall=1
-meas tran t_tgn when v(xdut.tgn)=$&vh fall=1
-meas tran t_tgp when v(xdut.tgp)=$&vh rise=1
-meas tran t_tgn_off when v(xdut.tgn)=$&vlo fall=1
-meas tran t_tgp_off when v(xdut.tgp)=$&vhi rise=1
-meas tran t_en when v(xdut.en_hi)=$&vh rise=1
-meas tran t_gpp6 when v(xdut.gpp6)=$&vhi rise=1
-meas tran t_gnp7 when v(xdut.gnp7)=$&vlo fall=1
-meas tran t_tgn_on when v(xdut.tgn)=$&vlo rise=1
-meas tran t_tgp_on when v(xdut.tgp)=$&vhi fall=1
+meas tran t_tgn when v(xdut.xswitches.tgn)=$&vh fall=1
+meas tran t_tgp when v(xdut.xswitches.tgp)=$&vh rise=1
+meas tran t_tgn_off when v(xdut.xswitches.tgn)=$&vlo fall=1
+meas tran t_tgp_off when v(xdut.xswitches.tgp)=$&vhi rise=1
+meas tran t_en when v(xdut.xswitches.en_hi)=$&vh rise=1
+meas tran t_gpp6 when v(xdut.xswitches.gpp6)=$&vhi rise=1
+meas tran t_gnp7 when v(xdut.xswitches.gnp7)=$&vlo fall=1
+meas tran t_tgn_on when v(xdut.xswitches.tgn)=$&vlo rise=1
+meas tran t_tgp_on when v(xdut.xswitches.tgp)=$&vhi fall=1
 
 * bottom-plate time constant, gate at mid-supply to 63 % of the step
-meas tran g6 when v(xdut.gpp6)=$&vh fall=1
+meas tran g6 when v(xdut.xswitches.gpp6)=$&vh fall=1
 meas tran b6 when v(xdut.botp_b6)=1.0584 rise=1 td=$&g6
-meas tran g3 when v(xdut.gpp3)=$&vh fall=1
+meas tran g3 when v(xdut.xswitches.gpp3)=$&vh fall=1
 meas tran b3 when v(xdut.botp_b3)=1.0584 rise=1 td=$&g3
-meas tran g0 when v(xdut.gpp0)=$&vh fall=1
+meas tran g0 when v(xdut.xswitches.gpp0)=$&vh fall=1
 meas tran b0 when v(xdut.botp_b0)=1.0584 rise=1 td=$&g0
-meas tran g7 when v(xdut.gnp7)=$&vh rise=1 td=$&k10
+meas tran g7 when v(xdut.xswitches.gnp7)=$&vh rise=1 td=$&k10
 meas tran b7 when v(xdut.botp_b7)=0.7416 fall=1 td=$&g7
-meas tran g7n when v(xdut.gpn7)=$&vh fall=1 td=$&k10
+meas tran g7n when v(xdut.xswitches.gpn7)=$&vh fall=1 td=$&k10
 meas tran b7n when v(xdut.botn_b7)=1.0584 rise=1 td=$&g7n
 
 * charge and supply power over one conversion, k0 to k11

@@ -1,6 +1,5 @@
 * kowsar_cdac top-plate gain, bit weights and sampling capacitance
 .include $ROOT/cells/kowsar_cdac.spice
-.include $ROOT/cells/kowsar_cdac_switches.spice
 
 .param tk=41.6667n tr=0.5n
 

@@ -1,6 +1,9 @@
 """Block characterization at the corner and runs of the real-number model."""
 
+import fcntl
+import hashlib
 import itertools
+import json
 import math
 import os
 import pathlib
@@ -275,16 +278,56 @@ def model_parameters(figures, temperature):
     return parameters
 
 
+def characterization_key():
+    """Digest of everything a characterization reads, the bench's level aside.
+
+    The mean_code runs of a corner differ only in the level, which no
+    characterization deck reads, so they and the model bench share one.
+    """
+    digest = hashlib.sha256()
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
+        digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+    digest.update("\n".join(line for line in header
+                            if not line.startswith("*") and not line.startswith(".param level=")).encode())
+    digest.update(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
+    decks = list(CHARACTERIZATIONS) + [first for first, _, _ in HANDOVERS.values()]
+    for name in decks:
+        digest.update(inline((ROOT / "benches" / f"{name}.sp").read_text()).encode())
+    for source in ("kowsar_model.py", "kowsar_measure.py"):
+        digest.update((ROOT / "benches" / source).read_bytes())
+    return digest.hexdigest()[:20]
+
+
 def characterize(folder):
-    """Run every characterization deck at the corner, return the model's parameters."""
-    figures = {}
-    for name, names in CHARACTERIZATIONS.items():
-        if name in HANDOVERS:
-            log = run_handed_over(folder, name)
-        else:
-            log = run_deck(folder / name, name)
-        figures.update(read_printed(log, names))
-    return model_parameters(figures, float(os.environ["SIGNOFF_TEMP"]))
+    """Model parameters at the corner, from the characterization decks.
+
+    A run that finds the parameters of the same corner, netlist and decks in
+    build/characterization takes them from there. The lock keeps a second run
+    of the same corner waiting while the first characterizes.
+    """
+    shared = ROOT / "build" / "characterization"
+    shared.mkdir(parents=True, exist_ok=True)
+    key = characterization_key()
+    result = shared / f"{key}.json"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            record = json.loads(result.read_text())
+            print(f"characterization taken from {result}, made in {record['folder']}")
+            return record["parameters"]
+        figures = {}
+        for name, names in CHARACTERIZATIONS.items():
+            if name in HANDOVERS:
+                log = run_handed_over(folder, name)
+            else:
+                log = run_deck(folder / name, name)
+            figures.update(read_printed(log, names))
+        parameters = model_parameters(figures, float(os.environ["SIGNOFF_TEMP"]))
+        written = result.with_suffix(".part")
+        written.write_text(json.dumps({"folder": str(folder), "parameters": parameters}, indent=1))
+        written.rename(result)
+    return parameters
 
 
 def read_codes(path, count):

@@ -33,8 +33,6 @@ Xi_tgs2n tgp_s2 tgp_s1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 Xi_tgs2p tgp_s2 tgp_s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 Xi_tgs3n tgp_b tgp_s2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xi_tgs3p tgp_b tgp_s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Cwire_tgn tgn vss 40f
-Cwire_tgp tgp vss 40f
 
 * reference enable
 * The enable rises only once tgp is high, and falls straight from track, which
@@ -207,10 +205,6 @@ Xi_gnn0na gnn0 dacb0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 Xi_gnn0nb gnn0 en_lo vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xi_gnn0pa gnn0 dacb0 i_gnn0_m vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xi_gnn0pb i_gnn0_m en_lo vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* wire loads
-Cwire_vrefp vrefp vss 100f
-Cwire_vrefn vrefn vss 100f
 
 * p side bit 7, 128 units
 * 0.1 um/unit: 260 ohm per side in all at 0.9 V ss_cold

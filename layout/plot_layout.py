@@ -29,4 +29,8 @@ while not layers.at_end():
 
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 900, 1000)
+
+# The picture takes the cell's shape, within 900 by 1000 pixels.
+box = view.cellview(0).cell.dbbox()
+height = max(200, min(1000, round(900 * box.height() / box.width())))
+view.save_image(png, 900, height)

@@ -129,8 +129,6 @@ def build_switches():
     out += inverter("i_tgs1", "tgp_s1", "tgp", 0.42, 3, note="high threshold: weak nfet, strong pfet")
     out += inverter("i_tgs2", "tgp_s2", "tgp_s1", 0.42, 0.84)
     out += inverter("i_tgs3", "tgp_b", "tgp_s2", 0.42, 0.84)
-    out.append("Cwire_tgn tgn vss 40f")
-    out.append("Cwire_tgp tgp vss 40f")
     out.append("")
 
     out.append("* reference enable")
@@ -150,10 +148,6 @@ def build_switches():
         out += nor2(f"i_gnn{bit}", f"gnn{bit}", f"dacb{bit}", "en_lo")
         out.append("")
 
-    out.append("* wire loads")
-    out.append("Cwire_vrefp vrefp vss 100f")
-    out.append("Cwire_vrefn vrefn vss 100f")
-    out.append("")
 
     out += cdac_side("p", "vinp", "vrefp", "vrefn")
     out += cdac_side("n", "vinn", "vrefp", "vrefn")
