@@ -1293,3 +1293,60 @@ The two-core sign-off after the cuts
 Every row that was met before is still met. The figures that moved are those of the decks whose steps changed: fir_zero reads 0.36% worst (tt, 0 C) against 0.56% (ss_cold, 0 C), since the impulse deck now sits within 0.0005 of its reference zero where the 0.2 ns deck was up to 0.0032 off; the model's SNDR reads 68.16 dB worst (ff_hot) against 67.63 dB and agreement 0.125 LSB worst (ff_hot, -0.45) against 0.0625 LSB, both with the model's new zero and offsets; offset_az reads 1.12 against 1.10 mV, ota_settling 50.07 against 50.10 ns and first_common +6.09 against +6.04 mV.
 
 Wall time of the runs summed by bench (``python3 doc/signoff_cost.py``, runs sharing two cores): kowsar mean_code 3,553 s (9 runs, 38%), the converter's overrange 812 s, the FIR C2 fault 732 s (7 runs), gate_codes 685 s, fir_offset 612 s (30 samples), the CDAC unit fault 510 s (4 runs), the converter's mean_code 451 s, cmp_offset 422 s (30 samples), wakeup 341 s, fir_impulse 277 s and ota_step 238 s. The converter transients are now most of the time. Not tried yet: a shorter window for the power-down current in the overrange bench's logic run (a reported figure whose cycles are all alike, 137 s of processor time), the paced impulse deck at a 2 ns step, and sharing one characterization among the three levels of a corner.
+
+Drawing the CDAC
+----------------
+
+The CDAC is two drawn cells. kowsar_cdac_array (layout/kowsar_cdac_array.py) holds the 2 x 256 units of 2 um by 2 um with a ring of dummy units a side, and kowsar_cdac_switches (layout/kowsar_cdac_switches.py) holds the drivers and the input and reference switches in one row, p side groups from bit 7 to the dummy, the shared drivers in the middle and the n side mirrored. cells/kowsar_cdac.spice joins the two and keeps the estimate of the top-plate routes to the comparator and the FIR, 30 fF a side, which are not drawn. The bottom-plate lines between the array's group buses and the switch row are not drawn either, and no estimate stands for them.
+
+The array's pitch is 4 um, because a unit's capm must stay 1.34 um from any other bottom plate (capm.11) and every unit carries a met3 tab below it for its via2, 0.14 um off the capm (capm.8). The unit map is point-symmetric, so the centroid of every group of two units or more is the array's centre. Bit lines run on met2 under the unit columns, where the bottom plates shield them from the top-plate straps, and drop onto one met1 bus a group under the ring. ``make cdac-map`` prints the map.
+
+First checks of the unit array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first LVS found the vss port open, because the two sides' rings were separate. A met4 bridge joins them. The next extraction put 21 fF of each top plate and up to 50 fF of a bottom plate on a node Magic called untied_substrate, since nothing in the array tied the substrate. A p tap under each ring now ties it to vss. DRC then found the via2 under each unit 0.12 um from its capm, where Magic's rule wants 0.14 um (the tab is now 0.42 um), the two mcon of the tap 0.17 um apart, and the ring's met3-met4 vias of the n side drawn outside its frame, because the script placed them as on the p side.
+
+With top-plate straps as wide as the units (2 um, 4 x 4 via3 a unit), the extraction had 0.64 fF a unit between each top plate and its own bottom plates beyond the MIM device, 163.6 fF a side, and 35.5 fF from each top plate to ground. The strap now is 0.8 um wide over a 2 x 2 via3 array, which leaves 0.46 fF a unit (118.2 fF a side) and 32.5 fF to ground (``benches/cdac_wiring.py`` on the extraction). What remains scales with the units and moves no weight. Part of it may count the MIM's own fringe a second time, since the kit's model already widens each unit by 0.15 um.
+
+First switch row
+~~~~~~~~~~~~~~~~
+
+The first cut of the switch row passed LVS but failed DRC on 43 m2.2 errors (KLayout) and 123 met2.2 errors (Magic) in the routing channel. The runs were 0.30 um tall, and the via pads (0.32 and 0.37 um) stuck out of them and left notches under 0.14 um. Every run is now drawn as tall as the via2 pad. A script error also gave the n side's risers the mirror place of unrelated p side risers, which passed DRC and LVS but stretched the channel from 22 to 50 tracks. Against the schematic as it stood, LVS refused its four wire-load capacitors, which are now gone from the switch row. The extraction gives tgn 82 fF and tgp 91 fF against the 40 fF estimates, and vrefp 75 fF and vrefn 71 fF against 100 fF.
+
+Block figures on the drawn CDAC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/cdac.toml`` on commit 703c7af read a worst bit-weight error of 0.049 unit (bit 7 at ss_cold, 0.015 at tt and 0.024 at ff_hot), a sampling capacitance of 2.63 to 3.53 pF a side and a top-plate gain of 0.898 to 0.911. Magic extracted no capacitance between a bottom plate of one side and the other side's top plate, and the two cells take 18,153 um2. The sampling capacitance at ss_cold passed the 3.5 pF end of cdac_weights' plausibility band, which was written for the schematic, so the band now ends at 4.5 pF.
+
+Single runs on the same tree (``signoff sim signoff/kowsar.toml BENCH --corner C``) moved as follows against the last sign-off. ota_step reads 64.53 ns at ss_cold and 100 C against 50.07 ns, because the drawn array loads the OTA more in transfer. cdac_reference_tau reads 1.63 ns at ss_cold against 1.08 ns, cdac_open_delay 4.00 ns at ff_hot against 2.41 ns, since the drawn TG drive lines are twice as heavy as their estimates, and cdac_input_ron 313.8 ohm against 272 ohm. fir_zero reads 0.100% at tt and 0 C, 0.095% at ss_cold and 0 C and 0.365% at ff_hot and 100 C, wakeup 1.5425 us and first_common +6.16 mV at ss_cold and 100 C, offset_az 0.97 mV at 3 sigma of 30 samples at ss_cold against 1.12 mV, mean_code 0.1125 LSB with an agreement of 0.125 LSB at ff_hot and -0.45 as before, and the model's SNDR 68.69 dB at ff_hot against 68.16 dB. cdac_settle probed the drivers as nets of kowsar_cdac, and now probes them inside the switch row.
+
+Cost of the drawn CDAC
+~~~~~~~~~~~~~~~~~~~~~~
+
+One mean_code run at tt and +0.45, side by side with the same run on commit 61869f7 (schematic CDAC with 60 fF a top plate) and nothing else on the machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - CDAC
+     - Timepoints
+     - Newton iterations
+     - Converter analysis
+     - Of it, load
+     - Whole bench
+   * - schematic (61869f7)
+     - 17,152
+     - 76,923
+     - 173.3 s
+     - 128.3 s
+     - 231.2 s
+   * - drawn array and switch row
+     - 17,123
+     - 76,851
+     - 218.7 s
+     - 161.1 s
+     - 283.6 s
+
+The timestep is unchanged, and the extra time is in loading the devices. The switch row's extraction has 1,421 capacitors and 278 MOSFETs (34 more than the schematic, since the wide switches are drawn as fingers), and the array's 110 capacitors and 136 shorted ring dummies. An earlier pair of runs with only the array drawn took 164.2 s against 160.6 s. Applied to every bench that holds the CDAC, 26% more would have put the two-core sign-off near 63 minutes.
+
+The time is won back in the model's characterization. The nine mean_code runs and the model bench each characterized the blocks at their corner, about 70 s of processor time at tt, though the three levels of a corner need the same parameters. Every run now keys its characterization by the corner's settings, the header without its level, the netlist and the decks, and the first run of a key writes the parameters to build/characterization, where the others take them (``signoff sim signoff/kowsar.toml model --corner tt``: 80 s, then 10.5 s with the same sndr_db and parameters). The model-moving fault also moved from the CDAC, whose fault took four runs and 510 s of wall time in the last sign-off, to the FIR, whose three model runs took about a minute each.
