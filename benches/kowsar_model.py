@@ -279,7 +279,7 @@ def model_parameters(figures, temperature):
 
 
 def characterization_key():
-    """Digest of everything a characterization reads, the bench's level aside.
+    """Digest of everything a characterization reads, comments and the bench's level aside.
 
     The mean_code runs of a corner differ only in the level, which no
     characterization deck reads, so they and the model bench share one.
@@ -290,7 +290,8 @@ def characterization_key():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
     digest.update("\n".join(line for line in header
                             if not line.startswith("*") and not line.startswith(".param level=")).encode())
-    digest.update(pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_bytes())
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines()
+    digest.update("\n".join(line for line in netlist if not line.startswith("*")).encode())
     decks = list(CHARACTERIZATIONS) + [first for first, _, _ in HANDOVERS.values()]
     for name in decks:
         digest.update(inline((ROOT / "benches" / f"{name}.sp").read_text()).encode())

@@ -29,6 +29,8 @@ def test_levels_share_one_characterization(tmp_path, monkeypatch):
     assert key(tmp_path, monkeypatch, level="0.45") == first
     # the model bench's header has no level at all
     assert key(tmp_path, monkeypatch, with_level=False) == first
+    # each bench's netlist starts with a comment naming the bench
+    assert key(tmp_path, monkeypatch, netlist="* The cells of bench model\n* cells\n") == first
 
 
 def test_corner_and_netlist_change_the_key(tmp_path, monkeypatch):
