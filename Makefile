@@ -112,8 +112,11 @@ plots: ctrl layout
 pytest: ctrl
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, each whole, side by side, each timed in
-# processor time (user and system of its children)
+# every configuration in signoff/, each whole, one after another, each timed
+# in processor time (user and system of its children)
+# Side by side, the configurations kept twice as many simulations running as
+# there were cores on a two-core machine, and the same converter run took 400 s
+# of processor time there against 220 s alone.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_JOBS := $(shell nproc)
 
@@ -122,8 +125,8 @@ signoff: ctrl layout
 	@for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( TIMEFORMAT="%U %S %R"; time signoff run -j $(SIGNOFF_JOBS) $$config \
-	    > build/signoff.$$name.log 2>&1 ) 2> build/signoff.$$name.time & \
-	done; wait
+	    > build/signoff.$$name.log 2>&1 ) 2> build/signoff.$$name.time; \
+	done
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff.$$(basename $$config .toml).log; \
 	  echo "signoff run $$config"; cat $$log; echo; \

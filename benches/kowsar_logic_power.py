@@ -21,6 +21,12 @@ HOLD = hold_cycles(ROOT / "rtl/kowsar_ctrl.sv") * PERIOD
 WINDOW_CONVERSIONS = 2
 CONVERSIONS = WINDOW_CONVERSIONS + 1
 
+# A controller held in reset repeats every clock cycle, so its power is read
+# over 24 cycles from the fourth, and the run stops a cycle later. On the
+# clean-clone sign-off of fe98764 every 24-cycle window of the longer run read
+# within 0.9% of the window after the hold (9.607 to 9.688 uA at tt).
+DOWN_WINDOW = (4 * PERIOD, 28 * PERIOD)
+
 # codes the decision pattern spells, one a conversion, alternating trial by trial
 CODES = [0xAA, 0x55, 0xAA]
 
@@ -175,7 +181,8 @@ def write_deck(folder, vdd, mode):
         pd_source=vdd if running else 0,
         dec_source=decision_source(vdd) if running else vdd,
         loads="\n".join(loads), vectors=" ".join(NAMES[:-1]),
-        stop=conversion_start(CONVERSIONS), table=f"logic_{mode}.txt")
+        stop=conversion_start(CONVERSIONS) if running else DOWN_WINDOW[1] + PERIOD,
+        table=f"logic_{mode}.txt")
     deck = folder / f"logic_{mode}.sp"
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -197,7 +204,7 @@ def window_power(table, vdd, mode):
 
     A running controller is measured from its first done edge to its third,
     and must spell CODES and toggle every dac bit in between. A powered-down
-    one is measured over the same nominal window and must stay quiet.
+    one is measured over DOWN_WINDOW and must stay quiet.
     """
     time = table[next(iter(table))]
     done = rising_edges(time, table["v(done)"], vdd / 2)
@@ -208,8 +215,7 @@ def window_power(table, vdd, mode):
         for name in DAC:
             if rising_edges(time, table[name], vdd / 2):
                 raise MeasureError(f"{name} toggled with pd high")
-        start, stop = nominal_window()
-        return average_power(time, table["energy"], start, stop)
+        return average_power(time, table["energy"], *DOWN_WINDOW)
 
     if len(done) < CONVERSIONS:
         raise MeasureError(f"done rose {len(done)} times, {CONVERSIONS} expected")

@@ -8,11 +8,13 @@ import math
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 
 from kowsar_measure import MeasureError, read_printed
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+SHARED = ROOT / "build" / "characterization"
 BOLTZMANN = 1.380649e-23
 REFERENCE = 1.2
 C1_UNITS = 16
@@ -236,12 +238,33 @@ def hand_over(source, target):
 
 
 def run_handed_over(folder, name):
-    """Run the deck that name goes on from, hand its voltages over, then run name."""
+    """Run the deck that name goes on from, hand its voltages over, then run name.
+
+    The impulse pair at a corner's own temperature is run by both the model's
+    characterization and fir_impulse, so the second takes the first's log
+    from build/characterization.
+    """
     first, written, included = HANDOVERS[name]
-    (folder / first / written).unlink(missing_ok=True)
-    run_deck(folder / first, first)
-    hand_over(folder / first / written, folder / name / included)
-    return run_deck(folder / name, name)
+    shared = SHARED
+    shared.mkdir(parents=True, exist_ok=True)
+    key = corner_digest([first, name])
+    kept = shared / f"{name}_{key}.log"
+    log = folder / name / "run.log"
+    with open(shared / f"{name}_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if kept.exists():
+            log.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(kept, log)
+            print(f"{name} log taken from {kept}")
+            return log
+        (folder / first / written).unlink(missing_ok=True)
+        run_deck(folder / first, first)
+        hand_over(folder / first / written, folder / name / included)
+        log = run_deck(folder / name, name)
+        partial = kept.with_suffix(".part")
+        shutil.copyfile(log, partial)
+        partial.rename(kept)
+    return log
 
 
 def model_parameters(figures, temperature):
@@ -278,26 +301,36 @@ def model_parameters(figures, temperature):
     return parameters
 
 
-def characterization_key():
-    """Digest of everything a characterization reads, comments and the bench's level aside.
+def corner_digest(decks):
+    """Digest of the corner, the cells and the named decks, comments and the bench's level aside.
 
-    The mean_code runs of a corner differ only in the level, which no
-    characterization deck reads, so they and the model bench share one.
+    The mean_code runs of a corner differ only in the level, which no deck of
+    the model reads, and each bench's netlist starts with a comment naming it.
     """
     digest = hashlib.sha256()
-    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_PROCESS", "SIGNOFF_SEED"):
         digest.update(f"{name}={os.environ.get(name, '')}\n".encode())
-    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
-    digest.update("\n".join(line for line in header
-                            if not line.startswith("*") and not line.startswith(".param level=")).encode())
+    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        digest.update(f"{name}={float(os.environ[name]):g}\n".encode())
+    header = []
+    for line in pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines():
+        if line.startswith("*") or line.startswith(".param level="):
+            continue
+        if line.startswith(".temp "):
+            line = f".temp {float(line.split()[1]):g}"
+        header.append(line)
+    digest.update("\n".join(header).encode())
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines()
     digest.update("\n".join(line for line in netlist if not line.startswith("*")).encode())
-    decks = list(CHARACTERIZATIONS) + [first for first, _, _ in HANDOVERS.values()]
     for name in decks:
         digest.update(inline((ROOT / "benches" / f"{name}.sp").read_text()).encode())
     for source in ("kowsar_model.py", "kowsar_measure.py"):
         digest.update((ROOT / "benches" / source).read_bytes())
     return digest.hexdigest()[:20]
+
+
+def characterization_key():
+    return corner_digest(list(CHARACTERIZATIONS) + [first for first, _, _ in HANDOVERS.values()])
 
 
 def characterize(folder):
@@ -307,7 +340,7 @@ def characterize(folder):
     build/characterization takes them from there. The lock keeps a second run
     of the same corner waiting while the first characterizes.
     """
-    shared = ROOT / "build" / "characterization"
+    shared = SHARED
     shared.mkdir(parents=True, exist_ok=True)
     key = characterization_key()
     result = shared / f"{key}.json"

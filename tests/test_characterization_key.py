@@ -33,6 +33,11 @@ def test_levels_share_one_characterization(tmp_path, monkeypatch):
     assert key(tmp_path, monkeypatch, netlist="* The cells of bench model\n* cells\n") == first
 
 
+def test_temperature_written_either_way(tmp_path, monkeypatch):
+    # a row's --at temp=0 writes .temp 0.0, the corner's own temperature .temp 0
+    assert key(tmp_path, monkeypatch, temp="0") == key(tmp_path, monkeypatch, temp="0.0")
+
+
 def test_corner_and_netlist_change_the_key(tmp_path, monkeypatch):
     first = key(tmp_path, monkeypatch)
     assert key(tmp_path, monkeypatch, temp="100") != first

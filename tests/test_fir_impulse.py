@@ -48,7 +48,20 @@ def test_unreadable_or_flat_impulse_fails(monkeypatch, tmp_path, case):
         bench_with_log(monkeypatch, tmp_path, case)()
 
 
+def corner(monkeypatch, tmp_path):
+    """A corner's environment, and a shared folder of the test's own."""
+    (tmp_path / "header.spice").write_text("* ss_cold\n.temp 0\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench fir_impulse\n")
+    for name, value in {"SIGNOFF_HEADER": tmp_path / "header.spice",
+                        "SIGNOFF_NETLIST": tmp_path / "cells.spice", "SIGNOFF_CORNER": "ss_cold",
+                        "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.62", "SIGNOFF_TEMP": "0",
+                        "SIGNOFF_SEED": "1"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(kowsar_model, "SHARED", tmp_path / "shared")
+
+
 def test_settled_voltages_reach_the_impulse_deck(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
     runs = []
 
     def fake_deck(folder, name):
@@ -56,6 +69,7 @@ def test_settled_voltages_reach_the_impulse_deck(monkeypatch, tmp_path):
         folder.mkdir(parents=True, exist_ok=True)
         if name == "model_settle":
             shutil.copy(CASES / "settled_good.txt", folder / "settled.raw")
+        (folder / "run.log").touch()
         return folder / "run.log"
     monkeypatch.setattr(kowsar_model, "run_deck", fake_deck)
     kowsar_model.run_handed_over(tmp_path, "model_impulse")
@@ -64,8 +78,33 @@ def test_settled_voltages_reach_the_impulse_deck(monkeypatch, tmp_path):
         tmp_path / "model_impulse" / "settled.ic").read_text()
 
 
+def test_second_run_of_a_corner_takes_the_log(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
+    runs = []
+
+    def fake_deck(folder, name):
+        runs.append(name)
+        folder.mkdir(parents=True, exist_ok=True)
+        if name == "model_settle":
+            shutil.copy(CASES / "settled_good.txt", folder / "settled.raw")
+        shutil.copy(CASES / "impulse_good.log", folder / "run.log")
+        return folder / "run.log"
+    monkeypatch.setattr(kowsar_model, "run_deck", fake_deck)
+    kowsar_model.run_handed_over(tmp_path / "first", "model_impulse")
+    log = kowsar_model.run_handed_over(tmp_path / "second", "model_impulse")
+    assert runs == ["model_settle", "model_impulse"]
+    assert log == tmp_path / "second" / "model_impulse" / "run.log"
+    assert log.read_text() == (CASES / "impulse_good.log").read_text()
+
+    # another temperature runs again
+    monkeypatch.setenv("SIGNOFF_TEMP", "100.0")
+    kowsar_model.run_handed_over(tmp_path / "third", "model_impulse")
+    assert runs == ["model_settle", "model_impulse"] * 2
+
+
 def test_stale_raw_file_is_not_handed_over(monkeypatch, tmp_path):
     # a settle run that writes nothing must not leave an older run's voltages
+    corner(monkeypatch, tmp_path)
     stale = tmp_path / "model_settle" / "settled.raw"
     stale.parent.mkdir(parents=True)
     shutil.copy(CASES / "settled_good.txt", stale)
