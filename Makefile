@@ -112,21 +112,33 @@ plots: ctrl layout
 pytest: ctrl
 	python3 -m pytest -q tests
 
-# every configuration in signoff/, each whole, one after another, each timed
-# in processor time (user and system of its children)
-# Side by side, the configurations kept twice as many simulations running as
-# there were cores on a two-core machine, and the same converter run took 400 s
-# of processor time there against 220 s alone.
+# every configuration in signoff/, each whole, each timed in processor time
+# (user and system of its children)
+# The drawn blocks' configurations run first, one after another. Then the
+# locked configuration takes every core and the converter's one job runs
+# beside it, filling the locked run's idle tail. With all five side by side,
+# a two-core machine held up to ten simulations and the same converter run
+# took 400 s of processor time against 220 s alone; one after another, each
+# configuration's tail left a core idle.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_BLOCKS := $(filter-out signoff/kowsar.toml signoff/converter.toml,$(SIGNOFF_CONFIGS))
 SIGNOFF_JOBS := $(shell nproc)
+
+define signoff_timed
+( TIMEFORMAT="%U %S %R"; time signoff run -j $(2) $(1) \
+  > build/signoff.$(basename $(notdir $(1))).log 2>&1 ) 2> build/signoff.$(basename $(notdir $(1))).time
+endef
 
 signoff: ctrl layout
 	@mkdir -p build
-	@for config in $(SIGNOFF_CONFIGS); do \
+	@for config in $(SIGNOFF_BLOCKS); do \
 	  name=$$(basename $$config .toml); \
 	  ( TIMEFORMAT="%U %S %R"; time signoff run -j $(SIGNOFF_JOBS) $$config \
 	    > build/signoff.$$name.log 2>&1 ) 2> build/signoff.$$name.time; \
 	done
+	@$(call signoff_timed,signoff/kowsar.toml,$(SIGNOFF_JOBS)) & \
+	$(call signoff_timed,signoff/converter.toml,1) & \
+	wait
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  log=build/signoff.$$(basename $$config .toml).log; \
 	  echo "signoff run $$config"; cat $$log; echo; \
