@@ -9,15 +9,15 @@ Kowsar is an 8-bit differential SAR converter with first-order error-feedback no
 
    "Resolution", "8 bits", ""
    "Conversion rate", "2 MS/s from a 24 MHz clock, 12 cycles a conversion", ""
-   "SNDR in 125 kHz, -1 dBFS", "68.16 dB worst corner, 68.88 dB at tt (estimate)", "model, run F"
-   "Power at 2 MS/s", "0.717 mW at tt", "extracted OTA and comparator, other blocks schematic, logic from the synthesized netlist, run C"
+   "SNDR in 125 kHz, -1 dBFS", "68.51 dB worst corner, 69.00 dB at tt (estimate)", "model, run G"
+   "Power at 2 MS/s", "0.728 mW at tt", "extracted OTA, comparator and CDAC, other blocks schematic, logic from the synthesized netlist, run G"
    "Supply", "1.62 to 1.98 V", ""
    "Temperature", "0 to 100 C", ""
    "Input", "2.4 V p-p differential around 0.9 V", ""
    "References", "1.5 V (vrefp) and 0.3 V (vrefn)", ""
    "Bias", "1 uA into ibias", ""
 
-The runs named in this datasheet are listed under Electrical characteristics. Figures of run A predate the drawn comparator, and run C repeats every row with it extracted, within 0.8 dB of SNDR and 0.01 LSB of mean-code error of run A.
+The runs named in this datasheet are listed under Electrical characteristics. Run G is the latest sign-off, with the OTA, the comparator and the CDAC extracted, and most tables come from it.
 
 Pins
 ----
@@ -93,6 +93,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    "D", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the start-up hold and the OTA and the comparator extracted in every bench that holds them", "53b7e28"
    "E", "``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.0`` and ``signoff sim signoff/converter.toml overrange --corner tt``, 2026-12-24, with the start-up hold", "f14a2be"
    "F", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the block benches and the model's characterization decks at the steps judged in doc/notes.rst (Cutting the sign-off's processor time)", "e8a06fd"
+   "G", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA, the comparator and the CDAC extracted in every bench that holds them (every row figure the same as on fe98764)", "440d42f"
 
 Conversion
 ^^^^^^^^^^
@@ -103,17 +104,17 @@ The SNDR is that of 8192 conversions of a -1 dBFS coherent tone at 31.0 kHz, Han
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
    :widths: 30, 7, 7, 7, 6, 15, 20, 8
 
-   "SNDR, noise shaping (estimate)", "68.41", "69.01", "69.19", "dB", "≥ 60, stretch ≥ 66", "model", "A"
-   "SNDR, FIR held in clear (estimate)", "55.83", "55.83", "55.90", "dB", "reported", "model", "A"
-   "Missing codes, noise-free ramp, FIR in clear", "0", "0", "0", "codes", "0", "model", "A"
-   "Mean-code error at tt", "", "", "0.050", "LSB", "≤ 0.25", "extracted OTA, others schematic", "A"
-   "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, others schematic", "A"
-   "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, others schematic", "A"
-   "Model against transistors, mean-code error", "0.0625", "0.0625", "0.125", "LSB", "≤ 0.3", "model against extracted OTA, others schematic", "A"
-   "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, others schematic", "A"
-   "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, synthesized controller, others schematic", "A"
+   "SNDR, noise shaping (estimate)", "68.51", "69.00", "69.36", "dB", "≥ 60, stretch ≥ 66", "model", "G"
+   "SNDR, FIR held in clear (estimate)", "55.99", "56.05", "56.10", "dB", "reported", "model", "G"
+   "Missing codes, noise-free ramp, FIR in clear", "0", "0", "0", "codes", "0", "model", "G"
+   "Mean-code error at tt", "", "", "0.113", "LSB", "≤ 0.25", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "Model against transistors, mean-code error", "0", "0.0625", "0.125", "LSB", "≤ 0.3", "model against extracted OTA, comparator and CDAC, others schematic", "G"
+   "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, comparator and CDAC, synthesized controller, others schematic", "G"
 
-The missing-code ramp runs about 18 hits a code. The worst mean-code error over every corner was at ss_cold and -0.45 of full scale. The agreement is the magnitude of the model's signed mean-code error less that of the transistors, with the model characterized at the same corner inside the same run. It was worst, 0.125 LSB, at ss_cold and ff_hot at -0.45 and +0.45 of full scale, and 0.0625 LSB in every other run.
+The missing-code ramp runs about 18 hits a code. The mean-code error was 0.1125 LSB at -0.45 of full scale at every corner and at +0.45 at ff_hot. The agreement is the magnitude of the model's signed mean-code error less that of the transistors, with the model characterized at the same corner inside the same run (one characterization serves the runs of a corner). It was worst, 0.125 LSB, at ff_hot at -0.45 and +0.45 and at ss_cold at +0.45 of full scale, 0.0625 LSB at tt at both ends and at ss_cold at -0.45, and 0 at mid-scale.
 
 .. image:: spectrum.png
    :alt: Output spectrum of a -1 dBFS tone
@@ -134,12 +135,12 @@ Power is what vdd, vrefp and vrefn deliver at 2 MS/s, averaged over the measured
    :header: "Parameter", "Typ", "Unit", "Limit", "Source", "Run"
    :widths: 34, 14, 8, 10, 26, 8
 
-   "Power at tt, 2 MS/s", "0.716", "mW", "≤ 1.5", "extracted OTA, others schematic", "A"
-   "of which analog blocks", "0.692", "mW", "", "extracted OTA, others schematic", "A"
-   "of which controller", "0.024", "mW", "", "synthesized netlist alone", "A"
-   "Supply current in power-down, tt, clock running", "9.63", "uA", "", "extracted OTA and comparator, others schematic", "D"
-   "of which controller held in reset", "9.61", "uA", "", "synthesized netlist alone", "D"
-   "of which analog blocks", "about 0.02", "uA", "", "extracted OTA, others schematic", "A"
+   "Power at tt, 2 MS/s", "0.728", "mW", "≤ 1.5", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "of which analog blocks", "0.701", "mW", "", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "of which controller", "0.027", "mW", "", "synthesized netlist alone", "G"
+   "Supply current in power-down, tt, clock running", "9.67", "uA", "", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "of which controller held in reset", "9.65", "uA", "", "synthesized netlist alone", "G"
+   "of which analog blocks", "about 0.02", "uA", "", "extracted OTA, comparator and CDAC, others schematic", "G"
 
 FIR and OTA
 ^^^^^^^^^^^
@@ -150,15 +151,15 @@ The OTA, FIR zero and wake-up rows were run at each corner at 0 C and 100 C, and
    :header: "Parameter", "Worst", "Unit", "Limit", "Worst case", "Source", "Run"
    :widths: 30, 8, 6, 12, 16, 20, 8
 
-   "OTA DC gain", "60.5", "dB", "≥ 55", "ss_cold, 100 C", "extracted OTA", "A"
-   "Differential phase margin, CDAC as load", "97.7", "deg", "≥ 60", "ff_hot, 100 C", "extracted OTA", "A"
-   "Common-mode loop phase margin, CMFB hold", "101.4", "deg", "≥ 45", "ff_hot, 100 C", "extracted OTA", "A"
-   "Autozero loop phase margin", "53.8", "deg", "project ≥ 45", "", "extracted OTA, FIR schematic", "A"
-   "Settling to 0.1% of a 200 mV step", "50.0", "ns", "≤ 80", "ss_cold, 100 C", "extracted OTA", "A"
-   "Offset after autozero, 3 sigma", "1.11", "mV", "± 2", "ss_cold", "extracted OTA, FIR schematic", "A"
-   "Offset before autozero, 3 sigma", "-5.58", "mV", "reported", "ss_cold", "extracted OTA", "A"
-   "FIR zero against its capacitor ratio", "0.54", "%", "≤ 1", "ss_cold, 0 C", "extracted OTA, FIR schematic", "A"
-   "Wake-up after pd release, counted after the start-up hold", "1.54", "us", "≤ 5", "", "extracted OTA", "D"
+   "OTA DC gain", "60.5", "dB", "≥ 55", "ss_cold, 100 C", "extracted OTA and CDAC", "G"
+   "Differential phase margin, CDAC as load", "98.2", "deg", "≥ 60", "ff_hot, 100 C", "extracted OTA and CDAC", "G"
+   "Common-mode loop phase margin, CMFB hold", "101.5", "deg", "≥ 45", "ff_hot, 100 C", "extracted OTA and CDAC", "G"
+   "Autozero loop phase margin", "53.8", "deg", "project ≥ 45", "ss_cold, 0 C", "extracted OTA, comparator and CDAC, FIR schematic", "G"
+   "Settling to 0.1% of a 200 mV step", "64.5", "ns", "≤ 80", "ss_cold, 100 C", "extracted OTA, comparator and CDAC, FIR schematic", "G"
+   "Offset after autozero, 3 sigma", "0.97", "mV", "± 2", "ss_cold", "extracted OTA, comparator and CDAC, FIR schematic", "G"
+   "Offset before autozero, 3 sigma", "-5.97", "mV", "reported", "ss_cold", "extracted OTA, comparator and CDAC, FIR schematic", "G"
+   "FIR zero against its capacitor ratio", "0.37", "%", "≤ 1", "ff_hot, 100 C", "extracted OTA, comparator and CDAC, FIR schematic", "G"
+   "Wake-up after pd release, counted after the start-up hold", "1.54", "us", "≤ 5", "", "extracted OTA and CDAC", "G"
 
 .. image:: ota_loop.png
    :alt: OTA differential loop gain and phase
@@ -168,40 +169,45 @@ Differential loop gain and phase of the OTA in transfer with the CDAC as load, a
 Comparator and CDAC
 ^^^^^^^^^^^^^^^^^^^
 
-The comparator figures come from its extraction (run C) and the CDAC figures from schematics. Their limits are the project's own rows.
+The comparator and CDAC figures come from their extractions (run G). Their limits are the project's own rows.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Run"
    :widths: 40, 8, 8, 8, 8, 14, 14
 
-   "Comparator decision time, 0.5 and 1 mV inputs, dec with its route estimate", "1.39", "", "3.78", "ns", "≤ 8", "C"
-   "Comparator offset, 3 sigma at ss_cold", "", "", "4.50", "mV", "± 10", "C"
-   "Comparator area", "", "407.8", "", "um2", "≤ 600", "C"
-   "Comparator input wiring, inp and inn", "", "4.30", "4.32", "fF", "≤ 5 each, 0.2 apart", "C"
-   "CDAC input path per side while tracking, ss_cold", "", "", "272", "ohm", "≤ 390", "A"
-   "Bottom plates leave the input after the top plates open", "2.41", "", "", "ns", "≥ 1", "A"
-   "Reference switch time constant", "", "", "1.08", "ns", "≤ 2", "A"
-   "Sampling capacitance per side", "1.923", "2.366", "2.879", "pF", "", "B"
+   "Comparator decision time, 0.5 and 1 mV inputs, dec with its route estimate", "1.39", "", "3.78", "ns", "≤ 8", "G"
+   "Comparator offset, 3 sigma at ss_cold", "", "", "4.50", "mV", "± 10", "G"
+   "Comparator area", "", "407.8", "", "um2", "≤ 600", "G"
+   "Comparator input wiring, inp and inn", "", "4.30", "4.32", "fF", "≤ 5 each, 0.2 apart", "G"
+   "CDAC input path per side while tracking, ss_cold", "", "", "314", "ohm", "≤ 390", "G"
+   "Bottom plates leave the input after the top plates open", "4.00", "", "7.14", "ns", "≥ 1", "G"
+   "Reference switch time constant", "0.83", "", "1.63", "ns", "≤ 2", "G"
+   "Worst bit weight against binary, total 256 units", "0.015", "0.015", "0.049", "unit", "≤ 0.1", "G"
+   "Top-plate capacitance to ground beyond the units, each side", "", "32.5", "", "fF", "≤ 100", "G"
+   "Bottom plate to the other side's top plate", "", "0", "", "fF", "≤ 0.2", "G"
+   "CDAC area, switch row and unit array", "", "18,153", "", "um2", "< 50,000", "G"
+   "Sampling capacitance per side", "2.630", "3.050", "3.532", "pF", "", "G"
 
-The 30 comparator samples of run C have a mean of -0.16 mV and a sigma of 1.45 mV, on the extraction. On the schematic, run A read 3.70 mV at 3 sigma. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners.
+The 30 comparator samples of run C have a mean of -0.16 mV and a sigma of 1.45 mV, on the extraction. On the schematic, run A read 3.70 mV at 3 sigma. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners. On the drawn array it is about 7% above the schematic's, because the extraction adds 0.46 fF a unit between each top plate and its own bottom plates (118 fF a side), which scales with the units and moves no weight. Magic extracted no capacitance at all between a bottom plate and the other side's top plate.
 
 Model parameters
 ^^^^^^^^^^^^^^^^
 
-These are the values that run A characterized at each corner and fed to the model. Noise values are estimates and are given as rms at the comparator input or top plates.
+These are the values that run G characterized at each corner, on the extracted OTA, comparator and CDAC, and fed to the model. Noise values are estimates and are given as rms at the comparator input or top plates.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit"
    :widths: 52, 12, 12, 12, 12
 
-   "Top-plate gain g", "0.8958", "0.9043", "0.9102", ""
-   "FIR zero a (ideal 256/272 = 0.9412)", "0.9361", "0.9361", "0.9418", ""
-   "FIR offset on the top plates", "-0.241", "-0.111", "-0.111", "mV"
-   "Comparator noise, channel-noise estimate", "184", "202", "225", "uV rms"
-   "kT/C of the sampling capacitance, differential", "51", "59", "73", "uV rms"
-   "Feedback noise, OTA .noise plus two 2kT/C1", "362", "412", "506", "uV rms"
-   "Bit 7 weight, units of 1/256", "128.02", "128.02", "128.05", ""
-   "Dummy weight, units of 1/256", "0.934", "1.004", "1.004", ""
+   "Top-plate gain g", "0.8980", "0.9056", "0.9109", ""
+   "FIR zero a (ideal 256/272 = 0.9412)", "0.9403", "0.9403", "0.9446", ""
+   "FIR offset on the top plates", "-0.591", "-0.438", "-0.349", "mV"
+   "Comparator offset, nominal devices", "-0.40", "-0.33", "-0.31", "uV"
+   "Comparator noise, channel-noise estimate", "182", "199", "223", "uV rms"
+   "kT/C of the sampling capacitance, differential", "50", "58", "71", "uV rms"
+   "Feedback noise, OTA .noise plus two 2kT/C1", "354", "402", "492", "uV rms"
+   "Bit 7 weight, units of 1/256", "127.997", "127.997", "128.049", ""
+   "Dummy weight, units of 1/256", "0.895", "0.986", "0.986", ""
 
 Every bit weight is within 0.05 units of binary at every corner. The smallest noise values are at ss_cold and the largest at ff_hot.
 
@@ -217,7 +223,7 @@ The following were not measured, and the datasheet gives no figure for them:
 - INL, DNL on transistors, SFDR and PSRR
 - the reference charge per conversion on its own, which is contained in the power figure
 
-Every row of the specification is met in run A, the stretch SNDR row included, and none stands open. The noise part of each SNDR figure is an estimate, as said above.
+Every row of the specification is met in run G, the stretch SNDR row included, and none stands open. The noise part of each SNDR figure is an estimate, as said above.
 
 Application notes
 -----------------
@@ -225,12 +231,12 @@ Application notes
 Input drive
 ^^^^^^^^^^^
 
-The benches drive each input through 1 kohm. The CDAC samples 1.9 to 2.9 pF per side over the corners (2.4 pF at tt) through lvt transmission gates, so a source must settle the bottom plates within the 83 ns of k0 and k1. As an example, 1 kohm plus the 272 ohm input path into 2.879 pF is a 3.7 ns time constant at ss_cold, and 8-bit settling takes about 6 of them. The bottom plates return from the reference levels at the start of tracking, so the source sees a charge kick every conversion. Keep the common mode at 0.9 V and each side inside 0.3 to 1.5 V (2.4 V p-p differential).
+The benches drive each input through 1 kohm. The CDAC samples 2.6 to 3.5 pF per side over the corners (3.0 pF at tt, drawn array) through lvt transmission gates, so a source must settle the bottom plates within the 83 ns of k0 and k1. As an example, 1 kohm plus the 314 ohm input path into 3.532 pF is a 4.6 ns time constant at ss_cold, and 8-bit settling takes about 6 of them. The bottom plates return from the reference levels at the start of tracking, so the source sees a charge kick every conversion. Keep the common mode at 0.9 V and each side inside 0.3 to 1.5 V (2.4 V p-p differential).
 
 References
 ^^^^^^^^^^
 
-The benches feed vrefp and vrefn from separate sources through at most 20 ohm, with 10 nF at each pin. The reference switches settle with a time constant below 2 ns at each bit (1.08 ns worst, schematic, run A), and the 10 nF at the pin supplies the charge of each trial. The CMFB also charges its refresh capacitors half from vrefp and half from vrefn, which sets the OTA output common mode at 0.9 V.
+The benches feed vrefp and vrefn from separate sources through at most 20 ohm, with 10 nF at each pin. The reference switches settle with a time constant below 2 ns at each bit (1.63 ns worst, extracted CDAC, run G), and the 10 nF at the pin supplies the charge of each trial. The CMFB also charges its refresh capacitors half from vrefp and half from vrefn, which sets the OTA output common mode at 0.9 V.
 
 Bias
 ^^^^
@@ -266,3 +272,13 @@ The OTA with its CMFB capacitors is the drawn core. A klayout.db script places i
    :alt: Layout of the OTA
 
 Layout of kowsar_ota as drawn, plotted by ``make plots``.
+
+The comparator (407.8 um2) and the CDAC are drawn too, and every bench that holds one of them simulates its extraction (run G). The CDAC is a switch row (6,539 um2) under a unit array (11,614 um2). The array holds 16 x 16 units of 2 um by 2 um a side at a 4 um pitch inside a ring of dummy units, spread by a point-symmetric map (``make cdac-map``), so that the centroid of every group of two units or more lies on the array's centre, and the bit-0 and dummy units sit on the two centre squares of one diagonal. The n side is the p side's mirror image. The top plates are joined by met4 straps and leave on met5, the bit lines run on met2 under the unit columns, shielded from the straps by the bottom plates, and each group has one met1 bus under the ring. The routes from the top plates to the comparator and the FIR and the lines from the array's buses to the switch row are not drawn. Magic extracts capacitance only, so the bottom-plate wiring's resistance (about 40 ohm against switches of 500 to 750 ohm) is not simulated.
+
+.. image:: kowsar_cdac_array_layout.png
+   :alt: Layout of the CDAC unit array
+
+.. image:: kowsar_cdac_switches_layout.png
+   :alt: Layout of the CDAC switch row
+
+The CDAC's unit array and switch row as drawn, plotted by ``make plots``.

@@ -1350,3 +1350,14 @@ One mean_code run at tt and +0.45, side by side with the same run on commit 6186
 The timestep is unchanged, and the extra time is in loading the devices. The switch row's extraction has 1,421 capacitors and 278 MOSFETs (34 more than the schematic, since the wide switches are drawn as fingers), and the array's 110 capacitors and 136 shorted ring dummies. An earlier pair of runs with only the array drawn took 164.2 s against 160.6 s. Applied to every bench that holds the CDAC, 26% more would have put the two-core sign-off near 63 minutes.
 
 The time is won back in the model's characterization. The nine mean_code runs and the model bench each characterized the blocks at their corner, about 70 s of processor time at tt, though the three levels of a corner need the same parameters. Every run now keys its characterization by the corner's settings, the header without its level, the netlist and the decks, and the first run of a key writes the parameters to build/characterization, where the others take them (``signoff sim signoff/kowsar.toml model --corner tt``: 80 s, then 10.5 s with the same sndr_db and parameters). The model-moving fault also moved from the CDAC, whose fault took four runs and 510 s of wall time in the last sign-off, to the FIR, whose three model runs took about a minute each.
+
+The two-core sign-off with the CDAC drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make test`` through .ci/run (CI=true) on a clean clone of commit fe98764, with a read-only copy of the lock beside it, an empty HOME and nothing else running, under ``taskset -c 0,1``, exited 0 in 61 min 14 s, 74 s over the 60-minute bar. All five configurations ended SIGNOFF PASS with signoff/pending empty, and all six planted faults were caught. The runs used 7,146 s of processor time (kowsar.toml 5,554 s, converter.toml 1,449 s, cdac.toml 82 s, comparator.toml 48 s, ota.toml 13 s). The characterization was shared as planned (three of the nine mean_code runs and none of the model runs characterized), but the overrange bench's converter run took 400.1 s of processor time there against 219.9 s for the same deck alone (the same 21,294 timepoints and 94,051 iterations), and a mean_code run about 40% more than alone. The five configurations side by side kept up to ten simulations on the two cores.
+
+Three changes followed in 440d42f. The configurations now run one after another. fir_impulse takes the model characterization's impulse log at a corner's own temperature (ss_cold at 0 C and ff_hot at 100 C), where the two runs read the same four voltages to the last digit (4.9 s against 52 s at ss_cold). The power-down current's logic run reads 24 cycles from the fourth and stops a cycle later, 62 s against 160 s of processor time. Every 24-cycle window of the old run read between 9.607 and 9.688 uA, and the new window reads 9.649 uA.
+
+The clean-clone run of 440d42f under the same conditions exited 0 in 61 min 8 s, with every row figure the same as before and the power-down current at 9.67 uA. The runs used 6,682 s of processor time (kowsar.toml 5,471 s in 2,828 s of wall time, converter.toml 1,115 s in 768 s, cdac.toml 45 s, comparator.toml 38 s, ota.toml 13 s). The one-after-another order lowered the processor time by 464 s but left idle time in each configuration's tail, so the wall time hardly moved. Two trials did not help and were not kept: the impulse deck at a 2 ns largest step moved the zero by up to 0.0006 from the 1 ns deck (ss_cold, 0 C) and a pacer at half the frequency saved about 3 s a run. A trial on the cdac_weights deck showed where the drawn CDAC's time goes: 8.3 to 9.1 s with the extraction, 7.2 to 7.7 s with the switch row's 1,421 capacitors taken out, 8.7 s with its fingers merged back into one device each, and 6.4 s on the schematics.
+
+The 60-minute bar is missed by about a minute after these two attempts. The next step is to run kowsar.toml with two jobs beside converter.toml with one, so the converter's runs fill the idle tail of the locked configuration without doubling the simulations per core, which from the figures above should take about 57 to 59 minutes. The coupling capacitors of the switch row could also be cut in its layout.
