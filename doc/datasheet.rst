@@ -93,7 +93,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    "D", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the start-up hold and the OTA and the comparator extracted in every bench that holds them", "53b7e28"
    "E", "``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.0`` and ``signoff sim signoff/converter.toml overrange --corner tt``, 2026-12-24, with the start-up hold", "f14a2be"
    "F", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the block benches and the model's characterization decks at the steps judged in doc/notes.rst (Cutting the sign-off's processor time)", "e8a06fd"
-   "G", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA, the comparator and the CDAC extracted in every bench that holds them (every row figure the same as on fe98764)", "440d42f"
+   "G", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA, the comparator and the CDAC extracted in every bench that holds them (every row figure the same as on fe98764 and 440d42f)", "3caa139"
 
 Conversion
 ^^^^^^^^^^

@@ -100,7 +100,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - The fault that moves a model figure deletes one bit-7 unit from cells/kowsar_cdac.spice. Once the CDAC is drawn the benches simulate the extraction of the unpatched layout, and LVS, which merges parallel units and allows 1% in size, passes 127 units against 128
      - the faults check fails once the CDAC is drawn
      - When the CDAC is drawn, the model-moving fault moves to a block that stays schematic (a phase slip in kowsar_fir that stops the error feedback), and the CDAC's layout fault is a slip in its unit map or bit-line channels
-     - tests/faults/fir_phase_slip.patch (C1's tracking switches on the transfer drive) fails sndr at 55.89 to 56.13 dB at every corner, and tests/faults/cdac_layout_unit_map.patch (one bit-1 unit drawn in bit 2's group) fails LVS of kowsar_cdac_array, both in the two-core clean-clone sign-offs of fe98764 and 440d42f. The old CDAC fault is gone. signoff/cdac.toml's row cdac_weight_error reads 0.049 unit at worst on the extraction in the same run
+     - tests/faults/fir_phase_slip.patch (C1's tracking switches on the transfer drive) fails sndr at 55.89 to 56.13 dB at every corner, and tests/faults/cdac_layout_unit_map.patch (one bit-1 unit drawn in bit 2's group) fails LVS of kowsar_cdac_array, both in the two-core clean-clone sign-offs of fe98764, 440d42f and 3caa139. The old CDAC fault is gone. signoff/cdac.toml's row cdac_weight_error reads 0.049 unit at worst on the extraction in the same run
    * - R19 the cost budget out of reach with the first levers
      - About 76 of 197 core-minutes lay outside every lever first listed, and the converter transients, which none of them touched, were about 80 more. A core-minute bar also passes or fails with the machine's load (197 against 400 core-minutes for the same commit)
      - blocks the budget

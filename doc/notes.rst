@@ -1360,4 +1360,4 @@ Three changes followed in 440d42f. The configurations now run one after another.
 
 The clean-clone run of 440d42f under the same conditions exited 0 in 61 min 8 s, with every row figure the same as before and the power-down current at 9.67 uA. The runs used 6,682 s of processor time (kowsar.toml 5,471 s in 2,828 s of wall time, converter.toml 1,115 s in 768 s, cdac.toml 45 s, comparator.toml 38 s, ota.toml 13 s). The one-after-another order lowered the processor time by 464 s but left idle time in each configuration's tail, so the wall time hardly moved. Two trials did not help and were not kept: the impulse deck at a 2 ns largest step moved the zero by up to 0.0006 from the 1 ns deck (ss_cold, 0 C) and a pacer at half the frequency saved about 3 s a run. A trial on the cdac_weights deck showed where the drawn CDAC's time goes: 8.3 to 9.1 s with the extraction, 7.2 to 7.7 s with the switch row's 1,421 capacitors taken out, 8.7 s with its fingers merged back into one device each, and 6.4 s on the schematics.
 
-The 60-minute bar is missed by about a minute after these two attempts. The next step is to run kowsar.toml with two jobs beside converter.toml with one, so the converter's runs fill the idle tail of the locked configuration without doubling the simulations per core, which from the figures above should take about 57 to 59 minutes. The coupling capacitors of the switch row could also be cut in its layout.
+That left the 60-minute bar missed by about a minute. In 3caa139 the drawn blocks' configurations run first, one after another, and then kowsar.toml takes every core while converter.toml runs on one job beside it, which fills the locked run's idle tail without doubling the simulations a core. The clean-clone run of 3caa139 under the same conditions exited 0 in 55 min 50 s with every row figure the same, and used 6,472 s of processor time (kowsar.toml 5,352 s in 3,283 s of wall time, converter.toml 1,033 s in 1,561 s, cdac.toml 42 s, comparator.toml 36 s, ota.toml 9 s). The coupling capacitors of the switch row could still be cut in its layout.

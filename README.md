@@ -21,7 +21,7 @@ Kowsar is an error-feedback noise-shaping SAR ADC in SKY130 at 1.8 V for per-rai
 
 Every block is on transistors with junction areas. The OTA, the comparator and the CDAC are drawn (layout/kowsar_ota.py, layout/kowsar_comparator.py, and for the CDAC layout/kowsar_cdac_switches.py and layout/kowsar_cdac_array.py), and every bench that holds one of them simulates its Magic extraction, while the bias, FIR and controller are schematics with estimated wire loads. The routes between blocks are not drawn and stay as estimates in cells/kowsar_adc.spice, and those from the CDAC's top plates to the comparator and the FIR (30 fF a side) in cells/kowsar_cdac.spice, which also joins the CDAC's switch row to its unit array with undrawn, unloaded bottom-plate lines. Magic extracts capacitance only, so no wire resistance inside the drawn blocks is simulated. In the CDAC that leaves out the bottom-plate wiring, about 40 ohm against switches of 500 to 750 ohm. In the whole-converter rows the controller runs as its RTL in Icarus through d_cosim, behind kit cells of the synthesized netlist's drive and with its dec load, and mean_code adds the synthesized netlist's own power from a run of that netlist alone at the same corner (doc/notes.rst). The project row gate_level_codes runs the synthesized netlist on transistors inside the converter at tt, and the logic rows run the RTL and the netlist in Icarus and the flow.
 
-Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` (through .ci/run, CI=true) on a clean clone of commit 440d42f with the lock beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-24, which took 61 min 8 s on two cores, over the 60-minute bar (Simulation time below). Every row figure below read the same in the run of fe98764 before it. The controller holds for 24 cycles after every release of rst_n or pd, so every code with done is valid from the first (first_codes and pd_first_codes below), both converter decks run at a 4 ns largest step, and the block benches and the model's characterization decks take the steps judged in doc/notes.rst (Cutting the sign-off's processor time). That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml, signoff/ota.toml, signoff/comparator.toml and signoff/cdac.toml, with signoff/pending empty. All six planted faults were caught: the controller's (logic bench, 49 checks), the FIR C2 unit (fir_zero 7.02 %), the FIR phase slip (sndr 55.89 dB), and the OTA, comparator and CDAC unit-map layout faults (LVS). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
+Each figure below is the worst over the row's corners, levels and temperatures in one whole `make test` (through .ci/run, CI=true) on a clean clone of commit 3caa139 with the lock beside it and an empty HOME, under `taskset -c 0,1` on 2026-12-25, which took 55 min 50 s on two cores (Simulation time below). Every row figure below read the same in the runs of fe98764 and 440d42f before it. The controller holds for 24 cycles after every release of rst_n or pd, so every code with done is valid from the first (first_codes and pd_first_codes below), both converter decks run at a 4 ns largest step, and the block benches and the model's characterization decks take the steps judged in doc/notes.rst (Cutting the sign-off's processor time). That run ended SIGNOFF PASS for signoff/kowsar.toml, signoff/converter.toml, signoff/ota.toml, signoff/comparator.toml and signoff/cdac.toml, with signoff/pending empty. All six planted faults were caught: the controller's (logic bench, 49 checks), the FIR C2 unit (fir_zero 7.02 %), the FIR phase slip (sndr 55.89 dB), and the OTA, comparator and CDAC unit-map layout faults (LVS). The model rows come from the real-number model (model/kowsar_model.sv) around the controller's RTL, characterized from transistor runs at each corner inside the same bench. Its noise is an estimate from .noise of the OTA, a channel-noise estimate of the comparator and kT/C, because ngspice devices are silent in transient. The datasheet is doc/datasheet.rst.
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -98,7 +98,7 @@ The blocks are in cells/ (one block a file) with their benches in benches/. The 
 
 ## Simulation time
 
-The clean-clone run above took 61 min 8 s of wall time under `taskset -c 0,1`, with nothing else running on the machine, 68 s over the bar of 60 minutes, so the bar is not met. Its five sign-off runs, one after another, used 6,682 s of processor time, about 111 core-minutes (kowsar.toml 5,471 s in 2,828 s of wall time, converter.toml 1,115 s, cdac.toml 45 s, comparator.toml 38 s, ota.toml 13 s, user time). Commit fe98764, with the runs side by side and before the impulse log was shared and the power-down logic run shortened, took 61 min 14 s and 7,146 s, and commit e8a06fd, with the CDAC as a schematic, 54 min 10 s and 6,306 s. The drawn CDAC's extraction makes every converter run about 26% slower, mostly through the 1,421 coupling capacitors of the switch row, and sharing one characterization among the runs of a corner won back most but not all of it (doc/notes.rst, Cost of the drawn CDAC). The processor time of a run depends on the machine and its load, and doc/notes.rst (Cutting the sign-off's processor time) says what was cut, how each cut was judged, and where the time goes now.
+The clean-clone run above took 55 min 50 s of wall time under `taskset -c 0,1`, with nothing else running on the machine, inside the bar of 60 minutes but not the aim of 45. The drawn blocks' configurations ran first, one after another, and then kowsar.toml on both cores with converter.toml on one job beside it. The five sign-off runs used 6,472 s of processor time, about 108 core-minutes (kowsar.toml 5,352 s in 3,283 s of wall time, converter.toml 1,033 s, cdac.toml 42 s, comparator.toml 36 s, ota.toml 9 s, user time). Commit 440d42f, with all five one after another, took 61 min 8 s and 6,682 s, and commit fe98764, with the runs side by side and before the impulse log was shared and the power-down logic run shortened, took 61 min 14 s and 7,146 s, and commit e8a06fd, with the CDAC as a schematic, 54 min 10 s and 6,306 s. The drawn CDAC's extraction makes every converter run about 26% slower, mostly through the 1,421 coupling capacitors of the switch row, and sharing one characterization among the runs of a corner won back most but not all of it (doc/notes.rst, Cost of the drawn CDAC). The processor time of a run depends on the machine and its load, and doc/notes.rst (Cutting the sign-off's processor time) says what was cut, how each cut was judged, and where the time goes now.
 
 ## Tools
 
@@ -110,7 +110,7 @@ The project needs `signoff`, the sign-off command installed on the machine, toge
 
 `make converter-speed` runs mean_code at tt and mid-scale, the one level where mean_code adds the controller's own power, once with each controller, side by side, and prints each run's processor time, their ratio, and both runs' 16 codes and power. On commit d314de9, when it ran at level +0.45, the co-simulated run took 232.5 s and the gate-level run 1161.9 s, a ratio of 5.0, at 0.7118 and 0.7110 mW. The codes differ in where three or four codes of 244 fall, explained in doc/notes.rst (Codes of the two controllers).
 
-`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, the comparator and the CDAC, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/, one after another (kowsar.toml with the locked rows, converter.toml with the project's whole-converter rows, ota.toml, comparator.toml and cdac.toml for the drawn blocks), prints signoff/pending and the processor time of each `signoff run`, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN. `python3 doc/signoff_cost.py` then tables the run time of every bench from the run folders under build/signoff.
+`make test` is the CI check. It installs what it uses, synthesizes the controller, draws the OTA, the comparator and the CDAC, runs the tests under tests/, runs `signoff run` whole on each configuration in signoff/, the drawn blocks' ones first and then kowsar.toml beside converter.toml (kowsar.toml with the locked rows, converter.toml with the project's whole-converter rows, ota.toml, comparator.toml and cdac.toml for the drawn blocks), prints signoff/pending and the processor time of each `signoff run`, and fails unless each run ends SIGNOFF PASS or SIGNOFF OPEN. `python3 doc/signoff_cost.py` then tables the run time of every bench from the run folders under build/signoff.
 
 `make layout` draws the OTA, the comparator and the CDAC's switch row and unit array into build/ from the klayout.db scripts in layout/. `signoff run signoff/ota.toml` checks the OTA on its own, with DRC in the kit's KLayout deck and in Magic, LVS with netgen, extraction and the extracted OTA's DC gain into 1 pF per side. `signoff run signoff/comparator.toml` does the same for the comparator, with its decision time on the extraction at every corner, its area and the extracted wiring on inp and inn (benches/cmp_wiring.py). `signoff run signoff/cdac.toml` checks the CDAC's two cells, with the worst bit weight on the extraction at every corner (cdac_weights), the top-plate parasitic and cross-coupling (benches/cdac_wiring.py) and the area. benches/kowsar_cells.toml gives every drawn block its layout, so every bench that holds one of them simulates its extraction. `make cdac-map` prints the CDAC's unit-to-group map. `$PYTHON_EXE layout/plot_layout.py GDS PNG` draws a layout picture.
 
