@@ -121,10 +121,6 @@ def done_time(index):
     return conversion_start(index) + 11 * PERIOD
 
 
-def nominal_window():
-    return done_time(0), done_time(WINDOW_CONVERSIONS)
-
-
 def decision_source(vdd):
     """PWL for the inverter ahead of dec, so dec spells CODES MSB first.
 

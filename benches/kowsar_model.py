@@ -245,12 +245,11 @@ def run_handed_over(folder, name):
     from build/characterization.
     """
     first, written, included = HANDOVERS[name]
-    shared = SHARED
-    shared.mkdir(parents=True, exist_ok=True)
+    SHARED.mkdir(parents=True, exist_ok=True)
     key = corner_digest([first, name])
-    kept = shared / f"{name}_{key}.log"
+    kept = SHARED / f"{name}_{key}.log"
     log = folder / name / "run.log"
-    with open(shared / f"{name}_{key}.lock", "w") as lock:
+    with open(SHARED / f"{name}_{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if kept.exists():
             log.parent.mkdir(parents=True, exist_ok=True)
@@ -340,11 +339,10 @@ def characterize(folder):
     build/characterization takes them from there. The lock keeps a second run
     of the same corner waiting while the first characterizes.
     """
-    shared = SHARED
-    shared.mkdir(parents=True, exist_ok=True)
+    SHARED.mkdir(parents=True, exist_ok=True)
     key = characterization_key()
-    result = shared / f"{key}.json"
-    with open(shared / f"{key}.lock", "w") as lock:
+    result = SHARED / f"{key}.json"
+    with open(SHARED / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if result.exists():
             record = json.loads(result.read_text())

@@ -60,18 +60,25 @@ def corner(monkeypatch, tmp_path):
     monkeypatch.setattr(kowsar_model, "SHARED", tmp_path / "shared")
 
 
-def test_settled_voltages_reach_the_impulse_deck(monkeypatch, tmp_path):
-    corner(monkeypatch, tmp_path)
-    runs = []
-
+def fake_decks(monkeypatch, runs, log=None):
+    """run_deck replaced: settle writes its raw file, each deck logs its name in runs."""
     def fake_deck(folder, name):
         runs.append(name)
         folder.mkdir(parents=True, exist_ok=True)
         if name == "model_settle":
             shutil.copy(CASES / "settled_good.txt", folder / "settled.raw")
-        (folder / "run.log").touch()
+        if log:
+            shutil.copy(CASES / log, folder / "run.log")
+        else:
+            (folder / "run.log").touch()
         return folder / "run.log"
     monkeypatch.setattr(kowsar_model, "run_deck", fake_deck)
+
+
+def test_settled_voltages_reach_the_impulse_deck(monkeypatch, tmp_path):
+    corner(monkeypatch, tmp_path)
+    runs = []
+    fake_decks(monkeypatch, runs)
     kowsar_model.run_handed_over(tmp_path, "model_impulse")
     assert runs == ["model_settle", "model_impulse"]
     assert ".ic v(topp) = 0.682989123456789" in (
@@ -81,15 +88,7 @@ def test_settled_voltages_reach_the_impulse_deck(monkeypatch, tmp_path):
 def test_second_run_of_a_corner_takes_the_log(monkeypatch, tmp_path):
     corner(monkeypatch, tmp_path)
     runs = []
-
-    def fake_deck(folder, name):
-        runs.append(name)
-        folder.mkdir(parents=True, exist_ok=True)
-        if name == "model_settle":
-            shutil.copy(CASES / "settled_good.txt", folder / "settled.raw")
-        shutil.copy(CASES / "impulse_good.log", folder / "run.log")
-        return folder / "run.log"
-    monkeypatch.setattr(kowsar_model, "run_deck", fake_deck)
+    fake_decks(monkeypatch, runs, "impulse_good.log")
     kowsar_model.run_handed_over(tmp_path / "first", "model_impulse")
     log = kowsar_model.run_handed_over(tmp_path / "second", "model_impulse")
     assert runs == ["model_settle", "model_impulse"]

@@ -75,7 +75,7 @@ def test_window_is_24_periods_from_first_done():
     time = table["time"]
     start, stop = logic.done_time(0), logic.done_time(2)
     assert stop - start == pytest.approx(24 * PERIOD)
-    assert logic.nominal_window() == (start, stop)
+    assert (start, stop) == (logic.done_time(0), logic.done_time(logic.WINDOW_CONVERSIONS))
     assert time[-1] > stop + PERIOD / 4
 
 
