@@ -1,12 +1,12 @@
 * FIR with its CDAC, input path and bias, driven with the controller's timing.
-* Conversion n starts at n*12*tk. The input steps by vx for conversion 5 alone,
-* so conversion 5 leaves a residue of about -g*vx and every other one about zero.
+* Conversion n starts at n*12*tk. The input steps by vx from conversion 5 for
+* vx_conversions conversions. The deck sets tk, vx and vx_conversions.
 
 .include $ROOT/cells/kowsar_cdac.spice
 .include $ROOT/cells/kowsar_fir.spice
 
 .options klu
-.param tk=41.6667n tr=0.5n
+.param tr=0.5n
 .param tconv={12*tk}
 
 * supplies, references and bias
@@ -14,15 +14,14 @@ Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 .include $ROOT/benches/bench_references.inc
 Ibias vbench ibias 1u
-Rbias vbench ibias 10meg
 Vpd pd_src 0 0
 xpd pd_src 0 0 vbench vbench pd sky130_fd_sc_hd__buf_2
 
 * input through 1 kohm per side
 Vsigp sigp 0 pwl(0 0.9 {4*tconv+6*tk} 0.9 {4*tconv+6*tk+tr} {0.9+vx/2}
-+ {5*tconv+6*tk} {0.9+vx/2} {5*tconv+6*tk+tr} 0.9)
++ {(4+vx_conversions)*tconv+6*tk} {0.9+vx/2} {(4+vx_conversions)*tconv+6*tk+tr} 0.9)
 Vsign sign 0 pwl(0 0.9 {4*tconv+6*tk} 0.9 {4*tconv+6*tk+tr} {0.9-vx/2}
-+ {5*tconv+6*tk} {0.9-vx/2} {5*tconv+6*tk+tr} 0.9)
++ {(4+vx_conversions)*tconv+6*tk} {0.9-vx/2} {(4+vx_conversions)*tconv+6*tk+tr} 0.9)
 Rsigp sigp vinp 1k
 Rsign sign vinn 1k
 

@@ -1,5 +1,5 @@
 * kowsar_fir output offset after autozero, and the raw OTA offset
-.param vx=0
+.param vx=0 vx_conversions=1 tk=41.6667n
 .include $ROOT/benches/fir_bench.inc
 
 * A 1 GHz sine on a spare capacitor from 1.45 to 1.49 us holds the timestep

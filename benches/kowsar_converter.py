@@ -37,9 +37,8 @@ Rsign sign vinn 1k
 
 .include {root}/benches/bench_references.inc
 
-* bias, 1 uA with 10 Mohm
+* bias, 1 uA
 Ibias vbench ibias 1u
-Rbias vbench ibias 10meg
 
 * clock through 50 ohm into a kit buffer
 Vclk clk_src 0 pulse(0 {vdd} 0 1n 1n {half} {period})

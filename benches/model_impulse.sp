@@ -10,7 +10,7 @@
 * falls in conversion 4 instead of the bench's 5, so the run ends 0.5 us
 * sooner. The zero pair stays in conversions 2 and 3: taken from 1 and 2,
 * before the loop has settled from the clear, the zero moved by 0.003 at tt.
-.param vx=0
+.param vx=0 vx_conversions=1 tk=41.6667n
 .param vpulse=-22m
 .include $ROOT/benches/fir_bench.inc
 .include settled.ic

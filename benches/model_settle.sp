@@ -6,7 +6,7 @@
 * not with wrnodev, because wrnodev keeps six digits and drops every node
 * whose name holds a #, such as the kit buffers' a_27_47# and Magic's
 * unlabelled nets.
-.param vx=0
+.param vx=0 vx_conversions=1 tk=41.6667n
 .include $ROOT/benches/fir_bench.inc
 .csparam tconv={tconv}
 .tran 0.2n {2*tconv} {2*tconv-2n} 4n

@@ -7,9 +7,8 @@ Vbench vbench 0 {vdd}
 
 .include $ROOT/benches/bench_references.inc
 
-* bias, 1 uA with 10 Mohm
+* bias, 1 uA
 Ibias vbench ibias 1u
-Rbias vbench ibias 10meg
 xbias vdd 0 ibias pd vbn vbp vcn vcp kowsar_bias
 
 * control inputs from kit inverters: pd low, refresh low (hold)

@@ -13,9 +13,8 @@ Vbias_meter vdd vdd_bias 0
 
 .include $ROOT/benches/bench_references.inc
 
-* bias, 1 uA with 10 Mohm
+* bias, 1 uA
 Ibias vbench ibias 1u
-Rbias vbench ibias 10meg
 xbias vdd_bias 0 ibias pd vbn vbp vcn vcp kowsar_bias
 
 * power-down, released at 1 us through a kit inverter
