@@ -37,7 +37,7 @@ foreach half 0 0.1
   let outn_v = v(outn)
 
   * one device of each group, p and n sides
-  let src_i = 15e6*abs(@m.xota.xsrc_p1.msky130_fd_pr__pfet_01v8[id])
+  let src_i = 23e6*abs(@m.xota.xsrc_p1.msky130_fd_pr__pfet_01v8[id])
   let src_p = v(vdd) - v(xota.fold_p) - abs(@m.xota.xsrc_p1.msky130_fd_pr__pfet_01v8[vdsat])
   let src_n = v(vdd) - v(xota.fold_n) - abs(@m.xota.xsrc_n1.msky130_fd_pr__pfet_01v8[vdsat])
   let casp_i = 1e6*abs(@m.xota.xcasp_p.msky130_fd_pr__pfet_01v8_lvt[id])
@@ -50,7 +50,7 @@ foreach half 0 0.1
   let cm_i = 3e6*@m.xota.xcm_p1.msky130_fd_pr__nfet_01v8[id]
   let sink_p = v(xota.sink_p) - @m.xota.xsink_p1.msky130_fd_pr__nfet_01v8[vdsat]
   let sink_n = v(xota.sink_n) - @m.xota.xsink_n1.msky130_fd_pr__nfet_01v8[vdsat]
-  let tail_i = 16e6*@m.xota.xtail1.msky130_fd_pr__nfet_01v8[id]
+  let tail_i = 32e6*@m.xota.xtail1.msky130_fd_pr__nfet_01v8[id]
   let tail_m = v(xota.tail) - @m.xota.xtail1.msky130_fd_pr__nfet_01v8[vdsat]
   let pair_i = 4e6*@m.xota.xin_p1.msky130_fd_pr__nfet_01v8_lvt[id]
   let pair_m = v(xota.fold_n) - v(xota.tail) - @m.xota.xin_p1.msky130_fd_pr__nfet_01v8_lvt[vdsat]

@@ -71,7 +71,7 @@ xonb on onb_out vdd vss kowsar_fir_inv wn={wn} wp={wp} l={l}
 .ends kowsar_fir_drive
 
 * switch widths, shared with the on-resistance bench
-.param fir_w_top=24 fir_w_c1=8 fir_w_c1s=4 fir_w_az=12 fir_w_c2=8 fir_w_c2s=4
+.param fir_w_top=24 fir_w_c1=8 fir_w_c1s=4 fir_w_az=36 fir_w_c2=8 fir_w_c2s=4
 
 * lvt transmission gate, pfet L 0.35 um as the kit requires for lvt
 .subckt kowsar_fir_tg a b on onb vdd vss w=4
@@ -102,8 +102,10 @@ xg_c2o azreq_b c2s_onb az_onb c2o_onb_raw vdd vss kowsar_fir_nand3
 xd_top top_onb_raw top_on top_onb vdd vss kowsar_fir_drive wn=2 wp=4
 * The az gates ramp over about 2.5 ns (L 2 um) instead of 0.3 ns. While the
 * switch still conducts, the loop soaks up most of its channel charge, which
-* halves the offset left at k11 (1.45 to 0.69 mV at 3 sigma, ss_cold).
-xd_az az_onb_raw az_on az_onb vdd vss kowsar_fir_drive wn=0.42 wp=0.84 l=2
+* halves the offset left at k11 (1.45 to 0.69 mV at 3 sigma, ss_cold). The
+* drive grows with the switch, since a slower ramp at k2 leaves C1's charge
+* sharing short of the first decision (7.7% zero error at ss_cold, 100 C).
+xd_az az_onb_raw az_on az_onb vdd vss kowsar_fir_drive wn=1.26 wp=2.52 l=2
 xd_c1t c1t_onb_raw c1t_on c1t_onb vdd vss kowsar_fir_drive wn=1 wp=2
 xd_c2s c2s_onb_raw c2s_on c2s_onb vdd vss kowsar_fir_drive wn=0.5 wp=1
 xd_c2o c2o_onb_raw c2o_on c2o_onb vdd vss kowsar_fir_drive wn=1 wp=2
@@ -122,9 +124,10 @@ xs_c1n c1n topn c1t_on c1t_onb vdd vss kowsar_fir_tg w={fir_w_c1}
 xs_c1s c1p c1n top_on top_onb vdd vss kowsar_fir_tg w={fir_w_c1s}
 
 * autozero, unity-gain feedback
-* 8 um: about 2 kohm at ss_cold against about 0.45 pF on each input, a pole
-* near 180 MHz, which leaves the loop 49 degrees at ss_cold and 0 C (2 um gave
-* 27). Its charge mismatch at k11 is the main offset left after autozero.
+* 36 um: the switch pole against about 0.45 pF on each input must stay well
+* above the 200 to 270 MHz crossing of the 320 uA OTA (24 um left 48 degrees at
+* ss_cold and 0 C). Its charge mismatch at k11 is the main offset left after
+* autozero.
 xs_azp inp outn az_on az_onb vdd vss kowsar_fir_tg w={fir_w_az}
 xs_azn inn outp az_on az_onb vdd vss kowsar_fir_tg w={fir_w_az}
 

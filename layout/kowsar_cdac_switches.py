@@ -228,14 +228,19 @@ def drivers():
         ("dl1", "trk_b", 0.42, 0.84, 1.5),
         ("dl2", "dl1", 0.42, 0.84, 1.5),
         ("dl3", "dl2", 0.42, 0.84, 1.5),
-        ("dl4", "dl3", 1.0, 2.0, 0.15),
-        ("dl5", "dl4", 1.0, 2.0, 0.15),
     ]
     n_row, p_row = [], []
     for out, inp, wn, wp, length in stages:
         nfet, pfet = inverter(out, inp, wn, wp, length)
         n_row.append(nfet)
         p_row.append(pfet)
+
+    # NOR of dl3 and dl1, then dl5
+    n_row.append(Island("n", ["vss", "dl4", "vss"], ["dl3", "dl1"], 1.0))
+    p_row.append(Island("p", ["dl4", "i_dl4_m", "vdd"], ["dl3", "dl1"], 4.0))
+    nfet, pfet = inverter("dl5", "dl4", 1.0, 2.0)
+    n_row.append(nfet)
+    p_row.append(pfet)
 
     # TG drives in fingers of 3 and 4 um
     n_row.append(Island("n", ["tgn", "vss"], ["dl4"], 3.0))

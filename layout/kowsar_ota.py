@@ -374,9 +374,9 @@ def draw():
     y, _ = mos_row(y, 6000, 500, "n", True, [row_a], pair_tracks, top_bar="inp", bottom_bar="inn",
                    dummy_side="bottom", tap_net="vss")
 
-    # tail, 16 units
-    strips = ["vss", "tail"] * 8 + ["vss"]
-    y, _ = mos_row(y, 5000, 500, "n", False, [(strips, ["vbn"] * 16)], ["vss", "tail", "vss"],
+    # tail, 32 units
+    strips = ["vss", "tail"] * 16 + ["vss"]
+    y, _ = mos_row(y, 5000, 500, "n", False, [(strips, ["vbn"] * 32)], ["vss", "tail", "vss"],
                    top_bar="vbn", tap_net="vss")
 
     # sinks, p and n sides alternating, fixed units on vbn and controlled ones on cmfb
@@ -402,13 +402,13 @@ def draw():
     y, _ = mos_row(y, 10500, 750, "p", True, [cas_p, cas_n], ["fold_p", "outp", "outn", "fold_n"],
                    top_bar="vcp", tap_net="vdd")
 
-    # PMOS sources, p and n sides alternating, 15 fingers a row
+    # PMOS sources, p and n sides alternating, 23 fingers a row
     right = 0
     for first, second in (("fold_p", "fold_n"), ("fold_n", "fold_p")):
         strips = []
-        for i in range(8):
+        for i in range(12):
             strips += [first if i % 2 == 0 else second, "vdd"]
-        y, right = mos_row(y, 12000, 2000, "p", False, [(strips, ["vbp"] * 15)],
+        y, right = mos_row(y, 12000, 2000, "p", False, [(strips, ["vbp"] * 23)],
                            ["vdd", "fold_p", "fold_n", "vdd", "fold_p", "fold_n"], top_bar="vbp", tap_net="vdd")
     well(ROW_LEFT - 700, well_bottom, right + 700, y + 700)
     y += 700
