@@ -139,14 +139,17 @@ Xref_ap refresh_a refresh_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2
 XCc_p outp cmfb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XCc_n outn cmfb sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 
-* refresh capacitors, 25 fF: 2 fF/um2 x (3.39 + 0.15)^2
+* refresh capacitors, 50 fF: 2 fF/um2 x (4.85 + 0.15)^2
+* Each refresh leaves Cc/(Cc + Cs) = 2/3 of the common-mode error. Once the
+* bias is up after pd, about 20 refreshes of the start-up hold remain, and at
+* 25 fF (4/5 a refresh) 11 mV were left at ff, 1.62 V and 100 C.
 * The p side charges from vrefp and the n side from vrefn, so the pair
 * together stores a 0.9 V common mode against vbn.
-XCs_p store_p top_p sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
-XCs_n store_n top_n sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39
+XCs_p store_p top_p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCs_n store_n top_n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 
 * refresh switches, lvt TGs closed while refresh is high
-* 25 fF behind a few kohm settles well inside a 20 ns half cycle
+* 50 fF behind a few kohm settles well inside a 20 ns half cycle
 Xrp_ln store_p refresh_a vrefp vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xrp_lp store_p refresh_b vrefp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xrp_rn top_p refresh_a vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

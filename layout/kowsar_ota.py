@@ -351,8 +351,8 @@ def mim(net_top, net_bottom, x, y, size):
 
 def capacitor_array(y):
     """Load, sense and refresh capacitors in one column, mirrored about its middle."""
-    caps = [("outn", "vss", 15660), ("outn", "cmfb", 6920), ("store_n", "top_n", 3390),
-            ("store_p", "top_p", 3390), ("outp", "cmfb", 6920), ("outp", "vss", 15660)]
+    caps = [("outn", "vss", 15660), ("outn", "cmfb", 6920), ("store_n", "top_n", 4850),
+            ("store_p", "top_p", 4850), ("outp", "cmfb", 6920), ("outp", "vss", 15660)]
     for top_net, bottom_net, size in caps:
         mim(top_net, bottom_net, 500, y, size)
         y += size + 1700
