@@ -71,7 +71,7 @@ Each figure is then judged against the rows of the sign-off configuration that r
 Results
 -------
 
-``make crossings`` ran on 2026-12-23 on the design of commit 51cf1bc, with the 12 um autozero switches and the extracted OTA, in 9 min 4 s of wall time with five runs at once on a shared 8-core machine. In that run the wake-up bench did not yet check that the output starts outside the band, so at ff_high_rc, where the first sample after release was already inside it, it printed no figure. Its seven runs were repeated with the committed bench by ``make crossings CROSSINGS_BENCHES=wakeup CROSSINGS_OUT=build/crossings_wakeup`` (2 min 35 s). The wakeup row below comes from that second command and every other row from the first. All 77 figures are met, including the row fir_az_pm_low_passives that the crossing configuration keeps for ss_low_rc.
+``make crossings`` ran on 2026-12-25 on commit 04a2b22, with the extracted OTA, comparator and CDAC, in 7 min 34 s of wall time with five runs at once on a shared 8-core machine, beside a ``make run`` and a ``make plots``. All 84 figures are met, including the row fir_az_pm_low_passives that the crossing configuration keeps for ss_low_rc. The run before it, on commit 0c1f4fa with 25 fF refresh capacitors in the CMFB, met 83: first_common read 11.08 mV at ff_hot_low_vdd, which the 50 fF capacitors mended (doc/notes.rst, OTA settling against the CDAC's kick). The crossings were first run on the designs of commits 07da95f and 51cf1bc, with 12 um autozero switches and a 160 uA tail, and those runs are described below.
 
 .. list-table::
    :header-rows: 1
@@ -87,76 +87,85 @@ Results
      - fs
    * - ota_ac.gain_db
      - at least 55
-     - 60.46
-     - 59.41
-     - 65.67
-     - 63.64
-     - 65
-     - 64.42
-     - 65.36
+     - 61.98
+     - 61.34
+     - 66.97
+     - 64.72
+     - 66.39
+     - 65.55
+     - 66.56
    * - ota_ac.pm_deg
      - at least 60
-     - 102.7
-     - 97.77
-     - 99.65
-     - 101.2
-     - 101.9
-     - 101.7
-     - 101.1
+     - 106.4
+     - 99.4
+     - 101
+     - 103.8
+     - 104.6
+     - 104
+     - 103.5
    * - ota_cm.pm_deg
      - at least 45
-     - 103.3
-     - 101.1
-     - 102.5
-     - 102.8
-     - 103
-     - 102.8
-     - 103.3
+     - 106.7
+     - 105.7
+     - 106.6
+     - 106.8
+     - 106.2
+     - 106.1
+     - 107.5
    * - ota_step.settle_ns
      - at most 80
-     - 49.98
-     - 43.93
-     - 36.58
-     - 37.19
-     - 49.53
-     - 40.44
-     - 42.47
+     - 74.89
+     - 55.89
+     - 45.14
+     - 56.97
+     - 62.76
+     - 54.84
+     - 56.1
    * - fir_az_pm.pm_deg
      - at least 45
-     - 58.65
-     - 56.71
-     - 59.99
-     - 48.57
-     - 64.09
-     - 62.94
-     - 60.18
+     - 54.23
+     - 49.57
+     - 50.39
+     - 45.92
+     - 55.37
+     - 54.4
+     - 52.65
    * - fir_impulse.zero_error_pct
      - at most 1
-     - 0.4217
-     - 0.6493
-     - 0.3411
-     - 0.3863
-     - 0.0061
-     - 0.1871
-     - 0.607
+     - 0.1515
+     - 0.0593
+     - 0.1165
+     - 0.0219
+     - 0.2324
+     - 0.0211
+     - 0.0671
+   * - wakeup.first_common_mv
+     - -10 to 10
+     - 0.3989
+     - 0.6961
+     - 0.2634
+     - 0.3433
+     - 0.2464
+     - 0.304
+     - 0.3105
    * - wakeup.time_us
      - at most 5
-     - 1.48
-     - 1.48
-     - 1.48
-     - 1.48
-     - 0.48
-     - 1.48
-     - 1.48
+     - 1.542
+     - 1.542
+     - 1.542
+     - 1.542
+     - 1.542
+     - 1.542
+     - 1.542
    * - cmp_decide.decide_ns
      - at most 8
-     - 2.347
-     - 1.787
-     - 1.147
-     - 2.833
-     - 1.198
-     - 1.614
-     - 1.681
+     - 2.821
+     - 2.097
+     - 1.355
+     - 3.776
+     - 1.39
+     - 1.957
+     - 1.995
    * - cmp_decide.wrong_decisions
      - at most 0
      - 0
@@ -168,26 +177,26 @@ Results
      - 0
    * - cdac_settle.open_delay_ns
      - at least 1
-     - 4.301
-     - 3.335
-     - 2.021
-     - 3.969
-     - 2.406
-     - 2.931
-     - 2.765
+     - 8.658
+     - 6.573
+     - 3.911
+     - 8.115
+     - 4.62
+     - 5.77
+     - 5.496
    * - cdac_settle.ref_tau_ns
      - at most 2
-     - 1.207
-     - 0.6326
-     - 0.5855
-     - 0.7914
-     - 0.7045
-     - 0.924
-     - 0.6175
+     - 1.486
+     - 0.8333
+     - 0.9929
+     - 1.288
+     - 1.053
+     - 1.462
+     - 0.9732
 
-The wake-up figure is counted in whole conversions, because the bench samples the output common mode once a conversion, 480 ns into it, and reports the first sample after which every sample stays within 10 mV of the last one. At ff_high_rc the first sample after release was already inside the band.
+The wake-up figure is counted in whole conversions, because the bench samples the output common mode once a conversion, 480 ns into it, and reports the first sample after which every sample stays within 10 mV of the last one, so every crossing reads the first sample after the start-up hold.
 
-The largest zero error is 0.65 % at ff_hot_low_vdd, and the smallest autozero margin is 48.6 degrees at ss_low_rc.
+The longest settling is 74.89 ns at ss_hot, the largest zero error 0.23 % at ff_high_rc, and the smallest autozero margin 45.92 degrees at ss_low_rc, less than a degree above its limit.
 
 First run
 ---------
@@ -219,7 +228,7 @@ fir_az_pm read 43.5 degrees at ss_low_rc against 45. The loop crossed unity at 1
      - 49.6
 
 
-The autozero switches are now 12 um, since larger load capacitors buy less margin and cost settling at every corner. A copy of the project with 12 um switches gave offset_az of 0.67 mV at 3 sigma of 30 samples at ss_cold (0.69 mV at 8 um). The case is kept as the row fir_az_pm_low_passives in benches/crossings.toml, which ``make crossings`` judges. It is not in the sign-off configuration, because the ss_low_rc corner there would also run every locked row without a corner list, mean_code among them, which would add three whole-converter runs to CI.
+The autozero switches went to 12 um, since larger load capacitors buy less margin and cost settling at every corner. They are 36 um since the OTA's tail doubled. A copy of the project with 12 um switches gave offset_az of 0.67 mV at 3 sigma of 30 samples at ss_cold (0.69 mV at 8 um). The case is kept as the row fir_az_pm_low_passives in benches/crossings.toml, which ``make crossings`` judges. It is not in the sign-off configuration, because the ss_low_rc corner there would also run every locked row without a corner list, mean_code among them, which would add three whole-converter runs to CI.
 
 Wake-up at ff_high_rc
 ~~~~~~~~~~~~~~~~~~~~~

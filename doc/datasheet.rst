@@ -9,15 +9,15 @@ Kowsar is an 8-bit differential SAR converter with first-order error-feedback no
 
    "Resolution", "8 bits", ""
    "Conversion rate", "2 MS/s from a 24 MHz clock, 12 cycles a conversion", ""
-   "SNDR in 125 kHz, -1 dBFS", "68.51 dB worst corner, 69.00 dB at tt (estimate)", "model, run G"
-   "Power at 2 MS/s", "0.728 mW at tt", "extracted OTA, comparator and CDAC, other blocks schematic, logic from the synthesized netlist, run G"
+   "SNDR in 125 kHz, -1 dBFS", "68.05 dB worst corner, 69.24 dB at tt (estimate)", "model, run H"
+   "Power at 2 MS/s", "0.965 mW at tt", "extracted OTA, comparator and CDAC, other blocks schematic, logic from the synthesized netlist, run H"
    "Supply", "1.62 to 1.98 V", ""
    "Temperature", "0 to 100 C", ""
    "Input", "2.4 V p-p differential around 0.9 V", ""
    "References", "1.5 V (vrefp) and 0.3 V (vrefn)", ""
    "Bias", "1 uA into ibias", ""
 
-The runs named in this datasheet are listed under Electrical characteristics. Run G is the latest sign-off, with the OTA, the comparator and the CDAC extracted, and most tables come from it.
+The runs named in this datasheet are listed under Electrical characteristics. Run H is the latest sign-off, with the OTA, the comparator and the CDAC extracted, and most tables come from it.
 
 Pins
 ----
@@ -65,7 +65,7 @@ Comparator input, dec and DAC word over one conversion at tt and +0.1 of full sc
 Start-up after reset and power-down
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 
-The controller leaves reset at the second rising edge after rst_n rises and then holds for 24 cycles. Through the hold the FIR is cleared (the OTA in unity gain drives the top plates), the SC-CMFB is refreshed in the high half of every cycle but the first, and done stays low. The hold's 23 refreshes take the OTA's common mode from a rail to within about 5 mV of 0.9 V, whatever state the clock or the reset left it in. The first conversion starts after the hold and clears the FIR once more, since the code reads 0 in reset. Every code that carries done is therefore valid, the first one included.
+The controller leaves reset at the second rising edge after rst_n rises and then holds for 24 cycles. Through the hold the FIR is cleared (the OTA in unity gain drives the top plates), the SC-CMFB is refreshed in the high half of every cycle but the first, and done stays low. Each refresh leaves two thirds of the common-mode error, so the hold's 23 refreshes take the OTA's common mode from a rail to well within 1 mV of 0.9 V, whatever state the clock or the reset left it in. The first conversion starts after the hold and clears the FIR once more, since the code reads 0 in reset. Every code that carries done is therefore valid, the first one included.
 
 The same hold follows a release of pd, where it also covers the OTA's wake-up.
 
@@ -94,6 +94,7 @@ The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors
    "E", "``signoff sim signoff/kowsar.toml mean_code --corner tt --at level=0.0`` and ``signoff sim signoff/converter.toml overrange --corner tt``, 2026-12-24, with the start-up hold", "f14a2be"
    "F", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the block benches and the model's characterization decks at the steps judged in doc/notes.rst (Cutting the sign-off's processor time)", "e8a06fd"
    "G", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-24, with the OTA, the comparator and the CDAC extracted in every bench that holds them (every row figure the same as on fe98764 and 440d42f)", "3caa139"
+   "H", "``make test`` under ``taskset -c 0,1`` on a clean clone with the lock beside it, 2026-12-25, with the 320 uA OTA, the settling bench carrying the CDAC's kick and exactly 1 uA into ibias", "04a2b22"
 
 Conversion
 ^^^^^^^^^^
@@ -104,17 +105,17 @@ The SNDR is that of 8192 conversions of a -1 dBFS coherent tone at 31.0 kHz, Han
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Source", "Run"
    :widths: 30, 7, 7, 7, 6, 15, 20, 8
 
-   "SNDR, noise shaping (estimate)", "68.51", "69.00", "69.36", "dB", "≥ 60, stretch ≥ 66", "model", "G"
-   "SNDR, FIR held in clear (estimate)", "55.99", "56.05", "56.10", "dB", "reported", "model", "G"
-   "Missing codes, noise-free ramp, FIR in clear", "0", "0", "0", "codes", "0", "model", "G"
-   "Mean-code error at tt", "", "", "0.113", "LSB", "≤ 0.25", "extracted OTA, comparator and CDAC, others schematic", "G"
-   "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, comparator and CDAC, others schematic", "G"
-   "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, comparator and CDAC, others schematic", "G"
-   "Model against transistors, mean-code error", "0", "0.0625", "0.125", "LSB", "≤ 0.3", "model against extracted OTA, comparator and CDAC, others schematic", "G"
-   "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, comparator and CDAC, others schematic", "G"
-   "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, comparator and CDAC, synthesized controller, others schematic", "G"
+   "SNDR, noise shaping (estimate)", "68.05", "69.24", "69.56", "dB", "≥ 60, stretch ≥ 66", "model", "H"
+   "SNDR, FIR held in clear (estimate)", "55.99", "56.05", "56.09", "dB", "reported", "model", "H"
+   "Missing codes, noise-free ramp, FIR in clear", "0", "0", "0", "codes", "0", "model", "H"
+   "Mean-code error at tt", "", "", "0.113", "LSB", "≤ 0.25", "extracted OTA, comparator and CDAC, others schematic", "H"
+   "Mean-code error, every corner", "", "", "0.113", "LSB", "≤ 0.6", "extracted OTA, comparator and CDAC, others schematic", "H"
+   "Mean-code error, +0.15 of full scale, ss_cold", "", "", "0.025", "LSB", "project ≤ 0.6", "extracted OTA, comparator and CDAC, others schematic", "H"
+   "Model against transistors, mean-code error", "0", "0.0625", "0.1875", "LSB", "≤ 0.3", "model against extracted OTA, comparator and CDAC, others schematic", "H"
+   "Overrange recovery failures, tt", "", "0", "", "", "project 0", "extracted OTA, comparator and CDAC, others schematic", "H"
+   "Gate-level code failures, tt, +0.45", "", "0", "", "", "project 0", "extracted OTA, comparator and CDAC, synthesized controller, others schematic", "H"
 
-The missing-code ramp runs about 18 hits a code. The mean-code error was 0.1125 LSB at -0.45 of full scale at every corner and at +0.45 at ff_hot. The agreement is the magnitude of the model's signed mean-code error less that of the transistors, with the model characterized at the same corner inside the same run (one characterization serves the runs of a corner). It was worst, 0.125 LSB, at ff_hot at -0.45 and +0.45 and at ss_cold at +0.45 of full scale, 0.0625 LSB at tt at both ends and at ss_cold at -0.45, and 0 at mid-scale.
+The missing-code ramp runs about 18 hits a code. The mean-code error was 0.1125 LSB at -0.45 of full scale at every corner and at +0.45 at ff_hot. The agreement is the magnitude of the model's signed mean-code error less that of the transistors, with the model characterized at the same corner inside the same run (one characterization serves the runs of a corner). It was worst, 0.1875 LSB, at ff_hot at +0.45 of full scale, then 0.125 LSB at ff_hot at -0.45 and at ss_cold at +0.45, 0.0625 LSB at tt at both ends and at ss_cold at -0.45 and mid-scale, and 0 at mid-scale at tt and ff_hot.
 
 .. image:: spectrum.png
    :alt: Output spectrum of a -1 dBFS tone
@@ -135,31 +136,31 @@ Power is what vdd, vrefp and vrefn deliver at 2 MS/s, averaged over the measured
    :header: "Parameter", "Typ", "Unit", "Limit", "Source", "Run"
    :widths: 34, 14, 8, 10, 26, 8
 
-   "Power at tt, 2 MS/s", "0.728", "mW", "≤ 1.5", "extracted OTA, comparator and CDAC, others schematic", "G"
-   "of which analog blocks", "0.701", "mW", "", "extracted OTA, comparator and CDAC, others schematic", "G"
-   "of which controller", "0.027", "mW", "", "synthesized netlist alone", "G"
-   "Supply current in power-down, tt, clock running", "9.67", "uA", "", "extracted OTA, comparator and CDAC, others schematic", "G"
-   "of which controller held in reset", "9.65", "uA", "", "synthesized netlist alone", "G"
-   "of which analog blocks", "about 0.02", "uA", "", "extracted OTA, comparator and CDAC, others schematic", "G"
+   "Power at tt, 2 MS/s", "0.965", "mW", "≤ 1.5", "extracted OTA, comparator and CDAC, others schematic", "H"
+   "of which analog blocks", "0.938", "mW", "", "extracted OTA, comparator and CDAC, others schematic", "H"
+   "of which controller", "0.027", "mW", "", "synthesized netlist alone", "H"
+   "Supply current in power-down, tt, clock running", "9.68", "uA", "", "extracted OTA, comparator and CDAC, others schematic", "H"
+   "of which controller held in reset", "9.65", "uA", "", "synthesized netlist alone", "H"
+   "of which analog blocks", "about 0.03", "uA", "", "extracted OTA, comparator and CDAC, others schematic", "H"
 
 FIR and OTA
 ^^^^^^^^^^^
 
-The OTA, FIR zero and wake-up rows were run at each corner at 0 C and 100 C, and the offsets are 3 sigma of 30 mismatch samples at ss_cold. The raw offset is a 3-sigma spread about the mean and is reported only.
+The OTA, FIR zero and wake-up rows were run at each corner at 0 C and 100 C, and the offsets are 3 sigma of 30 mismatch samples at ss_cold. The raw offset is a 3-sigma spread about the mean and is reported only. The settling bench holds its input through the transfer, so the bottom plates' return from the DAC levels kicks the top plates early in the transfer, as in every conversion, and the figure is read against the settled value.
 
 .. csv-table::
    :header: "Parameter", "Worst", "Unit", "Limit", "Worst case", "Source", "Run"
    :widths: 30, 8, 6, 12, 16, 20, 8
 
-   "OTA DC gain", "60.5", "dB", "≥ 55", "ss_cold, 100 C", "extracted OTA and CDAC", "G"
-   "Differential phase margin, CDAC as load", "98.2", "deg", "≥ 60", "ff_hot, 100 C", "extracted OTA and CDAC", "G"
-   "Common-mode loop phase margin, CMFB hold", "101.5", "deg", "≥ 45", "ff_hot, 100 C", "extracted OTA and CDAC", "G"
-   "Autozero loop phase margin", "53.8", "deg", "project ≥ 45", "ss_cold, 0 C", "extracted OTA, comparator and CDAC, FIR schematic", "G"
-   "Settling to 0.1% of a 200 mV step", "64.5", "ns", "≤ 80", "ss_cold, 100 C", "extracted OTA, comparator and CDAC, FIR schematic", "G"
-   "Offset after autozero, 3 sigma", "0.97", "mV", "± 2", "ss_cold", "extracted OTA, comparator and CDAC, FIR schematic", "G"
-   "Offset before autozero, 3 sigma", "-5.97", "mV", "reported", "ss_cold", "extracted OTA, comparator and CDAC, FIR schematic", "G"
-   "FIR zero against its capacitor ratio", "0.37", "%", "≤ 1", "ff_hot, 100 C", "extracted OTA, comparator and CDAC, FIR schematic", "G"
-   "Wake-up after pd release, counted after the start-up hold", "1.54", "us", "≤ 5", "", "extracted OTA and CDAC", "G"
+   "OTA DC gain", "62.0", "dB", "≥ 55", "ss_cold, 100 C", "extracted OTA and CDAC", "H"
+   "Differential phase margin, CDAC as load", "99.1", "deg", "≥ 60", "ff_hot, 100 C", "extracted OTA and CDAC", "H"
+   "Common-mode loop phase margin, CMFB hold", "105.9", "deg", "≥ 45", "ff_hot, 100 C", "extracted OTA and CDAC", "H"
+   "Autozero loop phase margin", "50.4", "deg", "project ≥ 45", "ff_hot, 0 C", "extracted OTA, comparator and CDAC, FIR schematic", "H"
+   "Settling to 0.1% of a 200 mV step", "74.9", "ns", "≤ 80", "ss_cold, 100 C", "extracted OTA, comparator and CDAC, FIR schematic", "H"
+   "Offset after autozero, 3 sigma", "0.99", "mV", "± 2", "ss_cold", "extracted OTA, comparator and CDAC, FIR schematic", "H"
+   "Offset before autozero, 3 sigma", "-5.13", "mV", "reported", "ss_cold", "extracted OTA, comparator and CDAC, FIR schematic", "H"
+   "FIR zero against its capacitor ratio", "0.39", "%", "≤ 1", "ff_hot, 100 C", "extracted OTA, comparator and CDAC, FIR schematic", "H"
+   "Wake-up after pd release, counted after the start-up hold", "1.54", "us", "≤ 5", "", "extracted OTA and CDAC", "H"
 
 .. image:: ota_loop.png
    :alt: OTA differential loop gain and phase
@@ -169,45 +170,45 @@ Differential loop gain and phase of the OTA in transfer with the CDAC as load, a
 Comparator and CDAC
 ^^^^^^^^^^^^^^^^^^^
 
-The comparator and CDAC figures come from their extractions (run G). Their limits are the project's own rows.
+The comparator and CDAC figures come from their extractions (run H). Their limits are the project's own rows.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit", "Limit", "Run"
    :widths: 40, 8, 8, 8, 8, 14, 14
 
-   "Comparator decision time, 0.5 and 1 mV inputs, dec with its route estimate", "1.39", "", "3.78", "ns", "≤ 8", "G"
-   "Comparator offset, 3 sigma at ss_cold", "", "", "4.50", "mV", "± 10", "G"
-   "Comparator area", "", "407.8", "", "um2", "≤ 600", "G"
-   "Comparator input wiring, inp and inn", "", "4.30", "4.32", "fF", "≤ 5 each, 0.2 apart", "G"
-   "CDAC input path per side while tracking, ss_cold", "", "", "314", "ohm", "≤ 390", "G"
-   "Bottom plates leave the input after the top plates open", "4.00", "", "7.14", "ns", "≥ 1", "G"
-   "Reference switch time constant", "0.83", "", "1.63", "ns", "≤ 2", "G"
-   "Worst bit weight against binary, total 256 units", "0.015", "0.015", "0.049", "unit", "≤ 0.1", "G"
-   "Top-plate capacitance to ground beyond the units, each side", "", "32.5", "", "fF", "≤ 100", "G"
-   "Bottom plate to the other side's top plate", "", "0", "", "fF", "≤ 0.2", "G"
-   "CDAC area, switch row and unit array", "", "18,153", "", "um2", "< 50,000", "G"
-   "Sampling capacitance per side", "2.630", "3.050", "3.532", "pF", "", "G"
+   "Comparator decision time, 0.5 and 1 mV inputs, dec with its route estimate", "1.39", "", "3.78", "ns", "≤ 8", "H"
+   "Comparator offset, 3 sigma at ss_cold", "", "", "4.50", "mV", "± 10", "H"
+   "Comparator area", "", "407.8", "", "um2", "≤ 600", "H"
+   "Comparator input wiring, inp and inn", "", "4.30", "4.32", "fF", "≤ 5 each, 0.2 apart", "H"
+   "CDAC input path per side while tracking, ss_cold", "", "", "314", "ohm", "≤ 390", "H"
+   "Bottom plates leave the input after the top plates open", "4.62", "", "8.12", "ns", "≥ 1", "H"
+   "Reference switch time constant", "0.83", "", "1.63", "ns", "≤ 2", "H"
+   "Worst bit weight against binary, total 256 units", "0.017", "0.017", "0.047", "unit", "≤ 0.1", "H"
+   "Top-plate capacitance to ground beyond the units, each side", "", "32.5", "", "fF", "≤ 100", "H"
+   "Bottom plate to the other side's top plate", "", "0", "", "fF", "≤ 0.2", "H"
+   "CDAC area, switch row and unit array", "", "18,196", "", "um2", "< 50,000", "H"
+   "Sampling capacitance per side", "2.630", "3.049", "3.529", "pF", "", "H"
 
 The 30 comparator samples of run C have a mean of -0.16 mV and a sigma of 1.45 mV, on the extraction. On the schematic, run A read 3.70 mV at 3 sigma. The sampling capacitance is lowest at ff_hot and highest at ss_cold, following the MIM corners. On the drawn array it is about 7% above the schematic's, because the extraction adds 0.46 fF a unit between each top plate and its own bottom plates (118 fF a side), which scales with the units and moves no weight. Magic extracted no capacitance at all between a bottom plate and the other side's top plate.
 
 Model parameters
 ^^^^^^^^^^^^^^^^
 
-These are the values that run G characterized at each corner, on the extracted OTA, comparator and CDAC, and fed to the model. Noise values are estimates and are given as rms at the comparator input or top plates.
+These are the values that run H characterized at each corner, on the extracted OTA, comparator and CDAC, and fed to the model. Noise values are estimates and are given as rms at the comparator input or top plates.
 
 .. csv-table::
    :header: "Parameter", "Min", "Typ", "Max", "Unit"
    :widths: 52, 12, 12, 12, 12
 
    "Top-plate gain g", "0.8980", "0.9056", "0.9109", ""
-   "FIR zero a (ideal 256/272 = 0.9412)", "0.9403", "0.9403", "0.9446", ""
-   "FIR offset on the top plates", "-0.591", "-0.438", "-0.349", "mV"
+   "FIR zero a (ideal 256/272 = 0.9412)", "0.9418", "0.9418", "0.9448", ""
+   "FIR offset on the top plates", "-0.502", "-0.410", "-0.333", "mV"
    "Comparator offset, nominal devices", "-0.40", "-0.33", "-0.31", "uV"
    "Comparator noise, channel-noise estimate", "182", "199", "223", "uV rms"
    "kT/C of the sampling capacitance, differential", "50", "58", "71", "uV rms"
-   "Feedback noise, OTA .noise plus two 2kT/C1", "354", "402", "492", "uV rms"
-   "Bit 7 weight, units of 1/256", "127.997", "127.997", "128.049", ""
-   "Dummy weight, units of 1/256", "0.895", "0.986", "0.986", ""
+   "Feedback noise, OTA .noise plus two 2kT/C1", "343", "389", "476", "uV rms"
+   "Bit 7 weight, units of 1/256", "128.000", "128.000", "128.047", ""
+   "Dummy weight, units of 1/256", "0.900", "0.980", "0.980", ""
 
 Every bit weight is within 0.05 units of binary at every corner. The smallest noise values are at ss_cold and the largest at ff_hot.
 
@@ -223,7 +224,7 @@ The following were not measured, and the datasheet gives no figure for them:
 - INL, DNL on transistors, SFDR and PSRR
 - the reference charge per conversion on its own, which is contained in the power figure
 
-Every row of the specification is met in run G, the stretch SNDR row included, and none stands open. The noise part of each SNDR figure is an estimate, as said above.
+Every row of the specification is met in run H, the stretch SNDR row included. Run H took 65 min 6 s on two cores, over the project's own 60-minute bar, which stands open in signoff/pending. The noise part of each SNDR figure is an estimate, as said above.
 
 Application notes
 -----------------
@@ -236,12 +237,12 @@ The benches drive each input through 1 kohm. The CDAC samples 2.6 to 3.5 pF per 
 References
 ^^^^^^^^^^
 
-The benches feed vrefp and vrefn from separate sources through at most 20 ohm, with 10 nF at each pin. The reference switches settle with a time constant below 2 ns at each bit (1.63 ns worst, extracted CDAC, run G), and the 10 nF at the pin supplies the charge of each trial. The CMFB also charges its refresh capacitors half from vrefp and half from vrefn, which sets the OTA output common mode at 0.9 V.
+The benches feed vrefp and vrefn from separate sources through at most 20 ohm, with 10 nF at each pin. The reference switches settle with a time constant below 2 ns at each bit (1.63 ns worst, extracted CDAC, run H), and the 10 nF at the pin supplies the charge of each trial. The CMFB also charges its refresh capacitors half from vrefp and half from vrefn, which sets the OTA output common mode at 0.9 V.
 
 Bias
 ^^^^
 
-Source 1 uA into ibias. The pin is a diode-connected NMOS and sits between 0.4 and 0.9 V. The benches used a 1 uA source with 10 Mohm in parallel.
+Source 1 uA into ibias. The pin is a diode-connected NMOS and sits between 0.4 and 0.9 V. The benches source exactly 1 uA.
 
 Clock
 ^^^^^
@@ -266,14 +267,14 @@ A code of 0 or 255 makes the controller clear the FIR in the next k0 and k1, so 
 Layout
 ------
 
-The OTA with its CMFB capacitors is the drawn core. A klayout.db script places its input pair as a common centroid, and the layout is clean in the kit's KLayout deck and in Magic and matches its schematic in netgen (run A). It is 9266 um2 with 781 fF of extracted wiring capacitance (run A), and the OTA figures above come from its extraction.
+The OTA with its CMFB capacitors is the drawn core. A klayout.db script places its input pair as a common centroid, and the layout is clean in the kit's KLayout deck and in Magic and matches its schematic in netgen (run H). It is 11,462 um2 with 968 fF of extracted wiring capacitance (run H), and the OTA figures above come from its extraction.
 
 .. image:: kowsar_ota_layout.png
    :alt: Layout of the OTA
 
 Layout of kowsar_ota as drawn, plotted by ``make plots``.
 
-The comparator (407.8 um2) and the CDAC are drawn too, and every bench that holds one of them simulates its extraction (run G). The CDAC is a switch row (6,539 um2) under a unit array (11,614 um2). The array holds 16 x 16 units of 2 um by 2 um a side at a 4 um pitch inside a ring of dummy units, spread by a point-symmetric map (``make cdac-map``), so that the centroid of every group of two units or more lies on the array's centre, and the bit-0 and dummy units sit on the two centre squares of one diagonal. The n side is the p side's mirror image. The top plates are joined by met4 straps and leave on met5, the bit lines run on met2 under the unit columns, shielded from the straps by the bottom plates, and each group has one met1 bus under the ring. The routes from the top plates to the comparator and the FIR and the lines from the array's buses to the switch row are not drawn. Magic extracts capacitance only, so the bottom-plate wiring's resistance (about 40 ohm against switches of 500 to 750 ohm) is not simulated.
+The comparator (407.8 um2) and the CDAC are drawn too, and every bench that holds one of them simulates its extraction (run H). The CDAC is a switch row (6,582 um2) under a unit array (11,614 um2). The array holds 16 x 16 units of 2 um by 2 um a side at a 4 um pitch inside a ring of dummy units, spread by a point-symmetric map (``make cdac-map``), so that the centroid of every group of two units or more lies on the array's centre, and the bit-0 and dummy units sit on the two centre squares of one diagonal. The n side is the p side's mirror image. The top plates are joined by met4 straps and leave on met5, the bit lines run on met2 under the unit columns, shielded from the straps by the bottom plates, and each group has one met1 bus under the ring. The routes from the top plates to the comparator and the FIR and the lines from the array's buses to the switch row are not drawn. Magic extracts capacitance only, so the bottom-plate wiring's resistance (about 40 ohm against switches of 500 to 750 ohm) is not simulated.
 
 .. image:: kowsar_cdac_array_layout.png
    :alt: Layout of the CDAC unit array

@@ -34,7 +34,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R5 settling without the input path
      - The 1 kohm source and input TGs add about 4 ns, and 0.1% came at 79 to 89 ns
      - costs ota_settling
-     - 150 uA tail, input TGs at 390 ohm or less at ss_cold, step bench loaded by the CDAC with its input path
+     - 320 uA tail, input TGs at 390 ohm or less at ss_cold, step bench loaded by the CDAC with its input path
      - ota_settling (ota_step, with the CDAC, its input TGs and the 1 kohm source) and ota_pm (ota_ac) at every corner at 0 C and 100 C
    * - R6 MIM corner values
      - The unit moves by +21.6% and -18.7%, not by 11%
@@ -119,7 +119,7 @@ The plan was reviewed before any design work by reviewers who had no part in it.
    * - R22 refresh during reset does not make the first code valid
      - With rst_n held and the clock stopped, as at many power-ups, no refresh runs at all, and with the clock running the benches' 12-cycle reset leaves about 60 mV of a 0.87 V common-mode error (0.8 to the 12th), so the first codes with done stay wrong
      - the first codes stay wrong
-     - After every release of rst_n or pd the controller holds for HOLD_CYCLES (24) with the FIR cleared, the CMFB refreshed in every cycle but the first (23 refreshes, about 5 mV left) and done low
+     - After every release of rst_n or pd the controller holds for HOLD_CYCLES (24) with the FIR cleared, the CMFB refreshed in every cycle but the first (23 refreshes) and done low
      - Project row first_codes (mean_code's worst code with done at every corner and level, within 1.5 LSB); the logic bench checks the hold's 23 refreshes, done low and the first done 37 rising edges after each release; the reset test releases rst_n with the clock stopped and gives a one-cycle rst_n pulse
    * - R23 a done hold after pd breaks the overrange bench and passes pd_recovery whatever its length
      - With a hold after pd the overrange bench expected the first done at conversion 0 and raised, and once counted from the first done, pd_recovery read 1 for any hold, so a 6 us hold passed; the pd restart runs only at tt, so nothing showed that the hold covers ff_hot at 0 C
@@ -131,3 +131,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
      - a droop monitor raises a false alarm
      - The hold of R22
      - first_codes and pd_first_codes; ``make run`` prints each level's worst code; a copy whose controller raises done one conversion early (tests/cases/ctrl_early_done.patch) fails first_codes (doc/notes.rst, First code after reset)
+   * - R27 the step bench hid the CDAC's kick
+     - Input held and read against settled: 102.4 ns at ss_cold, 100 C
+     - costs ota_settling
+     - 320 uA tail, 36 um autozero switches, input TGs closing one stage after track
+     - ota_settling (ota_step, input held through the transfer)

@@ -1361,3 +1361,78 @@ Three changes followed in 440d42f. The configurations now run one after another.
 The clean-clone run of 440d42f under the same conditions exited 0 in 61 min 8 s, with every row figure the same as before and the power-down current at 9.67 uA. The runs used 6,682 s of processor time (kowsar.toml 5,471 s in 2,828 s of wall time, converter.toml 1,115 s in 768 s, cdac.toml 45 s, comparator.toml 38 s, ota.toml 13 s). The one-after-another order lowered the processor time by 464 s but left idle time in each configuration's tail, so the wall time hardly moved. Two trials did not help and were not kept: the impulse deck at a 2 ns largest step moved the zero by up to 0.0006 from the 1 ns deck (ss_cold, 0 C) and a pacer at half the frequency saved about 3 s a run. A trial on the cdac_weights deck showed where the drawn CDAC's time goes: 8.3 to 9.1 s with the extraction, 7.2 to 7.7 s with the switch row's 1,421 capacitors taken out, 8.7 s with its fingers merged back into one device each, and 6.4 s on the schematics.
 
 That left the 60-minute bar missed by about a minute. In 3caa139 the drawn blocks' configurations run first, one after another, and then kowsar.toml takes every core while converter.toml runs on one job beside it, which fills the locked run's idle tail without doubling the simulations a core. The clean-clone run of 3caa139 under the same conditions exited 0 in 55 min 50 s with every row figure the same, and used 6,472 s of processor time (kowsar.toml 5,352 s in 3,283 s of wall time, converter.toml 1,033 s in 1,561 s, cdac.toml 42 s, comparator.toml 36 s, ota.toml 9 s). The coupling capacitors of the switch row could still be cut in its layout.
+
+OTA settling against the CDAC's kick
+------------------------------------
+
+ota_step used to return its input to 0.9 V after conversion 5 had sampled it, with the DAC word held at 128. At conversion 6's transfer the bottom plates then stayed put, the top plates still held most of the new value, and the OTA settled only the last few percent. In a conversion the bottom plates return from the reference levels to the same input when tracking starts, so the top plates take a kick of the size of the last DAC step and the OTA must carry it. The deck read its final value at the end of the 83 ns transfer, 0.2 to 0.3% short of settled, and every bench fed ibias through a 10 Mohm resistor beside the 1 uA source, about 1.11 uA in all.
+
+ota_step now holds its input through conversion 6, runs the clock at half rate so the transfer lasts 167 ns and its end is the settled value, and every bench sources exactly 1 uA. On commit 07e34e1 it read 102.36 ns at ss_cold and 100 C, 94.42 ns at ss_cold and 0 C and 83.83 ns at tt and 100 C (``signoff sim signoff/kowsar.toml ota_step``, extracted OTA, comparator and CDAC), against 80 ns.
+
+The waveform shows where the time goes. The top-plate switches close about 1 ns after xfer, and the OTA brings its output within 14% of the step by 5 ns (0.9% by 8 ns at twice the OTA current), because the bottom plates float while the CDAC's break-before-make holds every switch open. The input TGs close at about 8.3 ns, after the CDAC's three long-channel delay stages, and the kick takes the top plates back to 42 to 45% of the step. From there the settling is one exponential, set by the OTA's gm against the whole load and by the 1 kohm source and input TG in series with the sampling capacitance.
+
+We swept both on copies of the project, each a single ota_step run at ss, 1.62 V and 100 C with the OTA's schematic and the drawn CDAC (the switch row's schematic where its TGs close after one stage), and fir_az_pm at ss_cold and ff_hot for the changes that load the autozero loop. The autozero figure of the first 24 um row comes from a copy without the TG change, which does not touch that loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - settle_ns
+     - fir_az_pm, worst
+   * - none
+     - 99.22
+     - 55.7 deg
+   * - OTA at 1.5 times the current (24 tail units, 19 source units a side)
+     - 82.38
+     - 46.5 deg
+   * - OTA at twice the current (32 and 23 units)
+     - 73.75
+     -
+   * - 2 uA into ibias, every mirror doubled
+     - 73.35
+     -
+   * - 4 uA into ibias
+     - 60.23
+     -
+   * - no 500 fF output loads
+     - 93.03
+     -
+   * - 48 um top-plate switches
+     - 98.12
+     -
+   * - 1 ohm source instead of 1 kohm, at 1 uA and at 4 uA (a probe, not a design)
+     - 84.43, 44.85
+     -
+   * - input TGs closed after one delay stage
+     - 93.36
+     -
+   * - 32 and 23 units, 24 um autozero switches, TGs after one stage
+     - 68.53
+     - 48.1 deg
+   * - 36 and 25 units, 24 um autozero switches, TGs after one stage
+     - 65.49
+     - 45.2 deg
+   * - 32 and 23 units, 24 um autozero switches, 346 fF loads, TGs after one stage
+     - 67.44
+     - 45.9 deg
+   * - 32 and 23 units, 24 um autozero switches, 623 fF loads, TGs after one stage
+     - 69.48
+     - 49.9 deg
+   * - 32 and 23 units, 36 um autozero switches, TGs after one stage
+     - 69.72
+     - 50.7 deg
+   * - 32 and 23 units, 48 um autozero switches
+     -
+     - 52.1 deg
+
+Current alone could not do it at a sane power, since even 4 uA (every OTA current four times) left 60 ns, and the 1 ohm probe showed how much of the rest is the source's. The output loads and the top-plate switches matter little. Every step of OTA current costs autozero margin, because the loop's crossing climbs towards the autozero switch's pole, so the switch had to grow with it.
+
+The fix has three parts, with two follow-ups below. The OTA runs 320 uA in its tail (32 units) and 230 uA in each PMOS source (23 units), with the input pair, cascodes and sinks as before, so the pair's gm is 2.1 mS a side at ss, 1.62 V and 100 C. The autozero switches are 36 um, which keeps the loop above 50 degrees; the slow gate ramp still absorbs their charge, and offset_az read 0.59 mV at 3 sigma of 30 samples at ss_cold on the schematic. In the CDAC's switch row the TG drive is now the NOR of the first and the third delay stage, so the TGs close one long stage after track rises and still open three stages after it falls. The kick then lands earlier, which alone took 5.9 ns off the settling with the OTA unchanged, and the bottom plates have longer to settle too. The OTA layout gained the tail and source fingers, and the switch row the NOR, both clean in DRC and LVS at the first try.
+
+The first whole sign-off of the new OTA (``make signoff`` on eight cores, on the tree of commit 0c1f4fa before its autozero drive and bias changes) met ota_settling at 74.68 ns but missed two rows. fir_zero read 7.74% at ss_cold and 100 C, because the autozero drive still had the strength it had for 12 um switches, so the slower gate ramp at k2 left C1's charge sharing with the top plates short of the first decision; the drive is now three times as strong, which gave 0.21% and 0.15% at ss_cold and 0 C and 100 C. first_common read 14.57 mV at ss_cold and 100 C, and 10.5 to 12.3 mV at three other points, because the 46 source gates put about 10 pF on vbp, which 10 uA from the bias cell must pull down by some 1.3 V after power-down, and the start-up hold's first refreshes went by before the OTA was biased. The bias cell now pulls vbp with 20 uA through two source units, which gave 6.41 mV at worst (``signoff sim signoff/kowsar.toml wakeup``). That sign-off also planted the C2 fault on a zero row that was already failing, so it could not be caught, and it passed every other row.
+
+The larger OTA costs the converter runs almost nothing. One mean_code run at tt and +0.45 beside the same run on commit 08b20d6, with nothing else on the machine, took 462.7 s against 461.8 s, with 352.3 s against 338.0 s of converter analysis. Both are about 60% slower than the same measurement in Cost of the drawn CDAC, on the same kind of machine, so the machine itself ran slower that day. ota_step now integrates twice as long, about 65 s a run against 40 s.
+
+``make crossings`` on commit 0c1f4fa then met 83 of its 84 figures. first_common read 11.08 mV at ff_hot_low_vdd (ff, 1.62 V, 100 C), a row that the crossings had not judged before. There the bias is up about 0.3 us after the release, the OTA outputs overshoot to 1.5 V as the CMFB node starts from ground, and only about 20 refreshes of the hold remain, each leaving Cc/(Cc + Cs) = 4/5 of the error. The refresh capacitors are now 50 fF against the 100 fF sense capacitors, so a refresh leaves 2/3. first_common then read 0.70 mV at that crossing and 0.40 mV at worst over the sign-off corners, and ota_cm stayed at 106 degrees or more. The second ``make crossings``, on commit 04a2b22, met all 84 figures (doc/crossings.rst).
+
+``make test`` through .ci/run (CI=true) on a clean clone of commit 04a2b22, with a read-only copy of the lock beside it, an empty HOME and nothing else running, under ``taskset -c 0,1``, exited 0 in 65 min 6 s with SIGNOFF PASS in all five configurations and every planted fault caught. ota_settling read 74.89 ns at ss_cold and 100 C, offset_az 0.99 mV, fir_zero 0.39 % at worst, first_common 0.40 mV and power 0.965 mW. The five runs used 7,528 s of processor time against 6,472 s on 3caa139 (kowsar.toml 6,323 s in 3,834 s of wall time, converter.toml 1,110 s). By bench (``python3 doc/signoff_cost.py``, wall time of runs sharing two cores) the largest are the nine mean_code runs (3,845 s), the FIR C2 fault (1,388 s in 7 runs), gate_codes (1,195 s), the phase-slip fault (929 s in 4 runs), fir_offset (908 s, 30 samples), converter.toml's mean_code (820 s), wakeup (505 s), cmp_offset (440 s) and ota_step (357 s). The 60-minute two-core bar is missed by 5 min 6 s, and signoff/pending holds it. Not tried yet: sharing the phase-slip fault's characterization decks that do not hold the FIR (cdac_weights, cmp_noise, cmp_offset, ota_noise), and an ota_step that runs only its last conversion at half rate.
